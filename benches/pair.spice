@@ -1,0 +1,64 @@
+bowsprit-lo pair: kicks into the unbiased core with the tuning pair on its real tail
+.include ../spice/bowsprit_lo.spice
+.param code=0 tune_level=0.2 differential=1
+
+* blocks as in bowsprit_lo, with the colpitts base bias tied to ground
+xbias vdd iref vbias_unused pref 0 core_bias
+xdac vdd band0 band1 band2 pref ctl 0 band_dac
+xvtoi vdd vtune pref ctl tail 0 vtoi
+xcore coll b1 b2 e1 e2 r1 r2 tap 0 dcb 0 colpitts
+xpair vdd s1 s2 bl1 bl2 pbias 0 tuning_pair
+xcoils b1 b2 tap s1 s2 tail e1 r1 e2 r2 bl1 bl2 pbias vdd coll dcb out coils
+rload out 0 50
+
+* supply, pins and reference
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4)}
+vsupply vdd 0 {vdd}
+vtune_source vtune_drive 0 {tune_level}
+rtune vtune_drive vtune 1k
+vband0 band0_drive 0 {vdd*bit0}
+vband1 band1_drive 0 {vdd*bit1}
+vband2 band2_drive 0 {vdd*bit2}
+rband0 band0_drive band0 1k
+rband1 band1_drive band1 1k
+rband2 band2_drive band2 1k
+iref_source vdd iref 100u
+rref_source vdd iref 200k
+
+* kicks
+* 10 mA for 1 ps into the bases, in antiphase or in phase
+ikick1 0 b1 pwl(0 0 10p 0 10.5p 10m 11p 0)
+ikick2 0 b2 pwl(0 0 10p 0 10.5p {10m*(1-2*differential)} 11p 0)
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save b1 b2
+* lowest and highest tail current, each with a differential and a common-mode kick
+foreach setting 0 1
+  if $setting = 0
+    alterparam code = 0
+    alterparam tune_level = 0.2
+  else
+    alterparam code = 7
+    alterparam tune_level = 1.2
+  end
+  foreach mode 1 0
+    alterparam differential = $mode
+    reset
+    tran 0.1p 0.51n 0.011n 0.1p
+    if $mode = 1
+      let vkick = v(b1) - v(b2)
+    else
+      let vkick = (v(b1) + v(b2)) / 2
+    end
+    wrdata pair_s{$setting}-m{$mode}.dat vkick
+    destroy all
+  end
+end
+.endc
+.end

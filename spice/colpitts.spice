@@ -1,0 +1,35 @@
+.subckt colpitts coll b1 b2 e1 e2 r1 r2 tap vbias dcb vss
+* side 1
+* two Nx=6 devices per side keep the peak at about 2 mA per emitter stripe
+xq1a coll b1 e1 vss npn13G2 Nx=6
+xq1b coll b1 e1 vss npn13G2 Nx=6
+* 30 fF adds to the 2 x 45 fF of Cbe to form the base-emitter arm of the tap
+xc1a b1 e1 cap_cmim w=4.5u l=4.5u
+* 150 fF sets the capacitive divider near 1:2 against the Cbe-loaded C1 arm
+xc2a e1 vss cap_cmim w=10u l=10u
+* 20 ohm plus the choke's 7.7 ohm degenerates the DC path, which limits the rise of average current with swing
+xre1 r1 vss vss rsil w=4u l=11.4u
+
+* side 2
+xq2a coll b2 e2 vss npn13G2 Nx=6
+xq2b coll b2 e2 vss npn13G2 Nx=6
+xc1b b2 e2 cap_cmim w=4.5u l=4.5u
+xc2b e2 vss cap_cmim w=10u l=10u
+xre2 r2 vss vss rsil w=4u l=11.4u
+
+* common-mode loss
+* 100 ohm between the tank centre tap and vbias damps the in-phase mode, which otherwise oscillates near 46 GHz; the differential mode does not see it
+xrcm tap vbias vss rsil w=1u l=14.3u
+
+* output dc block
+* 300 fF is 4 ohm at 122.5 GHz against the 50 ohm load
+xcdc coll dcb cap_cmim w=14.1u l=14.1u
+
+* wire loads
+* estimated as 30 um of 2 um top metal at 0.1 fF/um per node
+cw1 b1 vss 3f
+cw2 b2 vss 3f
+cw3 e1 vss 3f
+cw4 e2 vss 3f
+cw5 coll vss 6f
+.ends colpitts

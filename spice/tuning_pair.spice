@@ -1,0 +1,21 @@
+.subckt tuning_pair vdd s1 s2 bl1 bl2 pbias vss
+* tuning pair
+* Nx=10 raises Cje, which widens the ratio of emitter inductance between 3 and 16 mA, and keeps 8 mA per device under ikf
+xq3 vdd base3 s1 vss npn13G2 Nx=10
+xq4 vdd base4 s2 vss npn13G2 Nx=10
+
+* base degeneration
+* 100 ohm times the transit time sets the inductive part of the emitter impedance
+xrb3 base3 bl1 vss rsil w=2u l=28.6u
+xrb4 base4 bl2 vss rsil w=2u l=28.6u
+
+* base bias
+* 50 ohm and 1 pF filter vdd with a 50 ps time constant, short against start-up
+xrbias vdd pbias vss rsil w=4u l=28.6u
+xcbias pbias vss cap_cmim w=25.8u l=25.8u
+
+* wire loads
+* estimated as 30 um of 2 um top metal at 0.1 fF/um per node
+cw1 s1 vss 3f
+cw2 s2 vss 3f
+.ends tuning_pair

@@ -1,0 +1,497 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+TOOLS = Path(__file__).resolve().parents[1] / "tools"
+sys.path.insert(0, str(TOOLS))
+
+import measure
+import post
+from measure import MeasureError
+
+F1 = 61.3e9
+PS = 1e-12
+NS = 1e-9
+
+
+def grid(stop, seed=1):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.04 * PS, 0.12 * PS, int(stop / (0.04 * PS)) + 2)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, fmt="%.12e", header=" ".join(names), comments="")
+    return path
+
+
+def staircase(time, levels, hold, ramp=10 * PS):
+    corners, values = [0.0], [levels[0]]
+    for index, level in enumerate(levels[1:], 1):
+        corners += [index * hold, index * hold + ramp]
+        values += [levels[index - 1], level]
+    corners.append(len(levels) * hold)
+    values.append(levels[-1])
+    return np.interp(time, corners, values)
+
+
+def phase_of(time, frequency):
+    steps = 0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time)
+    return 2 * np.pi * np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def run_post(capsys, *arguments):
+    code = post.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+def dbm_of(amplitude):
+    return 20 * math.log10(amplitude) + 10
+
+
+def test_read_table_keeps_all_columns(tmp_path):
+    path = tmp_path / "good.dat"
+    path.write_text(" time  vbase vout\n0 1 2\n1e-13 3 4\n 2e-13  5  6 \n\n")
+    table = measure.read_table(path, ("time", "vout"))
+    assert list(table) == ["time", "vbase", "vout"]
+    assert table["vbase"].tolist() == [1, 3, 5]
+    assert table["time"][-1] == 2e-13
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (None, "no such file"),
+        ("", "empty"),
+        ("0 1 2\n1 2 3\n", "no header"),
+        ("time vbase\n0 1\n1 2\n", "missing column vout"),
+        ("time vbase vout\n0 1 2\n1 2\n2 3 4\n", "line 3"),
+        ("time vbase vout\n0 1 2\n1 2 x\n2 3 4\n", "x is not a number"),
+        ("time vbase vout\n0 1 2\n1 nan 3\n2 3 4\n", "nan"),
+        ("time vbase vout\n0 1 2\n1 2 3\n1 3 4\n", "time does not increase"),
+        ("time vbase vout\n0 1 2\n", "1 samples"),
+        ("time vbase vout\n0 1 2\n1 2 3\n2 3", "line 4"),
+    ],
+)
+def test_read_table_fails(tmp_path, text, message):
+    path = tmp_path / "bad.dat"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.read_table(path, ("time", "vbase", "vout"))
+
+
+def test_crossings_edges():
+    time = grid(0.2 * NS)
+    wave = np.sin(2 * np.pi * F1 * time)
+    rises = measure.crossings(time, wave, 0.0, "rise")
+    falls = measure.crossings(time, wave, 0.0, "fall")
+    count = math.floor(0.2 * NS * F1)
+    assert len(rises) == count
+    assert np.allclose(rises, np.arange(1, count + 1) / F1, rtol=0, atol=1e-15)
+    assert np.allclose(falls[: count - 1], (np.arange(count - 1) + 0.5) / F1, rtol=0, atol=1e-15)
+
+
+def test_frequency_in_window():
+    time = grid(1.0 * NS)
+    frequency = np.where(time < 0.5 * NS, F1, 1.1 * F1)
+    wave = 0.4 + 0.3 * np.sin(phase_of(time, frequency))
+    assert measure.frequency(time, wave, stop=0.49 * NS) == pytest.approx(F1, rel=1e-6)
+    assert measure.frequency(time, wave, start=0.51 * NS) == pytest.approx(1.1 * F1, rel=1e-6)
+    with pytest.raises(MeasureError, match="rising crossings"):
+        measure.frequency(time, wave, start=0.9 * NS, stop=0.95 * NS)
+
+
+def test_harmonic_amplitude_two_tones():
+    time = grid(1.0 * NS)
+    omega = 2 * np.pi * F1 * time
+    wave = 0.1 + 0.2 * np.cos(omega + 0.3) + 0.05 * np.sin(2 * omega + 1.0)
+    first = measure.harmonic_amplitude(time, wave, F1, 1)
+    second = measure.harmonic_amplitude(time, wave, F1, 2)
+    assert measure.dbm(first) == pytest.approx(dbm_of(0.2), abs=0.05)
+    assert measure.dbm(second) == pytest.approx(dbm_of(0.05), abs=0.05)
+    assert measure.dbm(1.0) == pytest.approx(10.0, abs=1e-12)
+    assert measure.dbm(1.0, resistance=100.0) == pytest.approx(10 - 10 * math.log10(2), abs=1e-12)
+
+
+def test_harmonic_amplitude_window_ends_at_stop():
+    time = grid(1.0 * NS)
+    amplitude = np.where(time < 0.5 * NS, 0.2, 0.4)
+    wave = amplitude * np.sin(2 * np.pi * F1 * time)
+    assert measure.harmonic_amplitude(time, wave, F1, 1, stop=0.5 * NS) == pytest.approx(0.2, rel=2e-3)
+    assert measure.harmonic_amplitude(time, wave, F1, 1, start=0.5 * NS) == pytest.approx(0.4, rel=2e-3)
+    with pytest.raises(MeasureError, match="2 whole periods"):
+        measure.harmonic_amplitude(time, wave, F1, 1, start=0.5 * NS, stop=0.5 * NS + 2.5 / F1)
+
+
+def test_phasor_quadrature():
+    time = grid(0.5 * NS)
+    omega = 2 * np.pi * F1 * time
+    ratio = measure.phasor(time, np.sin(omega), F1, 1) / measure.phasor(time, np.cos(omega), F1, 1)
+    assert math.degrees(np.angle(ratio)) == pytest.approx(-90.0, abs=0.1)
+
+
+def test_envelope_of_steady_sine():
+    time = grid(0.5 * NS)
+    middles, swing = measure.envelope(time, 0.7 + 0.3 * np.sin(2 * np.pi * F1 * time), F1)
+    assert len(swing) == math.floor(0.5 * NS * F1)
+    assert np.allclose(swing, 0.6, atol=1e-3)
+    assert middles[0] == pytest.approx(0.5 / F1)
+    assert np.allclose(np.diff(middles), 1 / F1)
+
+
+def test_rise_time_of_known_envelope():
+    time = np.linspace(0, 5 * NS, 2001)
+    values = 0.3 * (1 - np.exp(-(time - 1 * NS) / (0.4 * NS)))
+    values[time < 1 * NS] = 0
+    rise = measure.rise_time(time, values, 0.5 * NS, minimum=0.01)
+    assert rise == pytest.approx(1 * NS + 0.4 * NS * math.log(10), abs=1 * PS)
+    assert measure.rise_time(time, values, 0.5 * NS, fraction=0.5) == pytest.approx(
+        1 * NS + 0.4 * NS * math.log(2), abs=1 * PS
+    )
+
+
+def test_rise_time_of_growing_oscillation():
+    time = grid(3 * NS)
+    growth = 1 / (1 + np.exp(-(time - 1 * NS) / (0.1 * NS)))
+    middles, swing = measure.envelope(time, 0.2 * growth * np.sin(2 * np.pi * F1 * time), F1)
+    rise = measure.rise_time(middles, swing, 0.1 * NS, minimum=0.01)
+    assert rise == pytest.approx(1 * NS + 0.1 * NS * math.log(9), abs=10 * PS)
+
+
+def test_rise_time_fails():
+    time = np.linspace(0, 5 * NS, 200)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        measure.rise_time(time, np.full(200, 0.005), 0, minimum=0.01)
+    with pytest.raises(MeasureError, match="too short"):
+        measure.rise_time(time[:12], np.full(12, 0.3), 0, minimum=0.01)
+
+
+@pytest.mark.parametrize("initial, final", [(0.0, 0.6), (1.2, 0.7)])
+def test_settle_time_both_directions(initial, final):
+    time = grid(2 * NS)
+    delay, constant = 0.2 * NS, 0.15 * NS
+    wave = np.where(
+        time < delay, initial, final + (initial - final) * np.exp(-np.clip(time - delay, 0, None) / constant)
+    )
+    settle = measure.settle_time(time, wave, 0.1 * NS)
+    assert settle == pytest.approx(delay + constant * math.log(10), abs=0.5 * PS)
+
+
+def test_settle_time_fails_without_step():
+    time = grid(0.5 * NS)
+    with pytest.raises(MeasureError, match="does not step"):
+        measure.settle_time(time, np.full(len(time), 0.8), 0)
+
+
+def test_relative_movement():
+    assert measure.relative_movement([0.9, 1.1, 1.0]) == pytest.approx(0.2)
+    assert measure.relative_movement([-3e-3, -3.3e-3, -2.7e-3]) == pytest.approx(0.2)
+    with pytest.raises(MeasureError, match="mean is zero"):
+        measure.relative_movement([-1.0, 1.0])
+
+
+def test_decay_db():
+    time = grid(1 * NS)
+    ring = 0.1 * np.exp(-time / (0.25 * NS)) * np.sin(2 * np.pi * 100e9 * time)
+    expected = 20 * math.log10(math.e) * 0.75 * NS / (0.25 * NS)
+    assert measure.decay_db(time, 0.5 + ring) == pytest.approx(expected, abs=0.1)
+    assert measure.decay_db(time, 0.5 + ring[::-1]) < -20
+
+
+@pytest.mark.parametrize("values", [[1.5, 2.5], [2.5, 1.5]])
+def test_worst_both_orders(values):
+    low, high = values.index(1.5), values.index(2.5)
+    assert measure.worst(values, "min") == (1.5, low)
+    assert measure.worst(values, "max") == (2.5, high)
+
+
+def test_plateaus():
+    time = grid(1.5 * NS)
+    control = staircase(time, [0.2, 0.7, 1.2], 0.5 * NS)
+    control[(time > 0.3 * NS) & (time < 0.31 * NS)] += 0.05
+    segments = measure.plateaus(time, control, 1e-3, 0.1 * NS)
+    assert [round(level, 4) for _, _, level in segments] == [0.2, 0.2, 0.7, 1.2]
+    assert segments[2][0] == pytest.approx(0.51 * NS, abs=0.2 * PS)
+    assert segments[2][1] == pytest.approx(1.0 * NS, abs=0.2 * PS)
+    assert segments[3][1] == 1.5 * NS
+    assert len(measure.plateaus(time, control, 1e-3, 0.25 * NS)) == 3
+
+
+def tran_record(path, amplitude_late=0.15):
+    time = grid(2 * NS, seed=2)
+    phase = 2 * np.pi * F1 * time + 0.4
+    amplitude = np.where(time < 1 * NS, 0.15, amplitude_late)
+    vout = amplitude * np.sin(2 * phase + 0.2) + 0.0015 * np.sin(phase)
+    write_table(path / "tran.dat", {"time": time, "vbase": 0.3 * np.sin(phase), "vout": vout})
+
+
+def test_post_tran(tmp_path, capsys):
+    tran_record(tmp_path)
+    code, figures, _ = run_post(capsys, "tran", tmp_path)
+    assert code == 0
+    assert figures["f_out_ghz"] == pytest.approx(2 * F1 / 1e9, abs=1e-3)
+    assert figures["h2_dbm"] == pytest.approx(dbm_of(0.15), abs=0.05)
+    assert figures["h1_rejection_db"] == pytest.approx(40.0, abs=0.05)
+    assert figures["drift_db"] < 0.01
+
+
+def test_post_spur_with_drift(tmp_path, capsys):
+    tran_record(tmp_path, amplitude_late=0.16)
+    code, figures, _ = run_post(capsys, "spur", tmp_path)
+    assert code == 0
+    assert figures["drift_db"] == pytest.approx(20 * math.log10(0.16 / 0.15), abs=0.02)
+
+
+def tail_record(path, levels, frequencies, amplitudes, drift, hold=0.4 * NS, seed=3):
+    time = grid(len(levels) * hold, seed)
+    out = staircase(time, frequencies, hold)
+    phase = phase_of(time, out / 2)
+    amplitude = staircase(time, amplitudes, hold)
+    write_table(
+        path,
+        {
+            "time": time,
+            "vbase": 0.3 * np.sin(phase),
+            "vout": amplitude * np.sin(2 * phase) + 0.002 * np.sin(phase),
+            "itail": 3e-3 * (1 + 0.05 * np.sin(2 * phase) + drift * (time % hold) / hold),
+            "vtune": staircase(time, levels, hold),
+        },
+    )
+
+
+def window_drift(drift, out, hold=0.4 * NS, window=0.25 * NS):
+    # the 5% second-harmonic ripple averages out over whole periods, so only the drift across the window's period means is left
+    period = 2 / out
+    count = math.floor(window / period)
+    mean = 1 + drift * (1 - window / 2 / hold)
+    return 100 * drift * (count - 1) * period / hold / mean
+
+
+def band_frequency(code, level):
+    return 118.6e9 + 0.75e9 * code + (4.0e9 - 0.1e9 * code) * (level - 0.2)
+
+
+def band_records(path, codes=range(8), levels=(0.2, 0.7, 1.2)):
+    for code in codes:
+        frequencies = [band_frequency(code, level) for level in levels]
+        drift = 0.001 * (code + 1)
+        tail_record(path / f"band_c{code}.dat", levels, frequencies, [0.15] * 3, drift, seed=code)
+
+
+def test_post_band(tmp_path, capsys):
+    band_records(tmp_path)
+    code, figures, _ = run_post(capsys, "band", tmp_path)
+    assert code == 0
+    assert figures["f_c3_v200_ghz"] == pytest.approx(120.85, abs=1e-3)
+    assert figures["f_c7_v1200_ghz"] == pytest.approx(127.15, abs=1e-3)
+    assert figures["f_mid_ghz"] == pytest.approx(123.4, abs=1e-3)
+    assert figures["span_min_pct"] == pytest.approx(3.3 / 125.5 * 100, abs=1e-3)
+    assert figures["step_max_pct"] == pytest.approx(0.7 / 120.6 * 100, abs=1e-3)
+    assert figures["cover_mhz"] == pytest.approx(1150.0, abs=0.5)
+    assert figures["code"] == 3
+    assert figures["tail_move_pct"] == pytest.approx(window_drift(0.008, 123.85e9), rel=0.02)
+
+
+def test_post_band_fails_on_missing_code(tmp_path, capsys):
+    band_records(tmp_path, codes=range(7))
+    code, figures, error = run_post(capsys, "band", tmp_path)
+    assert code == 1 and not figures
+    assert "band_c7.dat" in error
+
+
+def test_post_band_fails_on_wrong_level(tmp_path, capsys):
+    band_records(tmp_path, levels=(0.2, 0.45, 1.2))
+    code, figures, error = run_post(capsys, "band", tmp_path)
+    assert code == 1 and not figures
+    assert "0.4500 V" in error
+
+
+TUNING_LEVELS = [round(0.2 + 0.1 * index, 1) for index in range(11)]
+TUNING_AMPLITUDES = [0.20, 0.21, 0.22, 0.23, 0.24, 0.25, 0.26, 0.25, 0.24, 0.23, 0.22]
+
+
+def test_post_tuning(tmp_path, capsys):
+    frequencies = [120.0, 120.5, 121.0, 121.5, 121.8, 122.2, 122.6, 122.9, 123.3, 123.7, 124.0]
+    tail_record(
+        tmp_path / "tuning.dat", TUNING_LEVELS, [f * 1e9 for f in frequencies], TUNING_AMPLITUDES, 0.002, 0.35 * NS
+    )
+    code, figures, _ = run_post(capsys, "tuning", tmp_path)
+    assert code == 0
+    low_edge = (dbm_of(0.24) + dbm_of(0.25)) / 2
+    assert figures["f_v600_ghz"] == pytest.approx(121.8, abs=1e-3)
+    assert figures["p_v800_dbm"] == pytest.approx(dbm_of(0.26), abs=0.05)
+    assert figures["rise_min_mhz"] == pytest.approx(300.0, abs=0.5)
+    assert figures["kv_ratio"] == pytest.approx(500 / 300, abs=1e-3)
+    assert figures["p_min_dbm"] == pytest.approx(low_edge, abs=0.05)
+    assert figures["p_var_db"] == pytest.approx(dbm_of(0.26) - low_edge, abs=0.05)
+    assert figures["tail_move_pct"] == pytest.approx(window_drift(0.002, 120.0e9, 0.35 * NS), rel=0.02)
+
+
+def test_post_tuning_not_rising(tmp_path, capsys):
+    frequencies = [120.0, 120.6, 121.2, 121.8, 122.4, 122.2, 122.8, 123.4, 124.0, 124.6, 125.2]
+    tail_record(
+        tmp_path / "tuning.dat", TUNING_LEVELS, [f * 1e9 for f in frequencies], TUNING_AMPLITUDES, 0.002, 0.35 * NS
+    )
+    code, figures, _ = run_post(capsys, "tuning", tmp_path)
+    assert code == 0
+    assert figures["kv_ratio"] == 1e9
+    assert figures["rise_min_mhz"] == pytest.approx(-200.0, abs=0.5)
+
+
+def test_post_tuning_fails_outside_band(tmp_path, capsys):
+    frequencies = [118.0 + 0.3 * index for index in range(11)]
+    tail_record(
+        tmp_path / "tuning.dat", TUNING_LEVELS, [f * 1e9 for f in frequencies], TUNING_AMPLITUDES, 0.002, 0.35 * NS
+    )
+    code, figures, error = run_post(capsys, "tuning", tmp_path)
+    assert code == 1 and not figures
+    assert "not 122.0 to 123.0 GHz" in error
+
+
+def startup_record(path, base=0.25, out=0.12, growth_ns=1.0, name="startup_v0.2.dat"):
+    time = grid(3 * NS, seed=4)
+    ramp = np.clip((time - 0.1 * NS) / (0.1 * NS), 0, 1)
+    growth = 1 / (1 + np.exp(-(time - growth_ns * NS) / (0.1 * NS)))
+    phase = 2 * np.pi * F1 * time
+    after = np.clip(time - 0.1 * NS, 0, None)
+    write_table(
+        path / name,
+        {
+            "time": time,
+            "vdd": 1.2 * ramp,
+            "vout": growth * (out * np.sin(2 * phase) + 0.01 * out * np.sin(phase)),
+            "vb1": 0.9 + base * growth * np.sin(phase),
+            "vb2": 0.9 - base * growth * np.sin(phase),
+            "vbias": 0.6 * (1 - np.exp(-after / (0.2 * NS))),
+            "gate_tail": 0.7 + 0.5 * np.exp(-after / (0.15 * NS)),
+        },
+    )
+
+
+def test_post_startup(tmp_path, capsys):
+    startup_record(tmp_path)
+    code, figures, _ = run_post(capsys, "startup", tmp_path)
+    assert code == 0
+    assert figures["t90_ns"] == pytest.approx(1 + 0.1 * math.log(9) - 0.101, abs=0.015)
+    assert figures["vbias_t90_ns"] == pytest.approx(0.2 * math.log(10), abs=1e-3)
+    assert figures["gate_tail_t90_ns"] == pytest.approx(0.15 * math.log(10), abs=1e-3)
+    assert figures["h1_rejection_db"] == pytest.approx(40.0, abs=0.05)
+    assert figures["base_phase_error_deg"] == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.4), (1.4, 1.0)])
+def test_post_startup_takes_the_slower_run(tmp_path, capsys, first, second):
+    startup_record(tmp_path, growth_ns=first, name="startup_v0.2.dat")
+    startup_record(tmp_path, growth_ns=second, name="startup_v1.2.dat")
+    code, figures, _ = run_post(capsys, "startup", tmp_path)
+    assert code == 0
+    assert figures["t90_ns"] == pytest.approx(1.4 + 0.1 * math.log(9) - 0.101, abs=0.015)
+    assert figures["t90_ns_v0.2"] == pytest.approx(first + 0.1 * math.log(9) - 0.101, abs=0.015)
+
+
+def test_post_startup_in_phase_bases(tmp_path, capsys):
+    time = grid(3 * NS, seed=4)
+    phase = 2 * np.pi * F1 * time
+    growth = 1 / (1 + np.exp(-(time - 1 * NS) / (0.1 * NS)))
+    write_table(
+        tmp_path / "startup_v0.2.dat",
+        {
+            "time": time,
+            "vdd": 1.2 * np.clip((time - 0.1 * NS) / (0.1 * NS), 0, 1),
+            "vout": growth * 0.12 * np.sin(phase),
+            "vb1": 0.9 + 0.25 * growth * np.sin(phase),
+            "vb2": 0.9 + 0.2 * growth * np.sin(phase + 0.1),
+        },
+    )
+    code, figures, _ = run_post(capsys, "startup", tmp_path)
+    assert code == 0
+    assert figures["base_phase_error_deg"] == pytest.approx(180 - math.degrees(0.1), abs=0.2)
+    assert figures["h1_rejection_db"] < -30
+
+
+@pytest.mark.parametrize("base, out", [(0.002, 0.002), (0.0, 0.0)])
+def test_post_startup_fails_without_oscillation(tmp_path, capsys, base, out):
+    startup_record(tmp_path, base, out)
+    code, figures, error = run_post(capsys, "startup", tmp_path)
+    assert code == 1 and not figures
+    assert "no oscillation" in error
+
+
+def test_post_startup_fails_without_files(tmp_path, capsys):
+    code, figures, error = run_post(capsys, "startup", tmp_path)
+    assert code == 1 and not figures
+    assert "no startup_*.dat" in error
+
+
+def test_post_pair(tmp_path, capsys):
+    time = grid(1 * NS, seed=5)
+    for name, constant in (("tail", 0.25 * NS), ("bias", 0.5 * NS)):
+        ring = 0.1 * np.exp(-time / constant) * np.sin(2 * np.pi * 100e9 * time)
+        write_table(tmp_path / f"pair_{name}.dat", {"time": time, "vkick": 0.5 + ring})
+    code, figures, _ = run_post(capsys, "pair", tmp_path)
+    assert code == 0
+    assert figures["decay_db_tail"] == pytest.approx(26.06, abs=0.1)
+    assert figures["decay_db_bias"] == pytest.approx(13.03, abs=0.1)
+    assert figures["decay_db"] == figures["decay_db_bias"]
+
+
+def test_post_pair_fails_without_files(tmp_path, capsys):
+    code, figures, error = run_post(capsys, "pair", tmp_path)
+    assert code == 1 and not figures
+    assert "no pair_*.dat" in error
+
+
+def test_cli_directory(tmp_path):
+    tran_record(tmp_path)
+    script = str(TOOLS / "post.py")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, script, "tran"], capture_output=True, text=True, env=environment)
+    assert result.returncode == 0
+    assert result.stdout.startswith("f_out_ghz = 122.6")
+
+    environment.pop("SIGNOFF_DIR")
+    result = subprocess.run([sys.executable, script, "tran"], capture_output=True, text=True, env=environment)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+    (tmp_path / "tran.dat").write_text("time vbase vout\n0 1 2\n1e-13 2 3\n2e-13 3\n")
+    result = subprocess.run([sys.executable, script, "tran", tmp_path], capture_output=True, text=True)
+    assert result.returncode == 1 and result.stdout == ""
+    assert "tran.dat line 4" in result.stderr
+
+
+@pytest.mark.parametrize("quality", [6.0, 12.0])
+def test_ring_quality(quality):
+    time = grid(0.4 * NS, seed=6)
+    ring = np.exp(-np.pi * F1 * time / quality) * np.sin(2 * np.pi * F1 * time)
+    found, fundamental = measure.ring_quality(time, ring)
+    assert found == pytest.approx(quality, rel=0.03)
+    assert fundamental == pytest.approx(F1, rel=5e-3)
+
+
+def test_ring_quality_fails_on_growth():
+    time = grid(0.4 * NS, seed=6)
+    ring = np.exp(np.pi * F1 * time / 10) * np.sin(2 * np.pi * F1 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_quality(time, ring)
+
+
+def test_period_means_reject_ripple_and_keep_drift():
+    time = grid(0.2 * NS, seed=7)
+    values = 1e-3 * (1 + 0.1 * np.sin(2 * np.pi * 2 * F1 * time)) + 1e5 * time
+    means = measure.period_means(time, values, F1)
+    period = 1 / F1
+    assert np.diff(means) == pytest.approx(np.full(len(means) - 1, 1e5 * period), rel=0.01)

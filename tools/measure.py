@@ -1,0 +1,325 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns, minimum=2):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    header_line, names = lines[0]
+    if _is_number(names[0]):
+        raise MeasureError(f"{path}: no header line (write the file with wr_vecnames set)")
+    if names[0] != "time":
+        raise MeasureError(f"{path}: first column is {names[0]}, expected time")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column name in header")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing column {', '.join(missing)} (header has {' '.join(names)})")
+
+    width = len(names)
+    rows = lines[1:]
+    for number, fields in rows:
+        if len(fields) != width:
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {width}")
+    if len(rows) < minimum:
+        raise MeasureError(f"{path}: {len(rows)} samples, need at least {minimum}")
+
+    try:
+        data = np.array([fields for _, fields in rows], dtype=float)
+    except ValueError:
+        for number, fields in rows:
+            for field in fields:
+                if not _is_number(field):
+                    raise MeasureError(f"{path} line {number}: {field} is not a number") from None
+        raise
+    finite = np.isfinite(data).all(axis=1)
+    if not finite.all():
+        number = rows[int(np.argmin(finite))][0]
+        raise MeasureError(f"{path} line {number}: value is nan or infinite")
+
+    steps = np.diff(data[:, 0])
+    if (steps <= 0).any():
+        number = rows[int(np.argmax(steps <= 0)) + 1][0]
+        raise MeasureError(f"{path} line {number}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _window(t, start, stop):
+    start = t[0] if start is None else start
+    stop = t[-1] if stop is None else stop
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(
+            f"window {start:.6g} to {stop:.6g} s lies outside the record {t[0]:.6g} to {t[-1]:.6g} s"
+        )
+    if not stop > start:
+        raise MeasureError(f"empty window {start:.6g} to {stop:.6g} s")
+    return start, stop
+
+
+def _span(t, v, start, stop):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start, stop = _window(t, start, stop)
+    first = np.searchsorted(t, start, "left")
+    last = np.searchsorted(t, stop, "right")
+    if last - first < 2:
+        raise MeasureError(f"fewer than 2 samples between {start:.6g} and {stop:.6g} s")
+    return t[first:last], v[first:last]
+
+
+def _mean(t, v):
+    return np.trapezoid(v, t) / (t[-1] - t[0])
+
+
+def crossings(t, v, level, edge):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    before, after = v[:-1], v[1:]
+    if edge == "rise":
+        found = (before < level) & (after >= level)
+    elif edge == "fall":
+        found = (before > level) & (after <= level)
+    else:
+        raise ValueError(f"edge must be rise or fall, not {edge}")
+    index = np.nonzero(found)[0]
+    share = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def frequency(t, v, start=None, stop=None, cycles=5):
+    t, v = _span(t, v, start, stop)
+    times = crossings(t, v, _mean(t, v), "rise")
+    if len(times) < cycles + 1:
+        raise MeasureError(
+            f"{len(times)} rising crossings between {t[0]:.6g} and {t[-1]:.6g} s, need {cycles + 1}"
+        )
+    return (len(times) - 1) / (times[-1] - times[0])
+
+
+def phasor(t, v, fundamental, harmonic, start=None, stop=None):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (isinstance(harmonic, (int, np.integer)) and harmonic >= 1):
+        raise ValueError(f"harmonic must be a positive integer, not {harmonic}")
+    if not fundamental > 0:
+        raise MeasureError(f"fundamental {fundamental} Hz is not positive")
+    start, stop = _window(t, start, stop)
+    period = 1.0 / fundamental
+    # Add 1e-9 so that a window of exactly n periods is not rounded down to n - 1.
+    periods = math.floor((stop - start) / period + 1e-9)
+    if periods < 3:
+        raise MeasureError(
+            f"window {start:.6g} to {stop:.6g} s holds {periods} whole periods, need 3"
+        )
+    points = 64 * harmonic * periods
+    step = periods * period / points
+    grid = stop - periods * period + step * np.arange(points)
+    samples = np.interp(grid, t, v)
+    turns = harmonic * periods * np.arange(points) / points
+    return 2.0 * np.dot(samples, np.exp(-2j * np.pi * turns)) / points
+
+
+def harmonic_amplitude(t, v, fundamental, harmonic, start=None, stop=None):
+    return float(abs(phasor(t, v, fundamental, harmonic, start, stop)))
+
+
+def dbm(amplitude, resistance=50.0):
+    if not amplitude > 0:
+        raise MeasureError(f"amplitude {amplitude} V has no power in dBm")
+    return 10.0 * math.log10(amplitude**2 / (2.0 * resistance) / 1e-3)
+
+
+def envelope(t, v, fundamental):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    period = 1.0 / fundamental
+    count = math.floor((t[-1] - t[0]) / period)
+    if count < 1:
+        raise MeasureError("record is shorter than one period")
+    edges = t[0] + period * np.arange(count + 1)
+    index = np.searchsorted(t, edges)
+    if (np.diff(index) < 2).any():
+        raise MeasureError("fewer than 2 samples in a period")
+    head = v[: index[-1]]
+    swing = np.maximum.reduceat(head, index[:-1]) - np.minimum.reduceat(head, index[:-1])
+    return edges[:-1] + period / 2, swing
+
+
+def _final(values):
+    count = max(math.ceil(0.1 * len(values)), 5)
+    return float(np.mean(values[-count:])), count
+
+
+def rise_time(t, envelope_values, start, fraction=0.9, minimum=0.0):
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(envelope_values, dtype=float)
+    final, count = _final(values)
+    if len(values) < 4 * count:
+        raise MeasureError(f"envelope has {len(values)} periods, too short to find a final value")
+    if not final > minimum:
+        raise MeasureError(f"no oscillation, final envelope {final:.4g} is below {minimum:.4g}")
+    threshold = fraction * final
+    first = np.searchsorted(t, start, "left")
+    if first >= len(t):
+        raise MeasureError(f"start {start:.6g} s is after the envelope ends")
+    below = np.nonzero(values[first:] < threshold)[0]
+    if below.size == 0:
+        return float(t[first])
+    last = first + below[-1]
+    if last == len(values) - 1:
+        raise MeasureError("envelope ends below its threshold")
+    share = (threshold - values[last]) / (values[last + 1] - values[last])
+    return float(t[last] + share * (t[last + 1] - t[last]))
+
+
+def settle_time(t, v, start, fraction=0.9):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    _window(t, start, None)
+    initial = float(np.interp(start, t, v))
+    tail = t >= t[-1] - 0.1 * (t[-1] - t[0])
+    final = _mean(t[tail], v[tail])
+    step = final - initial
+    if abs(step) <= 1e-6 * max(abs(initial), abs(final)):
+        raise MeasureError(f"node does not step (from {initial:.6g} to {final:.6g})")
+    threshold = initial + fraction * step
+    first = np.searchsorted(t, start, "left")
+    short = (v[first:] < threshold) if step > 0 else (v[first:] > threshold)
+    outside = np.nonzero(short)[0]
+    if outside.size == 0:
+        return float(t[first])
+    last = first + outside[-1]
+    if last == len(v) - 1:
+        raise MeasureError("node ends short of its threshold")
+    share = (threshold - v[last]) / (v[last + 1] - v[last])
+    return float(t[last] + share * (t[last + 1] - t[last]))
+
+
+def relative_movement(v):
+    v = np.asarray(v, dtype=float)
+    if v.size == 0:
+        raise MeasureError("no samples for movement")
+    mean = float(np.mean(v))
+    if mean == 0:
+        raise MeasureError("mean is zero, movement has no reference")
+    return float((v.max() - v.min()) / abs(mean))
+
+
+def period_means(t, v, fundamental, start=None, stop=None):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start, stop = _window(t, start, stop)
+    period = 1.0 / fundamental
+    count = math.floor((stop - start) / period + 1e-9)
+    if count < 2:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s holds {count} whole periods, need 2")
+    edges = stop - period * np.arange(count, -1, -1)
+    means = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        grid = np.linspace(begin, end, 65)
+        means.append(_mean(grid, np.interp(grid, t, v)))
+    return np.array(means)
+
+
+def ring_quality(t, v, start=None, stop=None):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start, stop = _window(t, start, stop)
+    inside = (t >= start) & (t <= stop)
+    # Cross at the settled level of the last quarter, because the mean of a decaying ring is pulled towards its start.
+    settled = t >= stop - (stop - start) / 4
+    times = crossings(t[inside], v[inside], _mean(t[settled], v[settled]), "rise")
+    if len(times) < 6:
+        raise MeasureError(f"{len(times)} rising crossings in the ring-down, need 6")
+    fundamental = (len(times) - 1) / (times[-1] - times[0])
+    middles, swing = envelope(t[inside], v[inside], fundamental)
+    if len(swing) < 4 or (swing <= 0).any():
+        raise MeasureError("ring-down envelope is too short or touches zero")
+    slope = np.polyfit(middles, np.log(swing), 1)[0]
+    if not slope < 0:
+        raise MeasureError(f"ring-down does not decay (log slope {slope:.4g} per second)")
+    return float(-math.pi * fundamental / slope), float(fundamental)
+
+
+def decay_db(t, v, start=None, stop=None):
+    t = np.asarray(t, dtype=float)
+    start, stop = _window(t, start, stop)
+    quarter = (stop - start) / 4
+    head_time, head = _span(t, v, start, start + quarter)
+    tail_time, tail = _span(t, v, stop - quarter, stop)
+    final = _mean(tail_time, tail)
+    kick = float(np.max(np.abs(head - final)))
+    residue = float(np.max(np.abs(tail - final)))
+    if kick == 0:
+        raise MeasureError("node does not move in the first quarter")
+    if residue == 0:
+        raise MeasureError("node is exactly flat in the last quarter")
+    return 20.0 * math.log10(kick / residue)
+
+
+def worst(values, kind):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to compare")
+    if not np.isfinite(values).all():
+        raise MeasureError("value is nan or infinite")
+    if kind == "min":
+        index = int(np.argmin(values))
+    elif kind == "max":
+        index = int(np.argmax(values))
+    else:
+        raise ValueError(f"kind must be min or max, not {kind}")
+    return float(values[index]), index
+
+
+def _run_end(values, begin, tolerance):
+    anchor = values[begin]
+    position = begin + 1
+    size = 64
+    while position < len(values):
+        chunk = values[position : position + size]
+        outside = np.nonzero(np.abs(chunk - anchor) > tolerance)[0]
+        if outside.size:
+            return position + int(outside[0])
+        position += size
+        size *= 2
+    return len(values)
+
+
+def plateaus(t, control, tolerance=1e-3, minimum=1e-10):
+    t = np.asarray(t, dtype=float)
+    control = np.asarray(control, dtype=float)
+    segments = []
+    begin = 0
+    while begin < len(control):
+        end = _run_end(control, begin, tolerance)
+        if t[end - 1] - t[begin] >= minimum:
+            level = float(np.mean(control[begin:end]))
+            segments.append((float(t[begin]), float(t[end - 1]), level))
+        begin = end
+    return segments

@@ -1,0 +1,316 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+from measure import MeasureError
+
+BAND_CODES = 8
+BAND_LEVELS_MV = (200, 700, 1200)
+TUNING_LEVELS_MV = tuple(range(200, 1201, 100))
+TUNING_STEP_V = 0.1
+BAND_LOW_HZ = 122.0e9
+BAND_HIGH_HZ = 123.0e9
+TAIL_COLUMNS = ("time", "vbase", "vout", "itail", "vtune")
+STARTUP_COLUMNS = ("time", "vdd", "vout", "vb1", "vb2")
+# Print this kv ratio when the tuning curve does not rise at every step, so a limit check fails instead of the run.
+KV_RATIO_NOT_RISING = 1e9
+MINIMUM_SWING_V = 0.01
+MINIMUM_BASE_SWING_V = 0.1
+
+
+def _ghz(hertz):
+    return hertz / 1e9
+
+
+def _mhz(hertz):
+    return hertz / 1e6
+
+
+def _stepped_record(path):
+    return measure.read_table(path, TAIL_COLUMNS)
+
+
+def _windows(table, levels_mv, window, path):
+    found = {}
+    for start, stop, level in measure.plateaus(table["time"], table["vtune"], 1e-3, window):
+        level_mv = int(round(level * 10)) * 100
+        if level_mv not in levels_mv:
+            raise MeasureError(f"{path.name}: vtune plateau at {level:.4f} V is not one of the expected levels")
+        if level_mv in found:
+            raise MeasureError(f"{path.name}: two vtune plateaus at {level_mv} mV")
+        found[level_mv] = (stop - window, stop)
+    missing = [str(level_mv) for level_mv in levels_mv if level_mv not in found]
+    if missing:
+        raise MeasureError(
+            f"{path.name}: no vtune plateau of at least {window * 1e9:.3g} ns at {', '.join(missing)} mV"
+        )
+    return [(level_mv, *found[level_mv]) for level_mv in levels_mv]
+
+
+def _tail_move(table, fundamental, start, stop):
+    # Average over whole periods first, because the tail carries the second harmonic of the pair's emitters.
+    means = measure.period_means(table["time"], table["itail"], fundamental, start, stop)
+    return 100.0 * measure.relative_movement(means)
+
+
+def _oscillating(time, vbase):
+    swing = float(np.max(vbase) - np.min(vbase))
+    if swing < MINIMUM_BASE_SWING_V:
+        raise MeasureError(f"no oscillation, vbase swings {swing:.4g} V peak to peak")
+
+
+def tran(directory, options):
+    table = measure.read_table(directory / "tran.dat", ("time", "vbase", "vout"))
+    time, vout = table["time"], table["vout"]
+    _oscillating(time, table["vbase"])
+    try:
+        fundamental = measure.frequency(time, table["vbase"])
+    except MeasureError as error:
+        raise MeasureError(f"vbase: {error}") from None
+    first = measure.dbm(measure.harmonic_amplitude(time, vout, fundamental, 1))
+    second = measure.dbm(measure.harmonic_amplitude(time, vout, fundamental, 2))
+    middle = (time[0] + time[-1]) / 2
+    early = measure.dbm(measure.harmonic_amplitude(time, vout, fundamental, 2, stop=middle))
+    late = measure.dbm(measure.harmonic_amplitude(time, vout, fundamental, 2, start=middle))
+    return [
+        ("f_out_ghz", _ghz(2 * fundamental)),
+        ("h2_dbm", second),
+        ("h1_rejection_db", second - first),
+        ("drift_db", abs(late - early)),
+    ]
+
+
+def band(directory, options):
+    window = options.window_ns * 1e-9
+    out = {}
+    moves = []
+    for code in range(BAND_CODES):
+        path = directory / f"band_c{code}.dat"
+        table = _stepped_record(path)
+        for level_mv, start, stop in _windows(table, BAND_LEVELS_MV, window, path):
+            try:
+                inside = (table["time"] >= start) & (table["time"] <= stop)
+                _oscillating(table["time"][inside], table["vbase"][inside])
+                fundamental = measure.frequency(table["time"], table["vbase"], start, stop)
+                out[code, level_mv] = 2 * fundamental
+                moves.append(_tail_move(table, fundamental, start, stop))
+            except MeasureError as error:
+                raise MeasureError(f"{path.name} at {level_mv} mV: {error}") from None
+
+    low, middle, high = BAND_LEVELS_MV
+    spans = [(out[code, high] - out[code, low]) / out[code, middle] * 100 for code in range(BAND_CODES)]
+    steps = [
+        abs(out[code + 1, middle] - out[code, middle]) / out[code, middle] * 100
+        for code in range(BAND_CODES - 1)
+    ]
+    margins = [
+        min(_mhz(BAND_LOW_HZ - out[code, low]), _mhz(out[code, high] - BAND_HIGH_HZ))
+        for code in range(BAND_CODES)
+    ]
+    cover, best = measure.worst(margins, "max")
+    figures = [
+        ("span_min_pct", measure.worst(spans, "min")[0]),
+        ("step_max_pct", measure.worst(steps, "max")[0]),
+        ("cover_mhz", cover),
+        ("code", best),
+        ("f_mid_ghz", _ghz(out[4, middle])),
+        ("tail_move_pct", measure.worst(moves, "max")[0]),
+    ]
+    for code in range(BAND_CODES):
+        for level_mv in BAND_LEVELS_MV:
+            figures.append((f"f_c{code}_v{level_mv}_ghz", _ghz(out[code, level_mv])))
+    return figures
+
+
+def _band_powers(out, power):
+    inside = [p for f, p in zip(out, power) if BAND_LOW_HZ <= f <= BAND_HIGH_HZ]
+    for index in range(len(out) - 1):
+        for edge in (BAND_LOW_HZ, BAND_HIGH_HZ):
+            below, above = out[index] - edge, out[index + 1] - edge
+            if below * above < 0:
+                share = below / (below - above)
+                inside.append(power[index] + share * (power[index + 1] - power[index]))
+    return inside
+
+
+def tuning(directory, options):
+    window = options.window_ns * 1e-9
+    path = directory / "tuning.dat"
+    table = _stepped_record(path)
+    time = table["time"]
+    out, power, moves = [], [], []
+    for level_mv, start, stop in _windows(table, TUNING_LEVELS_MV, window, path):
+        try:
+            inside = (time >= start) & (time <= stop)
+            _oscillating(time[inside], table["vbase"][inside])
+            fundamental = measure.frequency(time, table["vbase"], start, stop)
+            second = measure.harmonic_amplitude(time, table["vout"], fundamental, 2, start, stop)
+            out.append(2 * fundamental)
+            power.append(measure.dbm(second))
+            moves.append(_tail_move(table, fundamental, start, stop))
+        except MeasureError as error:
+            raise MeasureError(f"{path.name} at {level_mv} mV: {error}") from None
+
+    if min(out) > BAND_LOW_HZ or max(out) < BAND_HIGH_HZ:
+        raise MeasureError(
+            f"tuning covers {_ghz(min(out)):.4f} to {_ghz(max(out)):.4f} GHz, "
+            f"not {_ghz(BAND_LOW_HZ):.1f} to {_ghz(BAND_HIGH_HZ):.1f} GHz"
+        )
+    rises = np.diff(out)
+    gains = rises / TUNING_STEP_V
+    if (gains <= 0).any():
+        ratio = KV_RATIO_NOT_RISING
+    else:
+        ratio = gains.max() / gains.min()
+    inside = _band_powers(out, power)
+    figures = [
+        ("rise_min_mhz", _mhz(measure.worst(rises, "min")[0])),
+        ("kv_ratio", ratio),
+        ("p_min_dbm", min(inside)),
+        ("p_var_db", max(inside) - min(inside)),
+        ("tail_move_pct", measure.worst(moves, "max")[0]),
+    ]
+    for level_mv, frequency_hz, level_power in zip(TUNING_LEVELS_MV, out, power):
+        figures.append((f"f_v{level_mv}_ghz", _ghz(frequency_hz)))
+        figures.append((f"p_v{level_mv}_dbm", level_power))
+    return figures
+
+
+def _startup_record(path):
+    table = measure.read_table(path, STARTUP_COLUMNS)
+    time, vdd, vout = table["time"], table["vdd"], table["vout"]
+    supply = vdd[-1]
+    if not supply > 0:
+        raise MeasureError(f"vdd ends at {supply:.4g} V")
+    if vdd[0] > 0.01 * supply:
+        begin = time[0]
+    else:
+        begin = measure.crossings(time, vdd, 0.01 * supply, "rise")[0]
+
+    tail = time[-1] - 0.2 * (time[-1] - time[0])
+    try:
+        fundamental = measure.frequency(time, table["vb1"] - table["vb2"], start=tail)
+    except MeasureError as error:
+        raise MeasureError(f"no oscillation on vb1 - vb2 ({error})") from None
+    middles, swing = measure.envelope(time, vout, fundamental)
+    try:
+        rise = measure.rise_time(middles, swing, begin, 0.9, minimum=MINIMUM_SWING_V)
+    except MeasureError as error:
+        raise MeasureError(f"vout: {error}") from None
+
+    first = measure.harmonic_amplitude(time, vout, fundamental, 1, start=tail)
+    second = measure.harmonic_amplitude(time, vout, fundamental, 2, start=tail)
+    base1 = measure.phasor(time, table["vb1"], fundamental, 1, start=tail)
+    base2 = measure.phasor(time, table["vb2"], fundamental, 1, start=tail)
+    if base1 == 0 or base2 == 0:
+        raise MeasureError("vb1 or vb2 has no component at the fundamental")
+    phase = math.degrees(np.angle(base1 / base2)) % 360.0
+
+    figures = {
+        "t90_ns": (rise - begin) * 1e9,
+        "h1_rejection_db": measure.dbm(second) - measure.dbm(first),
+        "base_phase_error_deg": abs(phase - 180.0),
+    }
+    for name in table:
+        if name not in STARTUP_COLUMNS:
+            try:
+                settle = measure.settle_time(time, table[name], begin, 0.9)
+            except MeasureError as error:
+                raise MeasureError(f"{name}: {error}") from None
+            figures[f"{name}_t90_ns"] = (settle - begin) * 1e9
+    return figures
+
+
+def startup(directory, options):
+    paths = sorted(directory.glob("startup_*.dat"))
+    if not paths:
+        raise MeasureError(f"no startup_*.dat files in {directory}")
+    records = {}
+    for path in paths:
+        try:
+            records[path.stem[len("startup_"):]] = _startup_record(path)
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}: {error}") from None
+    names = list(next(iter(records.values())))
+    figures = []
+    for name in names:
+        kind = "min" if name == "h1_rejection_db" else "max"
+        values = []
+        for label, record in records.items():
+            if name not in record:
+                raise MeasureError(f"startup_{label}.dat has no {name}")
+            values.append(record[name])
+        figures.append((name, measure.worst(values, kind)[0]))
+    for label, record in records.items():
+        figures.append((f"t90_ns_{label}", record["t90_ns"]))
+    return figures
+
+
+def pair(directory, options):
+    paths = sorted(directory.glob("pair_*.dat"))
+    if not paths:
+        raise MeasureError(f"no pair_*.dat files in {directory}")
+    figures = []
+    decays = []
+    for path in paths:
+        table = measure.read_table(path, ("time", "vkick"))
+        try:
+            decay = measure.decay_db(table["time"], table["vkick"])
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}: {error}") from None
+        decays.append(decay)
+        figures.append((f"decay_db_{path.stem[len('pair_'):]}", decay))
+    return [("decay_db", measure.worst(decays, "min")[0])] + figures
+
+
+BENCHES = {
+    "tran": tran,
+    "spur": tran,
+    "band": band,
+    "tuning": tuning,
+    "startup": startup,
+    "pair": pair,
+}
+
+
+def _format(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.4f}"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="post.py", description="Turn bench waveform files into figures.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("directory", nargs="?", help="directory holding the waveform files (default $SIGNOFF_DIR)")
+    parser.add_argument("--window-ns", type=float, default=0.25, help="reading window at the end of each vtune plateau")
+    options = parser.parse_args(arguments)
+
+    directory = options.directory or os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print("post.py: give a directory or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    if not options.window_ns > 0:
+        print("post.py: --window-ns must be positive", file=sys.stderr)
+        return 2
+
+    try:
+        figures = BENCHES[options.bench](Path(directory), options)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not a finite number")
+    except MeasureError as error:
+        print(f"post.py {options.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {_format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
