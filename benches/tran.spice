@@ -43,8 +43,8 @@ end
 if vreverse4_max > vbe_reverse_v
   let vbe_reverse_v = vreverse4_max
 end
-* six emitter stripes per Nx=6 device
-let stripe_peak_ma = collector_peak / 6 * 1000
+* four emitter stripes per Nx=4 device
+let stripe_peak_ma = collector_peak / 4 * 1000
 echo "vce_peak_v = $&vce_peak_v"
 echo "vbe_reverse_v = $&vbe_reverse_v"
 echo "stripe_peak_ma = $&stripe_peak_ma"

@@ -12,10 +12,11 @@ vtune_source vtune_drive 0 pwl(0 0.2 1.5n 0.2 1.55n 0.3 2.5n 0.3 2.55n 0.4 3.5n 
 
 .control
 set num_threads=1
-save xdut.b1 xdut.b2 out vtune @q.xdut.xpair.xq3.qnpn13g2[ie] @q.xdut.xpair.xq4.qnpn13g2[ie]
+save xdut.b1 xdut.b2 out vtune_drive @q.xdut.xpair.xq3.qnpn13g2[ie] @q.xdut.xpair.xq4.qnpn13g2[ie]
 tran 0.1p 11.5n 1n 0.1p
 let vbase = v(xdut.b1) - v(xdut.b2)
 let vout = v(out)
+let vtune = v(vtune_drive)
 let itail = -(@q.xdut.xpair.xq3.qnpn13g2[ie] + @q.xdut.xpair.xq4.qnpn13g2[ie])
 set wr_singlescale
 set wr_vecnames

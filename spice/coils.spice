@@ -4,11 +4,11 @@
 * windings, which gives the 1:1 transformer k = 0.7 between the whole windings.
 
 * tank primary
-* 290 pH across the bases, 3.72 ohm per half at 61.25 GHz
-lp1 b1 np1 96.7p
-rp1 np1 tap 3.72
-lp2 tap np2 96.7p
-rp2 np2 b2 3.72
+* 297 pH across the bases, 3.81 ohm per half at 61.25 GHz
+lp1 b1 np1 99p
+rp1 np1 tap 3.81
+lp2 tap np2 99p
+rp2 np2 b2 3.81
 
 * tuning secondary
 * 400 pH across the pair emitters, 5.13 ohm per half at 61.25 GHz

@@ -495,3 +495,38 @@ def test_period_means_reject_ripple_and_keep_drift():
     means = measure.period_means(time, values, F1)
     period = 1 / F1
     assert np.diff(means) == pytest.approx(np.full(len(means) - 1, 1e5 * period), rel=0.01)
+
+
+def test_post_tail_table(tmp_path, capsys):
+    time = grid(0.3 * NS, seed=8)
+    for current, out, amplitude in ((3, 119.0e9, 0.10), (12, 125.0e9, 0.20)):
+        phase = np.pi * out * time
+        write_table(
+            tmp_path / f"tail_i{current}.dat",
+            {"time": time, "vbase": 0.6 * np.sin(phase), "vout": amplitude * np.sin(2 * phase)},
+        )
+    code, figures, _ = run_post(capsys, "tail_table", tmp_path)
+    assert code == 0
+    assert figures["f_i3_ghz"] == pytest.approx(119.0, abs=0.05)
+    assert figures["f_i12_ghz"] == pytest.approx(125.0, abs=0.05)
+    assert figures["h2_i12_dbm"] - figures["h2_i3_dbm"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert figures["swing_i3_v"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_post_tank_q(tmp_path, capsys):
+    time = grid(0.3 * NS, seed=9)
+    for current, quality in ((2, 4.0), (16, 9.0)):
+        ring = 0.7 * np.exp(-np.pi * F1 * time / quality) * np.sin(2 * np.pi * F1 * time)
+        write_table(tmp_path / f"ring_i{current}.dat", {"time": time, "vring": ring})
+    code, figures, _ = run_post(capsys, "tank_q", tmp_path)
+    assert code == 0
+    assert figures["q_i2"] == pytest.approx(4.0, rel=0.03)
+    assert figures["q_i16"] == pytest.approx(9.0, rel=0.03)
+
+
+def test_post_tail_table_fails_on_a_bad_name(tmp_path, capsys):
+    time = grid(0.1 * NS, seed=8)
+    write_table(tmp_path / "tail_ilow.dat", {"time": time, "vbase": np.sin(time), "vout": np.sin(time)})
+    code, figures, error = run_post(capsys, "tail_table", tmp_path)
+    assert code == 1 and not figures
+    assert "whole number" in error

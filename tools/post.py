@@ -268,6 +268,47 @@ def pair(directory, options):
     return [("decay_db", measure.worst(decays, "min")[0])] + figures
 
 
+def _current_files(directory, prefix):
+    found = []
+    for path in directory.glob(f"{prefix}_i*.dat"):
+        label = path.stem[len(prefix) + 2:]
+        if not label.isdigit():
+            raise MeasureError(f"{path.name}: the tail current in the name is not a whole number of mA")
+        found.append((int(label), path))
+    if not found:
+        raise MeasureError(f"no {prefix}_i*.dat files in {directory}")
+    return sorted(found)
+
+
+def tail_table(directory, options):
+    figures = []
+    for current, path in _current_files(directory, "tail"):
+        table = measure.read_table(path, ("time", "vbase", "vout"))
+        time, vbase = table["time"], table["vbase"]
+        try:
+            _oscillating(time, vbase)
+            fundamental = measure.frequency(time, vbase)
+            second = measure.harmonic_amplitude(time, table["vout"], fundamental, 2)
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}: {error}") from None
+        figures.append((f"f_i{current}_ghz", _ghz(2 * fundamental)))
+        figures.append((f"h2_i{current}_dbm", measure.dbm(second)))
+        figures.append((f"swing_i{current}_v", float(np.max(vbase) - np.min(vbase))))
+    return figures
+
+
+def tank_q(directory, options):
+    figures = []
+    for current, path in _current_files(directory, "ring"):
+        table = measure.read_table(path, ("time", "vring"))
+        try:
+            quality, _ = measure.ring_quality(table["time"], table["vring"])
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}: {error}") from None
+        figures.append((f"q_i{current}", quality))
+    return figures
+
+
 BENCHES = {
     "tran": tran,
     "spur": tran,
@@ -275,6 +316,9 @@ BENCHES = {
     "tuning": tuning,
     "startup": startup,
     "pair": pair,
+    "spread": tran,
+    "tail_table": tail_table,
+    "tank_q": tank_q,
 }
 
 
@@ -282,6 +326,15 @@ def _format(value):
     if isinstance(value, int):
         return str(value)
     return f"{value:.4f}"
+
+
+def figures(bench, directory, window_ns=0.25):
+    options = argparse.Namespace(window_ns=window_ns)
+    found = BENCHES[bench](Path(directory), options)
+    for name, value in found:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number")
+    return found
 
 
 def main(arguments=None):
@@ -300,14 +353,11 @@ def main(arguments=None):
         return 2
 
     try:
-        figures = BENCHES[options.bench](Path(directory), options)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not a finite number")
+        found = figures(options.bench, directory, options.window_ns)
     except MeasureError as error:
         print(f"post.py {options.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
+    for name, value in found:
         print(f"{name} = {_format(value)}")
     return 0
 

@@ -1,0 +1,25 @@
+bowsprit-lo tank_q: ring-down of the tank with the core unbiased against a fixed tail current
+.include ../spice/bowsprit_lo.spice
+.param tail_current=5m
+xcore coll b1 b2 e1 e2 r1 r2 tap 0 dcb 0 colpitts
+.include tank_fixture.spice
+
+* kick
+* 4 mA for 1 ps leaves about 0.15 V across the bases, small enough that the unbiased core junctions stay off
+ikick b2 b1 pwl(0 0 10p 0 10.5p 4m 11p 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save b1 b2
+foreach current 1 2 3 4 6 8 12 16 20
+  alterparam tail_current = {$current}m
+  reset
+  tran 0.1p 0.3n 0.02n 0.1p
+  let vring = v(b1) - v(b2)
+  wrdata ring_i{$current}.dat vring
+  destroy all
+end
+.endc
+.end
