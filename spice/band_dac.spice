@@ -1,0 +1,35 @@
+.subckt band_dac vdd band0 band1 band2 pref ctl vss
+* pin buffers
+* two inverters from vdd per pin give rail-to-rail steering gates of both senses from pins as low as 1.08 V
+xinput0n low0 band0 vss vss sg13_hv_nmos w=1u l=0.45u
+xinput0p low0 band0 vdd vdd sg13_hv_pmos w=0.5u l=1u
+xoutput0n high0 low0 vss vss sg13_hv_nmos w=1u l=0.45u
+xoutput0p high0 low0 vdd vdd sg13_hv_pmos w=2u l=0.45u
+xinput1n low1 band1 vss vss sg13_hv_nmos w=1u l=0.45u
+xinput1p low1 band1 vdd vdd sg13_hv_pmos w=0.5u l=1u
+xoutput1n high1 low1 vss vss sg13_hv_nmos w=1u l=0.45u
+xoutput1p high1 low1 vdd vdd sg13_hv_pmos w=2u l=0.45u
+xinput2n low2 band2 vss vss sg13_hv_nmos w=1u l=0.45u
+xinput2p low2 band2 vdd vdd sg13_hv_pmos w=0.5u l=1u
+xoutput2n high2 low2 vss vss sg13_hv_nmos w=1u l=0.45u
+xoutput2p high2 low2 vdd vdd sg13_hv_pmos w=2u l=0.45u
+
+* legs
+* a 16 uA unit is a 1.28 um slice of the 4 um, 50 uA device that pref defines
+xleg0 leg0 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
+xleg1a leg1 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
+xleg1b leg1 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
+xleg2a leg2 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
+xleg2b leg2 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
+xleg2c leg2 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
+xleg2d leg2 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
+
+* steering
+* each leg runs all the time and is steered into ctl or to ground, so a code change moves no source node
+xon0 ctl low0 leg0 vdd sg13_hv_pmos w=2u l=0.45u
+xoff0 vss high0 leg0 vdd sg13_hv_pmos w=2u l=0.45u
+xon1 ctl low1 leg1 vdd sg13_hv_pmos w=4u l=0.45u
+xoff1 vss high1 leg1 vdd sg13_hv_pmos w=4u l=0.45u
+xon2 ctl low2 leg2 vdd sg13_hv_pmos w=8u l=0.45u
+xoff2 vss high2 leg2 vdd sg13_hv_pmos w=8u l=0.45u
+.ends band_dac

@@ -1,0 +1,44 @@
+.subckt vtoi vdd vtune pref ctl tail vss
+* attenuator
+* 9 kohm over 3 kohm puts vtune 0.2 to 1.2 V at 0.05 to 0.3 V on the PMOS gates and presents 12 kohm
+xupper vtune atten vss rppd w=0.5u l=17.3u
+xlower atten vss vss rppd w=0.5u l=5.77u
+
+* fine pair
+* two 120 uA sources and 2.85 kohm between the sources swing about 45 uA over the attenuated range
+xtaila sourcea pref vdd vdd sg13_hv_pmos w=9.6u l=0.5u ng=2
+xtailb sourceb pref vdd vdd sg13_hv_pmos w=9.6u l=0.5u ng=2
+xdegeneration sourcea sourceb vss rppd w=1u l=10.6u
+* bulks at the sources avoid body effect, and the width keeps the sources low enough for the tail sources at 1.4 V
+xinputa fine atten sourcea sourcea sg13_hv_pmos w=40u l=0.5u ng=8
+xinputb vss vss sourceb sourceb sg13_hv_pmos w=40u l=0.5u ng=8
+
+* fine current
+* the input side falls as vtune rises, so twice its current is sunk from ctl; 0.45 um keeps the node fast
+xfinediode fine fine vss vss sg13_hv_nmos w=20u l=0.45u ng=4
+xfinemirror ctl fine vss vss sg13_hv_nmos w=35u l=0.45u ng=7
+
+* centring
+* 250 uA into ctl cancels the sunk fine current near band code 4 and vtune 0.7 V
+xcentre ctl pref vdd vdd sg13_hv_pmos w=4.56u l=0.5u
+
+* exponential converter
+* The output is the anchor current times exp(300 ohm x ctl current / VT) divided by 7; rsil rises with temperature nearly as VT does, so the exponent holds over temperature.
+xreference anchor pref vdd vdd sg13_hv_pmos w=28.8u l=0.5u ng=6
+xanchora anchor anchor vss vss npn13G2 Nx=4
+xanchorb anchor anchor vss vss npn13G2 Nx=4
+xspan ctl anchor vss rsil w=1u l=50u
+xexponent sense ctl vss vss npn13G2 Nx=2
+
+* replica loop
+xreplica replica gate vss vss sg13_hv_nmos w=30u l=0.45u ng=3 ; 1/75 of the tail sink, same 10 um finger
+xsense_diode replica replica vdd vdd sg13_hv_pmos w=20u l=0.4u ng=2 ; its drop lets replica follow the tail node at tt
+xsense_copy sense replica vdd vdd sg13_hv_pmos w=20u l=0.4u ng=2 ; matches xsense_diode
+xshunt gate sense vss vss npn13G2 Nx=4 ; gate buffer, about 0.3 mA per Nx at tt
+xr_pullup vdd gate vss rppd w=4u l=9.2u ; 600 ohm, 1.1 to 1.3 mA of standing current at tt
+xc_miller sense miller cap_cmim w=10u l=10u ; splits the poles at sense and gate
+xr_zero miller gate vss rppd w=1u l=8u ; 2 kohm, moves the Miller zero into the left half plane
+
+* tail sink
+xtail_sink tail gate vss vss sg13_hv_nmos w=2250u l=0.45u ng=225 ; saturated at 16 mA with 0.2 V of Vds at slow_cold
+.ends vtoi
