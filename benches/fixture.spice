@@ -28,6 +28,6 @@ rref_source vdd iref 200k
 
 * start-up seed
 * 12 uA for 1 ps moves 6 aC across the bases, which sets the tank's kT/C noise of 0.15 mV differential
-iseed xdut.b2 xdut.b1 pwl(0 0 {seed_time} 0 {seed_time+0.5p} 12u {seed_time+1p} 0)
+iseed xdut.b2 xdut.b1 pwl(0 0 {seed_time+0.1p} 0 {seed_time+0.6p} 12u {seed_time+1.1p} 0)
 
 .options method=gear reltol=1e-4

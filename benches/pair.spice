@@ -43,9 +43,11 @@ foreach setting 0 1
   if $setting = 0
     alterparam code = 0
     alterparam tune_level = 0.2
+    set tail = lowest
   else
     alterparam code = 7
     alterparam tune_level = 1.2
+    set tail = highest
   end
   foreach mode 1 0
     alterparam differential = $mode
@@ -53,10 +55,12 @@ foreach setting 0 1
     tran 0.1p 0.51n 0.011n 0.1p
     if $mode = 1
       let vkick = v(b1) - v(b2)
+      set kind = differential
     else
       let vkick = (v(b1) + v(b2)) / 2
+      set kind = common
     end
-    wrdata pair_s{$setting}-m{$mode}.dat vkick
+    wrdata pair_{$tail}_{$kind}.dat vkick
     destroy all
   end
 end

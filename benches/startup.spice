@@ -16,17 +16,17 @@ ikick2 0 xdut.b2 pwl(0 0 {seed_time} 0 {seed_time+0.5p} {10m*common_kick} {seed_
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd out xdut.b1 xdut.b2 xdut.vbias xdut.pref
+save vdd out xdut.b1 xdut.b2 xdut.vbias xdut.pref xdut.xvtoi.gate
 * both ends of the vtune range, then the low end with a common-mode kick; the worst run counts
 foreach run 1 2 3
   if $run = 1
     alterparam tune_level = 0.2
     alterparam common_kick = 0
-    set label = v0.2
+    set label = low
   end
   if $run = 2
     alterparam tune_level = 1.2
-    set label = v1.2
+    set label = high
   end
   if $run = 3
     alterparam tune_level = 0.2
@@ -40,7 +40,8 @@ foreach run 1 2 3
   let vb2 = v(xdut.b2)
   let vbias = v(xdut.vbias)
   let pref = v(xdut.pref)
-  wrdata startup_{$label}.dat vdd vout vb1 vb2 vbias pref
+  let tail_gate = v(xdut.xvtoi.gate)
+  wrdata startup_{$label}.dat vdd vout vb1 vb2 vbias pref tail_gate
   destroy all
 end
 .endc

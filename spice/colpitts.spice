@@ -18,7 +18,7 @@ xc2b e2 vss cap_cmim w=10u l=10u
 xre2 r2 vss vss rsil w=4u l=11.4u
 
 * common-mode loss
-* 100 ohm between the tank centre tap and vbias damps the in-phase mode, which otherwise oscillates near 46 GHz; the differential mode does not see it
+* 100 ohm between the tank centre tap and vbias damps the in-phase mode, which otherwise oscillates near 72 GHz; the differential mode does not see it
 xrcm tap vbias vss rsil w=1u l=14.3u
 
 * output dc block

@@ -33,16 +33,6 @@ def write_table(path, columns):
     return path
 
 
-def staircase(time, levels, hold, ramp=10 * PS):
-    corners, values = [0.0], [levels[0]]
-    for index, level in enumerate(levels[1:], 1):
-        corners += [index * hold, index * hold + ramp]
-        values += [levels[index - 1], level]
-    corners.append(len(levels) * hold)
-    values.append(levels[-1])
-    return np.interp(time, corners, values)
-
-
 def phase_of(time, frequency):
     steps = 0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time)
     return 2 * np.pi * np.concatenate(([0.0], np.cumsum(steps)))
@@ -219,18 +209,6 @@ def test_worst_both_orders(values):
     assert measure.worst(values, "max") == (2.5, high)
 
 
-def test_plateaus():
-    time = grid(1.5 * NS)
-    control = staircase(time, [0.2, 0.7, 1.2], 0.5 * NS)
-    control[(time > 0.3 * NS) & (time < 0.31 * NS)] += 0.05
-    segments = measure.plateaus(time, control, 1e-3, 0.1 * NS)
-    assert [round(level, 4) for _, _, level in segments] == [0.2, 0.2, 0.7, 1.2]
-    assert segments[2][0] == pytest.approx(0.51 * NS, abs=0.2 * PS)
-    assert segments[2][1] == pytest.approx(1.0 * NS, abs=0.2 * PS)
-    assert segments[3][1] == 1.5 * NS
-    assert len(measure.plateaus(time, control, 1e-3, 0.25 * NS)) == 3
-
-
 def tran_record(path, amplitude_late=0.15):
     time = grid(2 * NS, seed=2)
     phase = 2 * np.pi * F1 * time + 0.4
@@ -256,29 +234,26 @@ def test_post_spur_with_drift(tmp_path, capsys):
     assert figures["drift_db"] == pytest.approx(20 * math.log10(0.16 / 0.15), abs=0.02)
 
 
-def tail_record(path, levels, frequencies, amplitudes, drift, hold=0.4 * NS, seed=3):
-    time = grid(len(levels) * hold, seed)
-    out = staircase(time, frequencies, hold)
-    phase = phase_of(time, out / 2)
-    amplitude = staircase(time, amplitudes, hold)
+def point_record(path, out, amplitude, drift, length=0.4 * NS, seed=3):
+    time = grid(length, seed)
+    phase = np.pi * out * time
     write_table(
         path,
         {
             "time": time,
             "vbase": 0.3 * np.sin(phase),
             "vout": amplitude * np.sin(2 * phase) + 0.002 * np.sin(phase),
-            "itail": 3e-3 * (1 + 0.05 * np.sin(2 * phase) + drift * (time % hold) / hold),
-            "vtune": staircase(time, levels, hold),
+            "itail": 3e-3 * (1 + 0.05 * np.sin(2 * phase) + drift * time / length),
         },
     )
 
 
-def window_drift(drift, out, hold=0.4 * NS, window=0.25 * NS):
+def window_drift(drift, out, length=0.4 * NS, window=0.25 * NS):
     # the 5% second-harmonic ripple averages out over whole periods, so only the drift across the window's period means is left
     period = 2 / out
     count = math.floor(window / period)
-    mean = 1 + drift * (1 - window / 2 / hold)
-    return 100 * drift * (count - 1) * period / hold / mean
+    mean = 1 + drift * (1 - window / 2 / length)
+    return 100 * drift * (count - 1) * period / length / mean
 
 
 def band_frequency(code, level):
@@ -287,9 +262,9 @@ def band_frequency(code, level):
 
 def band_records(path, codes=range(8), levels=(0.2, 0.7, 1.2)):
     for code in codes:
-        frequencies = [band_frequency(code, level) for level in levels]
-        drift = 0.001 * (code + 1)
-        tail_record(path / f"band_c{code}.dat", levels, frequencies, [0.15] * 3, drift, seed=code)
+        for level in levels:
+            name = f"band_c{code}_v{round(level * 1000)}.dat"
+            point_record(path / name, band_frequency(code, level), 0.15, 0.001 * (code + 1), seed=code)
 
 
 def test_post_band(tmp_path, capsys):
@@ -310,25 +285,28 @@ def test_post_band_fails_on_missing_code(tmp_path, capsys):
     band_records(tmp_path, codes=range(7))
     code, figures, error = run_post(capsys, "band", tmp_path)
     assert code == 1 and not figures
-    assert "band_c7.dat" in error
+    assert "band_c7_v200.dat" in error
 
 
-def test_post_band_fails_on_wrong_level(tmp_path, capsys):
+def test_post_band_fails_on_missing_level(tmp_path, capsys):
     band_records(tmp_path, levels=(0.2, 0.45, 1.2))
     code, figures, error = run_post(capsys, "band", tmp_path)
     assert code == 1 and not figures
-    assert "0.4500 V" in error
+    assert "band_c0_v700.dat" in error
 
 
-TUNING_LEVELS = [round(0.2 + 0.1 * index, 1) for index in range(11)]
+def tuning_records(path, frequencies, drift=0.002):
+    for index, frequency in enumerate(frequencies):
+        name = f"tuning_v{200 + 100 * index}.dat"
+        point_record(path / name, frequency * 1e9, TUNING_AMPLITUDES[index], drift, 0.35 * NS, seed=index)
+
+
 TUNING_AMPLITUDES = [0.20, 0.21, 0.22, 0.23, 0.24, 0.25, 0.26, 0.25, 0.24, 0.23, 0.22]
 
 
 def test_post_tuning(tmp_path, capsys):
     frequencies = [120.0, 120.5, 121.0, 121.5, 121.8, 122.2, 122.6, 122.9, 123.3, 123.7, 124.0]
-    tail_record(
-        tmp_path / "tuning.dat", TUNING_LEVELS, [f * 1e9 for f in frequencies], TUNING_AMPLITUDES, 0.002, 0.35 * NS
-    )
+    tuning_records(tmp_path, frequencies)
     code, figures, _ = run_post(capsys, "tuning", tmp_path)
     assert code == 0
     low_edge = (dbm_of(0.24) + dbm_of(0.25)) / 2
@@ -343,9 +321,7 @@ def test_post_tuning(tmp_path, capsys):
 
 def test_post_tuning_not_rising(tmp_path, capsys):
     frequencies = [120.0, 120.6, 121.2, 121.8, 122.4, 122.2, 122.8, 123.4, 124.0, 124.6, 125.2]
-    tail_record(
-        tmp_path / "tuning.dat", TUNING_LEVELS, [f * 1e9 for f in frequencies], TUNING_AMPLITUDES, 0.002, 0.35 * NS
-    )
+    tuning_records(tmp_path, frequencies)
     code, figures, _ = run_post(capsys, "tuning", tmp_path)
     assert code == 0
     assert figures["kv_ratio"] == 1e9
@@ -354,15 +330,13 @@ def test_post_tuning_not_rising(tmp_path, capsys):
 
 def test_post_tuning_fails_outside_band(tmp_path, capsys):
     frequencies = [118.0 + 0.3 * index for index in range(11)]
-    tail_record(
-        tmp_path / "tuning.dat", TUNING_LEVELS, [f * 1e9 for f in frequencies], TUNING_AMPLITUDES, 0.002, 0.35 * NS
-    )
+    tuning_records(tmp_path, frequencies)
     code, figures, error = run_post(capsys, "tuning", tmp_path)
     assert code == 1 and not figures
     assert "not 122.0 to 123.0 GHz" in error
 
 
-def startup_record(path, base=0.25, out=0.12, growth_ns=1.0, name="startup_v0.2.dat"):
+def startup_record(path, base=0.25, out=0.12, growth_ns=1.0, name="startup_low.dat"):
     time = grid(3 * NS, seed=4)
     ramp = np.clip((time - 0.1 * NS) / (0.1 * NS), 0, 1)
     growth = 1 / (1 + np.exp(-(time - growth_ns * NS) / (0.1 * NS)))
@@ -395,12 +369,12 @@ def test_post_startup(tmp_path, capsys):
 
 @pytest.mark.parametrize("first, second", [(1.0, 1.4), (1.4, 1.0)])
 def test_post_startup_takes_the_slower_run(tmp_path, capsys, first, second):
-    startup_record(tmp_path, growth_ns=first, name="startup_v0.2.dat")
-    startup_record(tmp_path, growth_ns=second, name="startup_v1.2.dat")
+    startup_record(tmp_path, growth_ns=first, name="startup_low.dat")
+    startup_record(tmp_path, growth_ns=second, name="startup_high.dat")
     code, figures, _ = run_post(capsys, "startup", tmp_path)
     assert code == 0
     assert figures["t90_ns"] == pytest.approx(1.4 + 0.1 * math.log(9) - 0.101, abs=0.015)
-    assert figures["t90_ns_v0.2"] == pytest.approx(first + 0.1 * math.log(9) - 0.101, abs=0.015)
+    assert figures["t90_ns_low"] == pytest.approx(first + 0.1 * math.log(9) - 0.101, abs=0.015)
 
 
 def test_post_startup_in_phase_bases(tmp_path, capsys):
@@ -408,7 +382,7 @@ def test_post_startup_in_phase_bases(tmp_path, capsys):
     phase = 2 * np.pi * F1 * time
     growth = 1 / (1 + np.exp(-(time - 1 * NS) / (0.1 * NS)))
     write_table(
-        tmp_path / "startup_v0.2.dat",
+        tmp_path / "startup_low.dat",
         {
             "time": time,
             "vdd": 1.2 * np.clip((time - 0.1 * NS) / (0.1 * NS), 0, 1),

@@ -295,31 +295,3 @@ def worst(values, kind):
     else:
         raise ValueError(f"kind must be min or max, not {kind}")
     return float(values[index]), index
-
-
-def _run_end(values, begin, tolerance):
-    anchor = values[begin]
-    position = begin + 1
-    size = 64
-    while position < len(values):
-        chunk = values[position : position + size]
-        outside = np.nonzero(np.abs(chunk - anchor) > tolerance)[0]
-        if outside.size:
-            return position + int(outside[0])
-        position += size
-        size *= 2
-    return len(values)
-
-
-def plateaus(t, control, tolerance=1e-3, minimum=1e-10):
-    t = np.asarray(t, dtype=float)
-    control = np.asarray(control, dtype=float)
-    segments = []
-    begin = 0
-    while begin < len(control):
-        end = _run_end(control, begin, tolerance)
-        if t[end - 1] - t[begin] >= minimum:
-            level = float(np.mean(control[begin:end]))
-            segments.append((float(t[begin]), float(t[end - 1]), level))
-        begin = end
-    return segments

@@ -15,7 +15,7 @@ TUNING_LEVELS_MV = tuple(range(200, 1201, 100))
 TUNING_STEP_V = 0.1
 BAND_LOW_HZ = 122.0e9
 BAND_HIGH_HZ = 123.0e9
-TAIL_COLUMNS = ("time", "vbase", "vout", "itail", "vtune")
+POINT_COLUMNS = ("time", "vbase", "vout", "itail")
 STARTUP_COLUMNS = ("time", "vdd", "vout", "vb1", "vb2")
 # Print this kv ratio when the tuning curve does not rise at every step, so a limit check fails instead of the run.
 KV_RATIO_NOT_RISING = 1e9
@@ -31,25 +31,21 @@ def _mhz(hertz):
     return hertz / 1e6
 
 
-def _stepped_record(path):
-    return measure.read_table(path, TAIL_COLUMNS)
-
-
-def _windows(table, levels_mv, window, path):
-    found = {}
-    for start, stop, level in measure.plateaus(table["time"], table["vtune"], 1e-3, window):
-        level_mv = int(round(level * 10)) * 100
-        if level_mv not in levels_mv:
-            raise MeasureError(f"{path.name}: vtune plateau at {level:.4f} V is not one of the expected levels")
-        if level_mv in found:
-            raise MeasureError(f"{path.name}: two vtune plateaus at {level_mv} mV")
-        found[level_mv] = (stop - window, stop)
-    missing = [str(level_mv) for level_mv in levels_mv if level_mv not in found]
-    if missing:
-        raise MeasureError(
-            f"{path.name}: no vtune plateau of at least {window * 1e9:.3g} ns at {', '.join(missing)} mV"
-        )
-    return [(level_mv, *found[level_mv]) for level_mv in levels_mv]
+def _point(directory, name, window):
+    path = directory / name
+    table = measure.read_table(path, POINT_COLUMNS)
+    time = table["time"]
+    stop = time[-1]
+    start = stop - window
+    try:
+        inside = time >= start
+        _oscillating(time[inside], table["vbase"][inside])
+        fundamental = measure.frequency(time, table["vbase"], start, stop)
+        second = measure.harmonic_amplitude(time, table["vout"], fundamental, 2, start, stop)
+        move = _tail_move(table, fundamental, start, stop)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from None
+    return 2 * fundamental, measure.dbm(second), move
 
 
 def _tail_move(table, fundamental, start, stop):
@@ -90,17 +86,10 @@ def band(directory, options):
     out = {}
     moves = []
     for code in range(BAND_CODES):
-        path = directory / f"band_c{code}.dat"
-        table = _stepped_record(path)
-        for level_mv, start, stop in _windows(table, BAND_LEVELS_MV, window, path):
-            try:
-                inside = (table["time"] >= start) & (table["time"] <= stop)
-                _oscillating(table["time"][inside], table["vbase"][inside])
-                fundamental = measure.frequency(table["time"], table["vbase"], start, stop)
-                out[code, level_mv] = 2 * fundamental
-                moves.append(_tail_move(table, fundamental, start, stop))
-            except MeasureError as error:
-                raise MeasureError(f"{path.name} at {level_mv} mV: {error}") from None
+        for level_mv in BAND_LEVELS_MV:
+            frequency, _, move = _point(directory, f"band_c{code}_v{level_mv}.dat", window)
+            out[code, level_mv] = frequency
+            moves.append(move)
 
     low, middle, high = BAND_LEVELS_MV
     spans = [(out[code, high] - out[code, low]) / out[code, middle] * 100 for code in range(BAND_CODES)]
@@ -140,21 +129,12 @@ def _band_powers(out, power):
 
 def tuning(directory, options):
     window = options.window_ns * 1e-9
-    path = directory / "tuning.dat"
-    table = _stepped_record(path)
-    time = table["time"]
     out, power, moves = [], [], []
-    for level_mv, start, stop in _windows(table, TUNING_LEVELS_MV, window, path):
-        try:
-            inside = (time >= start) & (time <= stop)
-            _oscillating(time[inside], table["vbase"][inside])
-            fundamental = measure.frequency(time, table["vbase"], start, stop)
-            second = measure.harmonic_amplitude(time, table["vout"], fundamental, 2, start, stop)
-            out.append(2 * fundamental)
-            power.append(measure.dbm(second))
-            moves.append(_tail_move(table, fundamental, start, stop))
-        except MeasureError as error:
-            raise MeasureError(f"{path.name} at {level_mv} mV: {error}") from None
+    for level_mv in TUNING_LEVELS_MV:
+        frequency, level_power, move = _point(directory, f"tuning_v{level_mv}.dat", window)
+        out.append(frequency)
+        power.append(level_power)
+        moves.append(move)
 
     if min(out) > BAND_LOW_HZ or max(out) < BAND_HIGH_HZ:
         raise MeasureError(
@@ -341,7 +321,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="post.py", description="Turn bench waveform files into figures.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("directory", nargs="?", help="directory holding the waveform files (default $SIGNOFF_DIR)")
-    parser.add_argument("--window-ns", type=float, default=0.25, help="reading window at the end of each vtune plateau")
+    parser.add_argument("--window-ns", type=float, default=0.25, help="reading window at the end of each band or tuning run")
     options = parser.parse_args(arguments)
 
     directory = options.directory or os.environ.get("SIGNOFF_DIR")
