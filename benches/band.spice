@@ -1,4 +1,4 @@
-bowsprit-lo band: all eight band codes at vtune 0.2, 0.7 and 1.2 V
+bowsprit-lo band: one band code at vtune 0.2, 0.7 and 1.2 V, run for all eight codes by tools/workers.py
 .include ../spice/bowsprit_lo.spice
 .param code=0 tune_mv=200 supply_start=1 seed_time=0
 .include fixture.spice
@@ -9,21 +9,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.b1 xdut.b2 out l.xdut.xcoils.ls1#branch l.xdut.xcoils.ls2#branch
-* every point starts from its own operating point, so the tail current is settled before the seed grows
+* Every point starts from its own operating point, so the control law has settled before the seed grows.
+* The tail node still settles with the oscillation amplitude, within 0.1% by 1.8 ns at the lowest current, so the reading window is 1.8 to 2.05 ns.
 * the tail current is the DC current of the secondary halves into the centre tap
-* the amplitude settles within 0.1% by 1 ns, and the reading window is the last 0.25 ns
-foreach band_code 0 1 2 3 4 5 6 7
-  foreach level 200 700 1200
-    alterparam code = $band_code
-    alterparam tune_mv = $level
-    reset
-    tran 0.1p 1.3n 0.9n 0.1p
-    let vbase = v(xdut.b1) - v(xdut.b2)
-    let vout = v(out)
-    let itail = l.xdut.xcoils.ls1#branch - l.xdut.xcoils.ls2#branch
-    wrdata band_c{$band_code}_v{$level}.dat vbase vout itail
-    destroy all
-  end
+foreach level 200 700 1200
+  alterparam tune_mv = $level
+  reset
+  tran 0.1p 2.05n 1.5n 0.1p
+  let vbase = v(xdut.b1) - v(xdut.b2)
+  let vout = v(out)
+  let itail = l.xdut.xcoils.ls1#branch - l.xdut.xcoils.ls2#branch
+  wrdata band_v{$level}.dat vbase vout itail
+  destroy all
 end
 .endc
 .end

@@ -12,11 +12,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.b1 xdut.b2 out l.xdut.xcoils.ls1#branch l.xdut.xcoils.ls2#branch
-* every point starts from its own operating point, and the reading window is the last 0.25 ns
+* Every point starts from its own operating point, and the tail node settles within 0.1% by 1.8 ns, so the reading window is 1.8 to 2.05 ns.
 foreach level 200 300 400 500 600 700 800 900 1000 1100 1200
   alterparam tune_mv = $level
   reset
-  tran 0.1p 1.3n 0.9n 0.1p
+  tran 0.1p 2.05n 1.5n 0.1p
   let vbase = v(xdut.b1) - v(xdut.b2)
   let vout = v(out)
   let itail = l.xdut.xcoils.ls1#branch - l.xdut.xcoils.ls2#branch

@@ -5,7 +5,7 @@ xupper vtune atten vss rppd w=0.5u l=17.3u
 xlower atten vss vss rppd w=0.5u l=5.77u
 
 * fine pair
-* two 120 uA sources and 2.85 kohm between the sources swing about 45 uA over the attenuated range
+* two 120 uA sources and 2.85 kohm between the sources move 40 uA from one input to the other over the vtune range
 xtaila sourcea pref vdd vdd sg13_hv_pmos w=9.6u l=0.5u ng=2
 xtailb sourceb pref vdd vdd sg13_hv_pmos w=9.6u l=0.5u ng=2
 xdegeneration sourcea sourceb vss rppd w=1u l=10.6u
@@ -14,16 +14,16 @@ xinputa fine atten sourcea sourcea sg13_hv_pmos w=40u l=0.5u ng=8
 xinputb vss vss sourceb sourceb sg13_hv_pmos w=40u l=0.5u ng=8
 
 * fine current
-* the input side falls as vtune rises, so twice its current is sunk from ctl; 0.45 um keeps the node fast
+* the input side falls as vtune rises, so 1.75 times its current is sunk from ctl, a 70 uA span; 0.45 um keeps the node fast
 xfinediode fine fine vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xfinemirror ctl fine vss vss sg13_hv_nmos w=35u l=0.45u ng=7
 
 * centring
-* 250 uA into ctl cancels the sunk fine current near band code 4 and vtune 0.7 V
+* 57 uA into ctl puts band code 4 at vtune 0.6 V near the 4 mA of tail current that gives 122.5 GHz
 xcentre ctl pref vdd vdd sg13_hv_pmos w=4.56u l=0.5u
 
 * exponential converter
-* The output is the anchor current times exp(300 ohm x ctl current / VT) divided by 7; rsil rises with temperature nearly as VT does, so the exponent holds over temperature.
+* The output is a quarter of the anchor current times exp(359 ohm x the net ctl current / VT). rsil rises with temperature nearly as VT does, so the exponent holds over temperature.
 xreference anchor pref vdd vdd sg13_hv_pmos w=28.8u l=0.5u ng=6
 xanchora anchor anchor vss vss npn13G2 Nx=4
 xanchorb anchor anchor vss vss npn13G2 Nx=4

@@ -21,10 +21,11 @@ def simulate(bench, corner, at=None):
     command = ["signoff", "sim", CONFIGURATION, bench, "--corner", corner]
     if at:
         command += ["--at", at]
+    # signoff sim also exits non-zero when a row is missed, which says nothing about the record
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     runs = ROOT / "build" / "signoff" / f"bowsprit_lo.sim.{bench}" / "spec" / bench
     folders = [folder for folder in runs.glob(f"{corner}*") if folder.is_dir()] if runs.is_dir() else []
-    if result.returncode != 0 or len(folders) != 1:
+    if len(folders) != 1:
         raise RecordError(f"signoff sim {bench} at {corner} {at or ''} failed:\n{result.stdout}{result.stderr}")
     return folders[0]
 

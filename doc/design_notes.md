@@ -16,8 +16,32 @@ With RB = 30 ohm, a 150 pH secondary and Nx=6 pair devices, the oscillator has t
 
 ## Low output power with a large collector choke
 
-A 150 pH collector choke left the 60 fF of the joined collectors unresonated at 122.5 GHz, where they shunt the 50 ohm load with 22 ohm. The output was -10.4 dBm at band code 4 and vtune 0.7 V. A 40 pH choke resonates most of that capacitance and a 20 pH line replaces the 60 pH one, which gives -7.2 dBm at the same point.
+A 150 pH collector choke left the 60 fF of the joined collectors unresonated at 122.5 GHz, where they shunt the 50 ohm load with 22 ohm. The output was -10.4 dBm at band code 4 and vtune 0.7 V. A 40 pH choke resonates most of that capacitance and a 20 pH line replaces the 60 pH one, which gives -7.2 dBm at the same point (with the Nx=6 core of that time).
+
+## Tuning range of 9% with the bare pair
+
+With the core, the bias block and the estimated wire loads in place, the tuning pair alone (RB = 100 ohm, Nx=10, 400 pH secondary) moved the output only from 119.5 to 130.3 GHz between 4 and 16 mA, which is 9%. Below 4 mA the pair cut off again. The emitter inductance is RB (tauF + Cbe/gm), and with the junction capacitance alone the Cbe/gm part is too small against tauF to swing far. A 60 fF cap_cmim across each pair base-emitter junction makes the Cbe/gm part dominate, so the inductance follows 1/Itail. The range then became 18% between 1 and 16 mA with no cut-off down to 1 mA (tail_table runs at tt). 120 fF and 200 fF gave less range and less power, because the larger inductance overshoots the secondary.
+
+## Low power and frequency with Nx=6 core devices
+
+Raising the tank frequency by shrinking the primary cost 4 dB of output power, because the tank impedance falls with it. Two Nx=4 devices per side in place of two Nx=6 cut the junction capacitance by a third, which lifted the frequency to the wanted centre with the 290 pH primary and raised the second harmonic to about -4 dBm. The peak per emitter stripe rose from 1.5 to 2.5 mA, still under the 3 mA limit, and the replica in core_bias was rescaled to one quarter of a side.
+
+## Hyperbolic law no longer fitting
+
+The first control law was sized for the pair without the added capacitance, whose frequency followed 1/Itail and needed Itail = 3 mA / (1 - 0.8125 u). With the added capacitance the frequency follows the logarithm of the tail current instead (records/tail_table.csv), and the hyperbolic law made the code steps grow by 1.7 times toward the low codes. vtoi was rebuilt around an exponential converter, an npn diode and 359 ohm of rsil, which gives steps of 1.1 to 1.5% at tt.
+
+## Tail loop oscillating, and an npn sink drifting
+
+A replica loop with a 24 fF Miller capacitor oscillated with a 2 ns period, because the sink gate, the replica mirror and the summing node left three poles within a decade. The loop now uses a 150 fF Miller capacitor with a 2 kohm zero resistor, which settles a vtune step from 0.2 to 1.2 V to 0.1% in 1.7 ns at code 0 and 3.1 ns at code 7 (tt, hand runs). An npn tail sink, tried to avoid the wide gate, settled fast but heated by 11 K at 16 mA, and its current then drifted by tens of percent over the 5.5 ns thermal time constant of the model. The hv NMOS sink stays.
+
+## Tail current probe reading the operating point
+
+The band and tuning benches first took the tail current from the emitter currents of the pair devices. ngspice reports that device quantity only at the operating point, so the record held one constant value and the settling check could not fail. The benches now take the DC current of the two secondary halves into the centre tap.
+
+## Band bench over its time limit
+
+Stepping vtune within one run per code needed 4 ns per step for the tail to settle to 0.1%, and with the MOS devices of vtoi and band_dac the whole circuit runs at 12.5 CPU seconds per simulated ns. The band bench would have taken 18 minutes. Every band and tuning point now starts from its own operating point, where the tail current is already settled, and reads its last 0.25 ns after 1.05 ns of growth. The band bench takes 5.6 minutes at tt.
 
 ## Tank Q below the plan's budget
 
-The ring-down of the tank with the core unbiased gives a loaded Q of 2.4 at 2 mA of tail current and 3.1 at 18 mA (records/tail_table.csv). The plan budgets at least 5. The pair's emitter impedance has a real part comparable to its reactance over the whole range, and the core's divider and emitter chokes add their own loss. The core still starts with a large margin, because its negative resistance is near -100 ohm against a few tens of ohm of tank loss, so this costs phase noise rather than function. It stays open until the phase-noise estimate exists.
+The ring-down of the tank with the core unbiased gives a loaded Q of 2.0 to 2.5 between 1 and 20 mA of tail current (records/tail_table.csv, make records at tt). The plan budgets at least 5. The pair's emitter impedance has a real part comparable to its reactance over the whole range, and the core's divider and emitter chokes add their own loss. The core still starts with a large margin, because its negative resistance is near -100 ohm against a few tens of ohm of tank loss, so this costs phase noise rather than function. It stays open until the phase-noise estimate exists.

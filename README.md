@@ -1,0 +1,74 @@
+# bowsprit-lo
+
+bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG13G2. A differential Colpitts pair oscillates near 61 GHz, and its second harmonic is taken from the joined collectors into 50 ohm. The tank has no varactor. Its coil is the primary of a 1:1 transformer (k = 0.7, Q = 15) whose secondary is loaded by the emitters of a base-degenerated npn13G2 tuning pair. The pair's emitter impedance is inductive and falls as its tail current rises, so the tank inductance, and with it the frequency, follows the tail current. A control law turns the fine input vtune and a static 3-bit band code into that tail current. The IP runs from 1.4 to 1.6 V over -20 to 85 C.
+
+```
+ vdd ─┬────────────── choke ──┬── dc block, line ── out (50 ohm)
+      │                       │ joined collectors
+ iref ► core_bias ─ vbias ─ 100 ohm ─ tank centre tap ─ colpitts  Q1 Q2, C1 (b-e), C2 (e-gnd)
+      │   │ pref                                          ║ primary 297 pH
+      │   ▼                                               ║ k = 0.7
+ band[2:0] ► band_dac ── ctl ──┐                          ║ secondary 400 pH
+                               ▼                     tuning_pair  Q3 Q4, RB, LB, Cx
+ vtune ─────► vtoi  attenuator, PMOS pair, exponential converter, replica-loop sink ──► tail
+```
+
+## Blocks
+
+Each block is one hand-written subcircuit in spice/, built from kit devices only (npn13G2, sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rsil, rppd). spice/bowsprit_lo.spice only connects them. The coils are lumped inductances with the series resistance for Q = 15 at their working frequency, kept in spice/coils.spice outside the core that will be drawn.
+
+| block | file | contents |
+|---|---|---|
+| colpitts | spice/colpitts.spice | two npn13G2 Nx=4 per side, C1 and C2 in cap_cmim, 20 ohm rsil emitter DC paths, 100 ohm common-mode resistor at the tank centre tap, output DC block |
+| tuning_pair | spice/tuning_pair.spice | npn13G2 Nx=10 pair, 100 ohm rsil base resistors, 60 fF base-emitter capacitors, filtered base bias |
+| coils | spice/coils.spice | tank primary and tuning secondary with k = 0.7, emitter chokes, base inductors, collector choke, output line |
+| vtoi | spice/vtoi.spice | rppd attenuator, source-degenerated hv PMOS pair, exponential converter, hv NMOS tail sink held by a replica loop |
+| band_dac | spice/band_dac.spice | two hv inverters per band pin, binary legs of 1, 2 and 4 units of 13 uA steered into the control node |
+| core_bias | spice/core_bias.spice | npn input mirror for iref, the pref reference with its follower loop, npn replica that sets vbias |
+
+The control law is exponential. The band legs and the fine current are summed at one node, and 360 ohm of rsil between that node and an npn diode turns the sum into a voltage across a base-emitter pair, so the tail current follows exp(R x I / VT). The frequency is close to linear in the logarithm of the tail current (records/tail_table.csv), so equal current steps of the band code give near-equal frequency steps. rsil rises with temperature nearly as VT does, which holds the exponent over temperature.
+
+## Ports
+
+| port | direction | level |
+|---|---|---|
+| vdd | supply | 1.4 to 1.6 V |
+| vss | ground | 0 V |
+| vtune | input | 0.2 to 1.2 V, 12 kohm input resistance |
+| band0, band1, band2 | input | static band code, band2 is the MSB, low at most 0.2 V, high at least 1.08 V |
+| iref | input | 100 uA into the pin from a vdd-referred source |
+| out | output | 122 to 123 GHz into 50 ohm, AC-coupled |
+
+## Results
+
+RESULTS_TABLE
+
+## Running
+
+Two commands set up the machine and run the whole circuit at tt, printing the output frequency and power, and then run the tests and the sign-off.
+
+```
+bash tools/setup.sh && make main
+make check
+```
+
+`make main` runs the tran bench at tt and prints f_out_ghz and h2_dbm among its figures. `make check` runs the measurement tests with pytest, prints signoff/pending and runs `signoff run signoff/bowsprit_lo.toml`, which is also what CI runs through .ci/run.
+
+`signoff` is a tool that the project needs on the machine, next to ngspice with OSDI and the IHP SG13G2 kit under $PDK_ROOT. It judges every row of the specification over the corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds what is not met or not built yet.
+
+`make records` rewrites records/tail_table.csv and records/spread.csv, and `make sweep` rewrites records/band_code.spice and records/band_sweep.csv. The tuning and startup benches read the selected code of each corner from records/band_code.spice.
+
+## Benches
+
+Benches are plain ngspice decks in benches/ with one thread each. Every whole-circuit bench drives vtune and the band pins through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, loads out with 50 ohm and applies a differential seed of 6 aC across the bases, the tank's kT/C noise of 0.15 mV. All but startup start from the operating point. tools/post.py turns the waveform files into figures, and tests/test_measure.py tests it.
+
+| bench | what it runs | figures |
+|---|---|---|
+| tran | whole circuit at band code 4 and vtune 0.7 V, read from 1.5 to 4 ns | h2_dbm, drift_db, vce_peak_v, vbe_reverse_v, stripe_peak_ma, f_out_ghz |
+| spur | the tran deck with ten fixed-seed mismatch samples | h1_rejection_db |
+| band | every band code at vtune 0.2, 0.7 and 1.2 V, each point from its operating point, read in its last 0.25 ns | cover_mhz, span_min_pct, step_max_pct, f_mid_ghz, code, tail_move_pct |
+| tuning | the recorded code at vtune 0.2 to 1.2 V in 0.1 V steps | rise_min_mhz, kv_ratio, p_min_dbm, p_var_db, tail_move_pct |
+| startup | vdd and iref stepped from 0 with 50 ps edges at both ends of vtune, and once more with a common-mode kick, at -20 and 85 C | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns |
+| dcpower | band code 7 and vtune 1.2 V, average supply power from 2 to 4 ns | pdc_mw |
+| pair | differential and common-mode kicks into the unbiased core with the pair on its real tail, at code 0 and 0.2 V and at code 7 and 1.2 V | decay_db |
+| tail_table, tank_q, spread | core, pair and coils on an ideal fixed tail current, for make records only | f, power, swing and ring-down Q against tail current |
