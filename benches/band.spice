@@ -10,12 +10,12 @@ set wr_singlescale
 set wr_vecnames
 save xdut.b1 xdut.b2 out l.xdut.xcoils.ls1#branch l.xdut.xcoils.ls2#branch
 * Every point starts from its own operating point, so the control law has settled before the seed grows.
-* The tail node still settles with the oscillation amplitude, within 0.1% by 1.8 ns at the lowest current, so the reading window is 1.8 to 2.05 ns.
+* The tail node follows the core's self-heating after the oscillation starts, and holds within 0.1% from 2.5 ns at the lowest current, so the reading window is 2.5 to 2.75 ns.
 * the tail current is the DC current of the secondary halves into the centre tap
 foreach level 200 700 1200
   alterparam tune_mv = $level
   reset
-  tran 0.1p 2.05n 1.5n 0.1p
+  tran 0.1p 2.75n 2.2n 0.1p
   let vbase = v(xdut.b1) - v(xdut.b2)
   let vout = v(out)
   let itail = l.xdut.xcoils.ls1#branch - l.xdut.xcoils.ls2#branch

@@ -1,4 +1,4 @@
-bowsprit-lo tuning: the recorded band code at vtune 0.2 to 1.2 V in 0.1 V steps
+bowsprit-lo tuning: one vtune point of the recorded band code, run for 0.2 to 1.2 V in 0.1 V steps by tools/workers.py
 .include ../spice/bowsprit_lo.spice
 .include ../records/band_code.spice
 * the corners differ in supply, so vdd selects the recorded code of the corner being run
@@ -12,16 +12,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.b1 xdut.b2 out l.xdut.xcoils.ls1#branch l.xdut.xcoils.ls2#branch
-* Every point starts from its own operating point, and the tail node settles within 0.1% by 1.8 ns, so the reading window is 1.8 to 2.05 ns.
-foreach level 200 300 400 500 600 700 800 900 1000 1100 1200
-  alterparam tune_mv = $level
-  reset
-  tran 0.1p 2.05n 1.5n 0.1p
-  let vbase = v(xdut.b1) - v(xdut.b2)
-  let vout = v(out)
-  let itail = l.xdut.xcoils.ls1#branch - l.xdut.xcoils.ls2#branch
-  wrdata tuning_v{$level}.dat vbase vout itail
-  destroy all
-end
+* The point starts from its own operating point, and the tail node holds within 0.1% from 2.5 ns, so the reading window is 2.5 to 2.75 ns.
+tran 0.1p 2.75n 2.2n 0.1p
+let vbase = v(xdut.b1) - v(xdut.b2)
+let vout = v(out)
+let itail = l.xdut.xcoils.ls1#branch - l.xdut.xcoils.ls2#branch
+wrdata tuning_v.dat vbase vout itail
 .endc
 .end

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "bowsprit_lo.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 BAND_CODES = range(8)
+TUNING_LEVELS_MV = range(200, 1201, 100)
 
 
 class WorkerError(Exception):
@@ -71,32 +72,40 @@ def simulate(folder):
         raise WorkerError(f"ngspice failed in {folder}: {errors[:3] or result.returncode}")
 
 
-def band():
+def run_workers(bench, parameter, values, label):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     directory = Path(environment("SIGNOFF_DIR"))
     folders = []
-    for code in BAND_CODES:
-        folder = directory / f"code{code}"
+    for value in values:
+        folder = directory / f"{parameter}{value}"
         folder.mkdir(exist_ok=True)
         (folder / ".spiceinit").write_text(initialisation())
-        (folder / "run.sp").write_text(deck("band", "code", code, header, netlist))
+        (folder / "run.sp").write_text(deck(bench, parameter, value, header, netlist))
         folders.append(folder)
     # one thread per ngspice run and one folder per worker
     with ThreadPoolExecutor(max_workers=min(len(folders), os.cpu_count() or 1)) as pool:
         list(pool.map(simulate, folders))
-    for code, folder in zip(BAND_CODES, folders):
-        for path in folder.glob("band_v*.dat"):
-            path.replace(directory / f"band_c{code}_{path.name[len('band_'):]}")
-    return post.figures("band", directory)
+    for value, folder in zip(values, folders):
+        for path in folder.glob(f"{bench}_v*.dat"):
+            path.replace(directory / label(value, path.name))
+    return post.figures(bench, directory)
+
+
+def band():
+    return run_workers("band", "code", BAND_CODES, lambda code, name: f"band_c{code}_{name[len('band_'):]}")
+
+
+def tuning():
+    return run_workers("tuning", "tune_mv", TUNING_LEVELS_MV, lambda level, name: f"tuning_v{level}.dat")
 
 
 def main():
     parser = argparse.ArgumentParser(description="Run a bench as parallel ngspice workers under signoff.")
-    parser.add_argument("bench", choices=["band"])
+    parser.add_argument("bench", choices=["band", "tuning"])
     options = parser.parse_args()
     try:
-        figures = {"band": band}[options.bench]()
+        figures = {"band": band, "tuning": tuning}[options.bench]()
     except (WorkerError, post.MeasureError) as error:
         print(f"workers.py {options.bench}: {error}", file=sys.stderr)
         return 1
