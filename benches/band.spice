@@ -1,6 +1,6 @@
 bowsprit-lo band: one band code at vtune 0.2, 0.7 and 1.2 V, run for all eight codes by tools/workers.py
 .include ../spice/bowsprit_lo.spice
-.param code=0 tune_mv=200 supply_start=1 seed_time=0
+.param code=0 tune_mv=200 supply_start=1
 .include fixture.spice
 vtune_source vtune_drive 0 {tune_mv/1000}
 

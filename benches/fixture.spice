@@ -27,7 +27,8 @@ iref_source vdd iref pwl(0 {100u*supply_start} 10p {100u*supply_start} 60p 100u)
 rref_source vdd iref 200k
 
 * start-up seed
-* 12 uA for 1 ps moves 6 aC across the bases, which sets the tank's kT/C noise of 0.15 mV differential
-iseed xdut.b2 xdut.b1 pwl(0 0 {seed_time+0.1p} 0 {seed_time+0.6p} 12u {seed_time+1.1p} 0)
+* A gaussian current of 2.2 uA per 1 ps step, drawn from the simulator's fixed seed, gives 0.15 mV rms across the bases of the unbiased tank, its kT/C noise.
+* It runs all the time, so growth starts from the noise floor whenever the core reaches gain.
+iseed xdut.b2 xdut.b1 trrandom(2 1p 0 2.2u 0)
 
 .options method=gear reltol=1e-4

@@ -3,14 +3,14 @@ bowsprit-lo startup: supply and reference stepped from 0 at the recorded band co
 .include ../records/band_code.spice
 * the corners differ in supply, so vdd selects the recorded code of the corner being run
 .param code = {vdd < 1.45 ? code_slow_cold : (vdd > 1.55 ? code_fast_hot : code_tt)}
-.param supply_start=0 seed_time=0.1n tune_level=0.2 common_kick=0
+.param supply_start=0 tune_level=0.2 common_kick=0 kick_time=0.6n
 .include fixture.spice
 vtune_source vtune_drive 0 {tune_level}
 
 * common-mode kick
-* 10 mA for 1 ps into each base lifts both by about 0.1 V in phase, against which the differential mode must still win
-ikick1 0 xdut.b1 pwl(0 0 {seed_time} 0 {seed_time+0.5p} {10m*common_kick} {seed_time+1p} 0)
-ikick2 0 xdut.b2 pwl(0 0 {seed_time} 0 {seed_time+0.5p} {10m*common_kick} {seed_time+1p} 0)
+* 10 mA for 1 ps into each base at 0.6 ns, once the core is biased, lifts both by about 0.1 V in phase, against which the differential mode must still win
+ikick1 0 xdut.b1 pwl(0 0 {kick_time} 0 {kick_time+0.5p} {10m*common_kick} {kick_time+1p} 0)
+ikick2 0 xdut.b2 pwl(0 0 {kick_time} 0 {kick_time+0.5p} {10m*common_kick} {kick_time+1p} 0)
 
 .control
 set num_threads=1

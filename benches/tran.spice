@@ -1,6 +1,6 @@
 bowsprit-lo tran: whole circuit at band code 4 and vtune 0.7 V
 .include ../spice/bowsprit_lo.spice
-.param code=4 supply_start=1 seed_time=0
+.param code=4 supply_start=1
 .include fixture.spice
 vtune_source vtune_drive 0 0.7
 

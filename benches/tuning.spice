@@ -3,7 +3,7 @@ bowsprit-lo tuning: one vtune point of the recorded band code, run for 0.2 to 1.
 .include ../records/band_code.spice
 * the corners differ in supply, so vdd selects the recorded code of the corner being run
 .param code = {vdd < 1.45 ? code_slow_cold : (vdd > 1.55 ? code_fast_hot : code_tt)}
-.param tune_mv=200 supply_start=1 seed_time=0
+.param tune_mv=200 supply_start=1
 .include fixture.spice
 vtune_source vtune_drive 0 {tune_mv/1000}
 

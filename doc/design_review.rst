@@ -15,7 +15,7 @@ The plan was read against the specification before design work began, and each c
    * - DR-1
      - A 16 mA tail sink at 0.2 V of drain voltage has several picofarads on its gate. Fed from a diode at low codes it settles in 2 to 4 ns, so a reading taken early sees a low frequency that can pass band_cover.
      - high
-     - The sink gate has its own buffer with a standing current. The tail current must be within 0.1% before a reading window opens.
+     - The sink gate is driven by an npn shunt against a 600 ohm pull-up with 1.2 mA of standing current, inside a replica loop. Every band and tuning point starts from its own operating point, so no reading waits for a control step. The tail current must hold within 0.1% inside each reading window.
      - In place: band and tuning average the tail current over whole periods in each window and print tail_move_pct, held to 0.1% by the rows tail_settled_band and tail_settled_tuning.
    * - DR-2
      - vbias charged from 100 uA alone takes several nanoseconds at slow_cold, so start-up misses 2 ns. Any mirror gate fed by a small current and loaded by wide gates does the same.
@@ -31,7 +31,7 @@ The plan was read against the specification before design work began, and each c
      - The centres of slow_cold and fast_hot lie 11 to 14% apart, but the plan budgeted 13% of total range with only three codes above the typical point.
      - high
      - Total range at least 16% or the measured spread plus 2.82%, with the typical centre in the middle. RB is rsil.
-     - In place: make records writes records/spread.csv with the tail fixed. band prints f_mid_ghz and the frequency of every code and level.
+     - In place: make records writes records/spread.csv with the tail fixed at 4 mA, 9.0% between slow_cold and fast_hot. The total range at tt is 16.9% (records/band_sweep.csv), and band covers the window at all three corners.
    * - DR-5
      - The emitter inductance law was off by two and left out the 1/gm real part, so tank Q falls at the ends of the current range and the pair switches at the working swing.
      - high
@@ -40,13 +40,13 @@ The plan was read against the specification before design work began, and each c
    * - DR-6
      - Equal binary steps on the emitter-inductance law make df/dItail vary 3:1 to 40:1, so steps run from 2% to 0.3% and spans from 10% to 0.8%.
      - high
-     - Band code and vtune are summed ahead of one shaping stage in vtoi that makes the tail current follow 1/(A - x), so frequency steps are near equal.
-     - In place: band tabulates every step and span at tt, and tuning prints kv_ratio.
+     - Band code and vtune are summed ahead of one shaping stage in vtoi. With 60 fF added across each pair junction the frequency follows the logarithm of the tail current, so the stage is an exponential converter and frequency steps are near equal.
+     - In place: band tabulates every step and span, and tuning prints kv_ratio.
    * - DR-7
      - The band run was 16 minutes and read its first point before start-up could finish. Self-heating moves for 5.4 ns after power-up.
      - medium
-     - Every run but startup starts from the operating point with the seed and reads after growth and bias settling.
-     - In place: the CPU time per simulated ns and the CI time are in the README. The 20 ns drift runs come with the corners.
+     - Every run but startup starts from the operating point with the seed and reads after growth and settling. band and tuning run their points as parallel workers, one thread and one folder each.
+     - In place: the CPU time per simulated ns, the longest run and the CI time are in the README. The 20 ns drift runs come with the corners.
    * - DR-8
      - With PMOS legs from vdd, a band pin cannot drive the switch, and at 1.6 V a 1.08 V high level leaves an off switch leaking.
      - medium
@@ -66,12 +66,12 @@ The plan was read against the specification before design work began, and each c
      - The range was sized for slow_cold and fast_hot only, where process and temperature offset each other. A slow part at 85 C lies about 2.7% lower, and a fast part at -20 C higher.
      - high
      - Measure the spread also at slow and hot and at fast and cold, and size the total range to the largest.
-     - In place for the record: records/spread.csv holds slow_hot and fast_cold. Band rows at those crossings come with the corners.
+     - Still open and listed: records/spread.csv gives 16.5% from slow_hot (112.1 GHz) to fast_cold (130.7 GHz), which needs 19.4% of total range against the 16.9% built. Band rows at those crossings come with the corners.
    * - SR-2
      - Each side is a complete Colpitts oscillator, so the core can start in the in-phase mode and a start-up row that only measures t90 would still pass.
      - high
      - 100 ohm between the tank centre tap and vbias damps the in-phase mode. startup fails unless it ends with the bases in antiphase and the fundamental 20 dB below the second harmonic, and a third startup run adds a common-mode kick to the biased core.
-     - In place: rows startup_mode and startup_antiphase. Without the 100 ohm the core does start in phase near 46 GHz (design notes).
+     - In place: rows startup_mode and startup_antiphase. Without the 100 ohm the core does start in phase near 72 GHz (design notes).
    * - SR-3
      - Start-up was run at one code, but a slow or fast part uses a code near 7 or 0, where the tail gate has further to go.
      - medium

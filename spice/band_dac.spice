@@ -15,14 +15,14 @@ xoutput2n high2 low2 vss vss sg13_hv_nmos w=1u l=0.45u
 xoutput2p high2 low2 vdd vdd sg13_hv_pmos w=2u l=0.45u
 
 * legs
-* a 13 uA unit is a 1.04 um slice of the 4 um, 50 uA device that pref defines, so one code step moves the exponent by about 0.18
-xleg0 leg0 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
-xleg1a leg1 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
-xleg1b leg1 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
-xleg2a leg2 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
-xleg2b leg2 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
-xleg2c leg2 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
-xleg2d leg2 pref vdd vdd sg13_hv_pmos w=1.04u l=0.5u
+* a 12.5 uA unit is a 1 um slice of the 4 um, 50 uA device that pref defines, so one code step moves the exponent by about 0.17
+xleg0 leg0 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
+xleg1a leg1 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
+xleg1b leg1 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
+xleg2a leg2 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
+xleg2b leg2 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
+xleg2c leg2 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
+xleg2d leg2 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
 
 * steering
 * each leg runs all the time and is steered into ctl or to ground, so a code change moves no source node

@@ -35,7 +35,7 @@ xreplica replica gate vss vss sg13_hv_nmos w=30u l=0.45u ng=3 ; 1/75 of the tail
 xsense_diode replica replica vdd vdd sg13_hv_pmos w=20u l=0.4u ng=2 ; its drop lets replica follow the tail node at tt
 xsense_copy sense replica vdd vdd sg13_hv_pmos w=20u l=0.4u ng=2 ; matches xsense_diode
 xshunt gate sense vss vss npn13G2 Nx=4 ; gate buffer, about 0.3 mA per Nx at tt
-xr_pullup vdd gate vss rppd w=4u l=9.2u ; 600 ohm, 1.1 to 1.3 mA of standing current at tt
+xr_pullup vdd gate vss rppd w=6u l=9.2u ; 400 ohm, about 1.8 mA of standing current at tt, charges the sink gate at power-up within the 2 ns start-up
 xc_miller sense miller cap_cmim w=10u l=10u ; splits the poles at sense and gate
 xr_zero miller gate vss rppd w=1u l=8u ; 2 kohm, moves the Miller zero into the left half plane
 

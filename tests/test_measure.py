@@ -187,13 +187,6 @@ def test_settle_time_fails_without_step():
         measure.settle_time(time, np.full(len(time), 0.8), 0)
 
 
-def test_relative_movement():
-    assert measure.relative_movement([0.9, 1.1, 1.0]) == pytest.approx(0.2)
-    assert measure.relative_movement([-3e-3, -3.3e-3, -2.7e-3]) == pytest.approx(0.2)
-    with pytest.raises(MeasureError, match="mean is zero"):
-        measure.relative_movement([-1.0, 1.0])
-
-
 def test_decay_db():
     time = grid(1 * NS)
     ring = 0.1 * np.exp(-time / (0.25 * NS)) * np.sin(2 * np.pi * 100e9 * time)
@@ -249,11 +242,11 @@ def point_record(path, out, amplitude, drift, length=0.4 * NS, seed=3):
 
 
 def window_drift(drift, out, length=0.4 * NS, window=0.25 * NS):
-    # the 5% second-harmonic ripple averages out over whole periods, so only the drift across the window's period means is left
+    # the 5% second-harmonic ripple averages out over whole periods, so the halves of the window differ by the drift alone
     period = 2 / out
     count = math.floor(window / period)
     mean = 1 + drift * (1 - window / 2 / length)
-    return 100 * drift * (count - 1) * period / length / mean
+    return 100 * drift * (count - count // 2) * period / length / mean
 
 
 def band_frequency(code, level):
@@ -461,6 +454,15 @@ def test_ring_quality_fails_on_growth():
     ring = np.exp(np.pi * F1 * time / 10) * np.sin(2 * np.pi * F1 * time)
     with pytest.raises(measure.MeasureError):
         measure.ring_quality(time, ring)
+
+
+@pytest.mark.parametrize("early, late", [([1.0, 1.0], [1.02, 1.02]), ([1.02, 1.02], [1.0, 1.0])])
+def test_drift_both_orders(early, late):
+    assert measure.drift(early, late) == pytest.approx(0.02 / 1.01, rel=1e-9)
+
+
+def test_drift_ignores_alternating_jitter():
+    assert measure.drift([1.0, 1.01, 1.0], [1.01, 1.0, 1.01]) == pytest.approx(0.01 / 3 / 1.005, rel=1e-9)
 
 
 def test_period_means_reject_ripple_and_keep_drift():

@@ -220,14 +220,15 @@ def settle_time(t, v, start, fraction=0.9):
     return float(t[last] + share * (t[last + 1] - t[last]))
 
 
-def relative_movement(v):
-    v = np.asarray(v, dtype=float)
-    if v.size == 0:
-        raise MeasureError("no samples for movement")
-    mean = float(np.mean(v))
-    if mean == 0:
-        raise MeasureError("mean is zero, movement has no reference")
-    return float((v.max() - v.min()) / abs(mean))
+def drift(early, late):
+    early = np.asarray(early, dtype=float)
+    late = np.asarray(late, dtype=float)
+    if early.size == 0 or late.size == 0:
+        raise MeasureError("no samples for drift")
+    reference = float(np.mean(np.concatenate((early, late))))
+    if reference == 0:
+        raise MeasureError("mean is zero, drift has no reference")
+    return float(abs(np.mean(late) - np.mean(early)) / abs(reference))
 
 
 def period_means(t, v, fundamental, start=None, stop=None):

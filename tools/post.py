@@ -50,8 +50,10 @@ def _point(directory, name, window):
 
 def _tail_move(table, fundamental, start, stop):
     # Average over whole periods first, because the tail carries the second harmonic of the pair's emitters.
+    # Compare the two halves of the window, because the start-up noise source jitters single periods.
     means = measure.period_means(table["time"], table["itail"], fundamental, start, stop)
-    return 100.0 * measure.relative_movement(means)
+    half = len(means) // 2
+    return 100.0 * measure.drift(means[:half], means[len(means) - half :])
 
 
 def _oscillating(time, vbase):

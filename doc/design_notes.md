@@ -42,6 +42,22 @@ The band and tuning benches first took the tail current from the emitter current
 
 Stepping vtune within one run per code needed 4 ns per step for the tail to settle to 0.1%, and with the MOS devices of vtoi and band_dac the whole circuit runs at 12.5 CPU seconds per simulated ns. The band bench would have taken 18 minutes. Every band and tuning point now starts from its own operating point, where the tail current is already settled, and reads its last 0.25 ns after 1.05 ns of growth. The band bench takes 5.6 minutes at tt.
 
+## Start-up seed lost before the core had gain
+
+The first start-up bench applied the 0.15 mV seed as one current pulse at 0.1 ns, while vbias was still rising. The unbiased tank damped the pulse to 1e-10 V before the core reached gain, so the oscillation had to grow through nine more decades, and t90 read 2.29 ns at slow_cold and 85 C (signoff run, schematic). Thermal noise is present all the time, so the seed is now a gaussian current of 2.2 uA per 1 ps from the simulator's fixed seed, sized to give 0.15 mV rms across the unbiased tank (a calibration run at tt). Growth then starts from the noise floor whenever the core has gain.
+
+## Sink gate slow at power-up with the highest code
+
+At slow_cold the recorded band code is 7, and with vtune at 1.2 V the sink gate took 2.1 ns to reach 90% through the 600 ohm pull-up, which held t90 at 1.96 ns. A 400 ohm pull-up, 0.6 mA more of standing current, brings the gate to 90% in 1.1 ns and t90 to 1.26 ns at both temperatures. The tail loop still settles a 0.2 to 1.2 V vtune step without overshoot beyond 0.2%.
+
+## Code step over the limit at fast_hot
+
+With a 13 uA band unit the largest step between codes was 1.51% at fast_hot (signoff run, schematic). A 12.5 uA unit brings it to 1.47% there, and the coverage margin stays above 2.4 GHz at every corner.
+
+## Tail settling check reading the noise
+
+With the continuous start-up noise, the spread of single-period means of the tail current reached 0.10% in a band window at fast_hot, though the current did not drift. The check now compares the means of the two halves of each window, which a settling tail still fails and the period-to-period jitter does not.
+
 ## Tank Q below the plan's budget
 
 The ring-down of the tank with the core unbiased gives a loaded Q of 2.0 to 2.5 between 1 and 20 mA of tail current (records/tail_table.csv, make records at tt). The plan budgets at least 5. The pair's emitter impedance has a real part comparable to its reactance over the whole range, and the core's divider and emitter chokes add their own loss. The core still starts with a large margin, because its negative resistance is near -100 ohm against a few tens of ohm of tank loss, so this costs phase noise rather than function. It stays open until the phase-noise estimate exists.
