@@ -15,8 +15,8 @@ The plan was read against the specification before design work began, and each c
    * - DR-1
      - A 16 mA tail sink at 0.2 V of drain voltage has several picofarads on its gate. Fed from a diode at low codes it settles in 2 to 4 ns, so a reading taken early sees a low frequency that can pass band_cover.
      - high
-     - The sink gate is driven by an npn shunt against a 600 ohm pull-up with 1.2 mA of standing current, inside a replica loop. Every band and tuning point starts from its own operating point, so no reading waits for a control step. The tail current must hold within 0.1% inside each reading window.
-     - In place: band and tuning average the tail current over whole periods in each window and print tail_move_pct, held to 0.1% by the rows tail_settled_band and tail_settled_tuning.
+     - The sink gate is driven by an npn shunt against a 600 ohm pull-up with 1.2 mA of standing current, inside a replica loop. Every band and tuning point starts from its own operating point, so no reading waits for a control step. The tail current must not drift by more than 0.1% between the halves of each reading window.
+     - In place: band and tuning average the tail current over whole periods in each window and print tail_move_pct, held to 0.1% by the rows tail_settled_band and tail_settled_tuning. From its operating point the tail node follows the core's self-heating and holds within 0.1% from 2.5 ns, where the windows start.
    * - DR-2
      - vbias charged from 100 uA alone takes several nanoseconds at slow_cold, so start-up misses 2 ns. Any mirror gate fed by a small current and loaded by wide gates does the same.
      - high
@@ -25,7 +25,7 @@ The plan was read against the specification before design work began, and each c
    * - DR-3
      - The netlist is exactly symmetric and the supply step is common mode, so the differential mode grows from solver error and t90 measures the solver.
      - high
-     - Every whole-circuit bench applies a differential seed of 6 aC across the bases, the tank's kT/C noise of 0.15 mV. A run without oscillation fails.
+     - Every whole-circuit bench runs a gaussian noise current from a fixed seed across the bases, sized to the tank's kT/C noise of 0.15 mV rms, never larger. A run without oscillation fails.
      - In place for the seed and the failing run. The seed at 0.1, 1 and 10 times its size at slow_cold comes with the corners.
    * - DR-4
      - The centres of slow_cold and fast_hot lie 11 to 14% apart, but the plan budgeted 13% of total range with only three codes above the typical point.

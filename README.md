@@ -23,10 +23,10 @@ Each block is one hand-written subcircuit in spice/, built from kit devices only
 | tuning_pair | spice/tuning_pair.spice | npn13G2 Nx=10 pair, 100 ohm rsil base resistors, 60 fF base-emitter capacitors, filtered base bias |
 | coils | spice/coils.spice | tank primary and tuning secondary with k = 0.7, emitter chokes, base inductors, collector choke, output line |
 | vtoi | spice/vtoi.spice | rppd attenuator, source-degenerated hv PMOS pair, exponential converter, hv NMOS tail sink held by a replica loop |
-| band_dac | spice/band_dac.spice | two hv inverters per band pin, binary legs of 1, 2 and 4 units of 13 uA steered into the control node |
+| band_dac | spice/band_dac.spice | two hv inverters per band pin, binary legs of 1, 2 and 4 units of 12.5 uA steered into the control node |
 | core_bias | spice/core_bias.spice | npn input mirror for iref, the pref reference with its follower loop, npn replica that sets vbias |
 
-The control law is exponential. The band legs and the fine current are summed at one node, and 360 ohm of rsil between that node and an npn diode turns the sum into a voltage across a base-emitter pair, so the tail current follows exp(R x I / VT). The frequency is close to linear in the logarithm of the tail current (records/tail_table.csv), so equal current steps of the band code give near-equal frequency steps. rsil rises with temperature nearly as VT does, which holds the exponent over temperature.
+The control law is exponential. The band legs and the fine current are summed at one node, and 359 ohm of rsil between that node and an npn diode turns the sum into a voltage across a base-emitter pair, so the tail current follows exp(R x I / VT). The frequency is close to linear in the logarithm of the tail current (records/tail_table.csv), so equal current steps of the band code give near-equal frequency steps. rsil rises with temperature nearly as VT does, which holds the exponent over temperature.
 
 ## Ports
 
@@ -60,15 +60,15 @@ make check
 
 ## Benches
 
-Benches are plain ngspice decks in benches/ with one thread each. Every whole-circuit bench drives vtune and the band pins through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, loads out with 50 ohm and applies a differential seed of 6 aC across the bases, the tank's kT/C noise of 0.15 mV. All but startup start from the operating point. tools/post.py turns the waveform files into figures, and tests/test_measure.py tests it.
+Benches are plain ngspice decks in benches/ with one thread each, and tools/workers.py runs the band and tuning decks point by point as parallel workers, one folder each. Every whole-circuit bench drives vtune and the band pins through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current from the simulator's fixed seed runs across the bases all the time, sized to the tank's kT/C noise of 0.15 mV rms, so the oscillation grows from the noise floor. All benches but startup start from the operating point. tools/post.py turns the waveform files into figures, and tests/test_measure.py tests it.
 
 | bench | what it runs | figures |
 |---|---|---|
 | tran | whole circuit at band code 4 and vtune 0.7 V, read from 1.5 to 4 ns | h2_dbm, drift_db, vce_peak_v, vbe_reverse_v, stripe_peak_ma, f_out_ghz |
 | spur | the tran deck with ten fixed-seed mismatch samples | h1_rejection_db |
-| band | every band code at vtune 0.2, 0.7 and 1.2 V, each point from its operating point, read in its last 0.25 ns | cover_mhz, span_min_pct, step_max_pct, f_mid_ghz, code, tail_move_pct |
-| tuning | the recorded code at vtune 0.2 to 1.2 V in 0.1 V steps | rise_min_mhz, kv_ratio, p_min_dbm, p_var_db, tail_move_pct |
-| startup | vdd and iref stepped from 0 with 50 ps edges at both ends of vtune, and once more with a common-mode kick, at -20 and 85 C | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns |
+| band | every band code at vtune 0.2, 0.7 and 1.2 V, each point from its operating point and read from 2.5 to 2.75 ns, eight codes as parallel workers | cover_mhz, span_min_pct, step_max_pct, f_mid_ghz, code, tail_move_pct |
+| tuning | the recorded code at vtune 0.2 to 1.2 V in 0.1 V steps, read as band, eleven points as parallel workers | rise_min_mhz, kv_ratio, p_min_dbm, p_var_db, tail_move_pct |
+| startup | vdd and iref stepped from 0 with 50 ps edges at the recorded code and both ends of vtune, and once more with a common-mode kick at 0.6 ns, at -20 and 85 C | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns |
 | dcpower | band code 7 and vtune 1.2 V, average supply power from 2 to 4 ns | pdc_mw |
 | pair | differential and common-mode kicks into the unbiased core with the pair on its real tail, at code 0 and 0.2 V and at code 7 and 1.2 V | decay_db |
 | tail_table, tank_q, spread | core, pair and coils on an ideal fixed tail current, for make records only | f, power, swing and ring-down Q against tail current |
