@@ -310,6 +310,11 @@ def _format(value):
     return f"{value:.4f}"
 
 
+def print_figures(found):
+    for name, value in found:
+        print(f"{name} = {_format(value)}")
+
+
 def figures(bench, directory, window_ns=0.25):
     options = argparse.Namespace(window_ns=window_ns)
     found = BENCHES[bench](Path(directory), options)
@@ -339,8 +344,7 @@ def main(arguments=None):
     except MeasureError as error:
         print(f"post.py {options.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in found:
-        print(f"{name} = {_format(value)}")
+    print_figures(found)
     return 0
 
 

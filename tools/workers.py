@@ -109,8 +109,7 @@ def main():
     except (WorkerError, post.MeasureError) as error:
         print(f"workers.py {options.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {post._format(value)}")
+    post.print_figures(figures)
     return 0
 
 

@@ -41,7 +41,47 @@ The control law is exponential. The band legs and the fine current are summed at
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: the leaf blocks as transistors and kit devices, coils lumped, wire loads estimated, no layout extracted. Rows and corner figures come from `signoff run signoff/bowsprit_lo.toml` of this revision (SIGNOFF OPEN, with only the model row open). The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs). The startup row also runs each corner at -20 and 85 C.
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| output_typical, h2 at code 4 and vtune 0.7 V | at least -10 dBm | -3.94 dBm | | |
+| output_steady, drift of h2 | at most 0.2 dB | 0.009 dB | 0.007 dB | 0.008 dB |
+| vce_peak | at most 3.8 V | 1.66 V | 1.50 V | 1.81 V |
+| band_cover, margin of the best code | at least 0 MHz | 4262 MHz at code 4 | 2731 MHz at code 7 | 2679 MHz at code 0 |
+| fine_span, smallest over the codes | at least 2.5% | 6.91% | 7.22% | 5.61% |
+| code_step, largest | at most 1.5% | 1.39% | 1.21% | 1.43% |
+| monotonic, smallest rise per 0.1 V | at least 0 MHz | 757 MHz | 624 MHz | 405 MHz |
+| gain_ratio | at most 3 | 1.45 | 1.67 | 2.28 |
+| power_min from 122 to 123 GHz | at least -10 dBm | -3.94 dBm | -5.55 dBm | -2.71 dBm |
+| power_flat from 122 to 123 GHz | at most 2 dB | 0.18 dB | 0.29 dB | 0.05 dB |
+| startup t90, worse of -20 and 85 C | at most 2 ns | 1.20 ns | 1.26 ns | 0.64 ns |
+| fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 30.5 dB | | |
+| dc_power at code 7 and vtune 1.2 V | at most 60 mW | 52.2 mW | | |
+| pair_stable, worse decay | at least 0 dB | 191 dB | 185 dB | 198 dB |
+| model_agreement | at most 0.3% | open, the model is not built | | |
+| phase_noise (stretch) | at most -85 dBc/Hz | not built | | |
+
+The project's own rows hold as well: the tail current drifts by at most 0.034% inside a reading window (tail_settled_band and tail_settled_tuning, limit 0.1%), every start-up run ends in antiphase within 0.007 degrees with the fundamental at least 65.6 dB under the second harmonic (startup_mode, startup_antiphase), the peak collector current per emitter stripe is at most 2.91 mA at fast_hot (stripe_peak, limit 3 mA), and no base-emitter junction is reverse biased (vbe_reverse reads -0.41 V at worst, limit 0.9 V). The planted fault, emitter resistors drawn ten times too wide, raises the DC power to 95.6 mW and is caught by dc_power.
+
+| reported figure | value | run |
+|---|---|---|
+| output frequency at code 4 and vtune 0.7 V | 121.93 GHz at tt, 118.32 at slow_cold, 128.00 at fast_hot | tran in the signoff run |
+| total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 16.9% at tt | make sweep, records/band_sweep.csv |
+| selected band code | 4 at tt, 7 at slow_cold, 0 at fast_hot | make sweep, records/band_code.spice |
+| untrimmed centre spread with the tail fixed at 4 mA | 9.0% between slow_cold and fast_hot, 16.5% with slow_hot and fast_cold | make records, records/spread.csv |
+| frequency against tail current | 111.8 GHz at 1 mA to 133.3 GHz at 20 mA | make records, records/tail_table.csv |
+| tank Q with the pair loaded, ring-down with the core unbiased | 2.0 to 2.5 | make records, records/tail_table.csv |
+| supply current of core_bias, vtoi and band_dac, tail excluded | 5.56 mA at code 7 and vtune 1.2 V, against 6 mA in the plan | hand run of the three blocks at tt with the tail held at 0.6 V |
+
+Simulation time was measured on this 8-core machine, with one ngspice thread per run and a maximum step of 0.1 ps.
+
+| quantity | value | budget | run |
+|---|---|---|---|
+| CPU time per simulated ns, whole circuit | 8.6 s/ns | at most 15 s/ns | `signoff sim` of tran at tt alone, 34.6 s for the operating point and 4 ns |
+| longest single ngspice run | about 95 s, one startup temperature (three runs of 3.5 ns) | at most 10 minutes | `signoff sim` of startup at tt, 187 s for both temperatures |
+| band at one corner, 24 points on 8 workers | 76 s wall, 586 s CPU | | `signoff sim` of band at tt |
+| whole `signoff run` | 10.4 minutes wall, 75 CPU minutes | 30 minutes for CI | `signoff run` of this revision |
 
 ## Running
 
