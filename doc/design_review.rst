@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was read against the specification before design work began, and each case below was worked through on paper with the kit's model files. A second reading added SR-1 to SR-3. The table keeps each failing case, its severity, the fix, and the run that covers it. "In place" means the run exists in this revision and is part of ``signoff run``; "with the corners" means it arrives when corners and mismatch are closed on the schematic.
+DR-1 to DR-10 come from a review of the plan before design work began, worked on paper against the specification and the kit's model files. SR-1 to SR-3 come from a second reading of the plan, also without simulation. The table keeps each failing case, its severity, the fix, and the run that covers it. "In place" means the run exists in this revision and is part of ``signoff run``. "With the corners" means it arrives when corners and mismatch are closed on the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -13,32 +13,6 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
  vtune ─────► vtoi  attenuator, PMOS pair, exponential converter, replica-loop sink ──► tail
 ```
 
-## Blocks
-
-Each block is one hand-written subcircuit in spice/, built from kit devices only (npn13G2, sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rsil, rppd). spice/bowsprit_lo.spice only connects them. The coils are lumped inductances with the series resistance for Q = 15 at their working frequency, kept in spice/coils.spice outside the core that will be drawn.
-
-| block | file | contents |
-|---|---|---|
-| colpitts | spice/colpitts.spice | two npn13G2 Nx=4 per side, C1 and C2 in cap_cmim, 20 ohm rsil emitter DC paths, 100 ohm common-mode resistor at the tank centre tap, output DC block |
-| tuning_pair | spice/tuning_pair.spice | npn13G2 Nx=10 pair, 100 ohm rsil base resistors, 60 fF base-emitter capacitors, filtered base bias |
-| coils | spice/coils.spice | tank primary and tuning secondary with k = 0.7, emitter chokes, base inductors, collector choke, output line |
-| vtoi | spice/vtoi.spice | rppd attenuator, source-degenerated hv PMOS pair, exponential converter, hv NMOS tail sink held by a replica loop |
-| band_dac | spice/band_dac.spice | two hv inverters per band pin, binary legs of 1, 2 and 4 units of 12.5 uA steered into the control node |
-| core_bias | spice/core_bias.spice | npn input mirror for iref, the pref reference with its follower loop, npn replica that sets vbias |
-
-The control law is exponential. The band legs and the fine current are summed at one node, and 359 ohm of rsil between that node and an npn diode turns the sum into a voltage across a base-emitter pair, so the tail current follows exp(R x I / VT). The frequency is close to linear in the logarithm of the tail current (records/tail_table.csv), so equal current steps of the band code give near-equal frequency steps. rsil rises with temperature nearly as VT does, which holds the exponent over temperature.
-
-## Ports
-
-| port | direction | level |
-|---|---|---|
-| vdd | supply | 1.4 to 1.6 V |
-| vss | ground | 0 V |
-| vtune | input | 0.2 to 1.2 V, 12 kohm input resistance |
-| band0, band1, band2 | input | static band code, band2 is the MSB, low at most 0.2 V, high at least 1.08 V |
-| iref | input | 100 uA into the pin from a vdd-referred source |
-| out | output | 122 to 123 GHz into 50 ohm, AC-coupled |
-
 ## Results
 
 Every figure below is from the schematic: the leaf blocks as transistors and kit devices, coils lumped, wire loads estimated, no layout extracted. Rows and corner figures come from `signoff run signoff/bowsprit_lo.toml` of this revision (SIGNOFF OPEN, with only the model row open). The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs). The startup row also runs each corner at -20 and 85 C.
@@ -51,14 +25,14 @@ Every figure below is from the schematic: the leaf blocks as transistors and kit
 | band_cover, margin of the best code | at least 0 MHz | 4262 MHz at code 4 | 2731 MHz at code 7 | 2679 MHz at code 0 |
 | fine_span, smallest over the codes | at least 2.5% | 6.91% | 7.22% | 5.61% |
 | code_step, largest | at most 1.5% | 1.39% | 1.21% | 1.43% |
-| monotonic, smallest rise per 0.1 V | at least 0 MHz | 757 MHz | 624 MHz | 405 MHz |
-| gain_ratio | at most 3 | 1.45 | 1.67 | 2.28 |
-| power_min from 122 to 123 GHz | at least -10 dBm | -3.94 dBm | -5.55 dBm | -2.71 dBm |
+| monotonic, smallest rise per 0.1 V | at least 0 MHz | 757 MHz | 632 MHz | 405 MHz |
+| gain_ratio | at most 3 | 1.45 | 1.64 | 2.28 |
+| power_min from 122 to 123 GHz | at least -10 dBm | -3.93 dBm | -5.55 dBm | -2.71 dBm |
 | power_flat from 122 to 123 GHz | at most 2 dB | 0.18 dB | 0.29 dB | 0.05 dB |
-| startup t90, worse of -20 and 85 C | at most 2 ns | 1.20 ns | 1.26 ns | 0.64 ns |
+| startup t90, worse of -20 and 85 C | at most 2 ns | 0.69 ns | 1.26 ns | 0.42 ns |
 | fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 30.5 dB | | |
 | dc_power at code 7 and vtune 1.2 V | at most 60 mW | 52.2 mW | | |
-| pair_stable, worse decay | at least 0 dB | 191 dB | 185 dB | 198 dB |
+| pair_stable, worse decay | at least 0 dB | 192 dB | 185 dB | 198 dB |
 | model_agreement | at most 0.3% | open, the model is not built | | |
 | phase_noise (stretch) | at most -85 dBc/Hz | not built | | |
 
@@ -97,6 +71,32 @@ make check
 `signoff` is a tool that the project needs on the machine, next to ngspice with OSDI and the IHP SG13G2 kit under $PDK_ROOT. It judges every row of the specification over the corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds what is not met or not built yet.
 
 `make records` rewrites records/tail_table.csv and records/spread.csv, and `make sweep` rewrites records/band_code.spice and records/band_sweep.csv. The tuning and startup benches read the selected code of each corner from records/band_code.spice.
+
+## Blocks
+
+Each block is one hand-written subcircuit in spice/, built from kit devices only (npn13G2, sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rsil, rppd). spice/bowsprit_lo.spice only connects them. The coils are lumped inductances with the series resistance for Q = 15 at their working frequency, kept in spice/coils.spice outside the core that will be drawn.
+
+| block | file | contents |
+|---|---|---|
+| colpitts | spice/colpitts.spice | two npn13G2 Nx=4 per side, C1 and C2 in cap_cmim, 20 ohm rsil emitter DC paths, 100 ohm common-mode resistor at the tank centre tap, output DC block |
+| tuning_pair | spice/tuning_pair.spice | npn13G2 Nx=10 pair, 100 ohm rsil base resistors, 60 fF base-emitter capacitors, filtered base bias |
+| coils | spice/coils.spice | tank primary and tuning secondary with k = 0.7, emitter chokes, base inductors, collector choke, output line |
+| vtoi | spice/vtoi.spice | rppd attenuator, source-degenerated hv PMOS pair, exponential converter, hv NMOS tail sink held by a replica loop |
+| band_dac | spice/band_dac.spice | two hv inverters per band pin, binary legs of 1, 2 and 4 units of 12.5 uA steered into the control node |
+| core_bias | spice/core_bias.spice | npn input mirror for iref, the pref reference with its follower loop, npn replica that sets vbias |
+
+The control law is exponential. The band legs and the fine current are summed at one node, and 359 ohm of rsil between that node and an npn diode turns the sum into a voltage across a base-emitter pair, so the tail current follows exp(R x I / VT). The frequency is close to linear in the logarithm of the tail current (records/tail_table.csv), so equal current steps of the band code give near-equal frequency steps. rsil rises with temperature nearly as VT does, which holds the exponent over temperature.
+
+## Ports
+
+| port | direction | level |
+|---|---|---|
+| vdd | supply | 1.4 to 1.6 V |
+| vss | ground | 0 V |
+| vtune | input | 0.2 to 1.2 V, 12 kohm input resistance |
+| band0, band1, band2 | input | static band code, band2 is the MSB, low at most 0.2 V, high at least 1.08 V |
+| iref | input | 100 uA into the pin from a vdd-referred source |
+| out | output | 122 to 123 GHz into 50 ohm, AC-coupled |
 
 ## Benches
 
