@@ -40,7 +40,7 @@ The band and tuning benches first took the tail current from the emitter current
 
 ## Band bench over its time limit
 
-Stepping vtune within one run per code needed 4 ns per step for the tail to settle to 0.1%, and with the MOS devices of vtoi and band_dac the whole circuit runs at 12.5 CPU seconds per simulated ns. The band bench would have taken 18 minutes. Every band and tuning point now starts from its own operating point, where the tail current is already settled, and reads its last 0.25 ns after 1.05 ns of growth. The band bench takes 5.6 minutes at tt.
+Stepping vtune within one run per code needed 4 ns per step for the tail to settle to 0.1%, and with the MOS devices of vtoi and band_dac the whole circuit runs at 12.5 CPU seconds per simulated ns. The band bench would have taken 18 minutes. Every band and tuning point now starts from its own operating point, where the control law has already settled, and tools/workers.py runs the points as parallel ngspice workers, one thread and one folder each. From its operating point the tail node still follows the core's self-heating for a while and holds within 0.1% from 2.5 ns (an 8 ns run of code 0 at 0.2 V, tt), so the reading window is 2.5 to 2.75 ns. The band bench takes 76 s on 8 workers at tt.
 
 ## Start-up seed lost before the core had gain
 
