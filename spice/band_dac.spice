@@ -32,4 +32,8 @@ xon1 ctl low1 leg1 vdd sg13_hv_pmos w=4u l=0.45u
 xoff1 vss high1 leg1 vdd sg13_hv_pmos w=4u l=0.45u
 xon2 ctl low2 leg2 vdd sg13_hv_pmos w=8u l=0.45u
 xoff2 vss high2 leg2 vdd sg13_hv_pmos w=8u l=0.45u
+
+* wire loads
+* ctl runs about 100 um from the legs to vtoi at 0.1 fF/um
+cw1 ctl vss 10f
 .ends band_dac

@@ -21,4 +21,9 @@ xreplica vbias vbias emitter vss npn13G2 Nx=2 ; 2 of the 8 stripes of a core sid
 xdegeneration emitter vss vss rsil w=2u l=30.4u ; 111 ohm, four times the 27.7 ohm core emitter path at a quarter of its current, tracks its 20 ohm rsil
 xbypass vbias vss cap_cmim w=8u l=8u ; 100 fF keeps base current spikes local, the 1 pF at the tap does the rest
 
+
+* wire loads
+* vbias runs about 100 um to the core centre tap, pref about 300 um to the unit gates in vtoi and band_dac, both at 0.1 fF/um
+cw1 vbias vss 10f
+cw2 pref vss 30f
 .ends

@@ -41,4 +41,9 @@ xr_zero miller gate vss rppd w=1u l=8u ; 2 kohm, moves the Miller zero into the 
 
 * tail sink
 xtail_sink tail gate vss vss sg13_hv_nmos w=2250u l=0.45u ng=225 ; saturated at 16 mA with 0.2 V of Vds at slow_cold
+
+* wire loads
+* the tail runs about 100 um of 5 um metal to the secondary centre tap at 0.2 fF/um, the sink gate bus about 200 um at 0.1 fF/um
+cw1 tail vss 20f
+cw2 gate vss 20f
 .ends vtoi
