@@ -60,8 +60,8 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
    * - DR-10
      - One Nx=8 device per side at 7 mA peaks at 3 to 5 mA per emitter stripe, over the 3 mA limit.
      - medium
-     - Two Nx=6 instances per side.
-     - In place: tran prints stripe_peak_ma, held to 3 mA by the row stripe_peak.
+     - Two instances per side. They are Nx=4 rather than Nx=6, because the smaller junction capacitance raised the tank frequency and the output power by about 4 dB, and the peak stays under 3 mA per stripe.
+     - In place: tran prints stripe_peak_ma, held to 3 mA by the row stripe_peak. The worst is 2.91 mA at fast_hot, a thin margin that the corners must keep.
    * - SR-1
      - The range was sized for slow_cold and fast_hot only, where process and temperature offset each other. A slow part at 85 C lies about 2.7% lower, and a fast part at -20 C higher.
      - high
