@@ -15,28 +15,28 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
 
 ## Results
 
-Every figure below is from the schematic: the leaf blocks as transistors and kit devices, coils lumped, wire loads estimated, no layout extracted. Rows and corner figures come from `signoff run signoff/bowsprit_lo.toml` of this revision (SIGNOFF OPEN, with only the model row open). The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs). The startup row also runs each corner at -20 and 85 C.
+Every figure below is from the schematic: the leaf blocks as transistors and kit devices, coils lumped, wire loads estimated, no layout extracted. Rows and corner figures come from `signoff run signoff/bowsprit_lo.toml` of this revision, run by .ci/run on a clean clone (SIGNOFF OPEN, with only the model row open). The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs). The startup row also runs each corner at -20 and 85 C.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | output_typical, h2 at code 4 and vtune 0.7 V | at least -10 dBm | -3.94 dBm | | |
 | output_steady, drift of h2 | at most 0.2 dB | 0.009 dB | 0.007 dB | 0.008 dB |
 | vce_peak | at most 3.8 V | 1.66 V | 1.50 V | 1.81 V |
-| band_cover, margin of the best code | at least 0 MHz | 4262 MHz at code 4 | 2731 MHz at code 7 | 2679 MHz at code 0 |
+| band_cover, margin of the best code | at least 0 MHz | 4260 MHz at code 4 | 2730 MHz at code 7 | 2675 MHz at code 0 |
 | fine_span, smallest over the codes | at least 2.5% | 6.91% | 7.22% | 5.61% |
 | code_step, largest | at most 1.5% | 1.39% | 1.21% | 1.43% |
 | monotonic, smallest rise per 0.1 V | at least 0 MHz | 757 MHz | 632 MHz | 405 MHz |
-| gain_ratio | at most 3 | 1.45 | 1.64 | 2.28 |
-| power_min from 122 to 123 GHz | at least -10 dBm | -3.93 dBm | -5.55 dBm | -2.71 dBm |
+| gain_ratio | at most 3 | 1.45 | 1.64 | 2.29 |
+| power_min from 122 to 123 GHz | at least -10 dBm | -3.93 dBm | -5.56 dBm | -2.72 dBm |
 | power_flat from 122 to 123 GHz | at most 2 dB | 0.18 dB | 0.29 dB | 0.05 dB |
-| startup t90, worse of -20 and 85 C | at most 2 ns | 0.69 ns | 1.26 ns | 0.42 ns |
+| startup t90, worse of -20 and 85 C | at most 2 ns | 0.70 ns | 1.27 ns | 0.43 ns |
 | fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 30.5 dB | | |
 | dc_power at code 7 and vtune 1.2 V | at most 60 mW | 52.2 mW | | |
 | pair_stable, worse decay | at least 0 dB | 192 dB | 185 dB | 198 dB |
 | model_agreement | at most 0.3% | open, the model is not built | | |
 | phase_noise (stretch) | at most -85 dBc/Hz | not built | | |
 
-The project's own rows hold as well: the tail current drifts by at most 0.034% inside a reading window (tail_settled_band and tail_settled_tuning, limit 0.1%), every start-up run ends in antiphase within 0.007 degrees with the fundamental at least 65.6 dB under the second harmonic (startup_mode, startup_antiphase), the peak collector current per emitter stripe is at most 2.91 mA at fast_hot (stripe_peak, limit 3 mA), and no base-emitter junction is reverse biased (vbe_reverse reads -0.41 V at worst, limit 0.9 V). The planted fault, emitter resistors drawn ten times too wide, raises the DC power to 95.6 mW and is caught by dc_power.
+The project's own rows hold as well: the tail current drifts by at most 0.037% inside a reading window (tail_settled_band and tail_settled_tuning, limit 0.1%), every start-up run ends in antiphase within 0.006 degrees with the fundamental at least 63.2 dB under the second harmonic (startup_mode, startup_antiphase), the peak collector current per emitter stripe is at most 2.91 mA at fast_hot (stripe_peak, limit 3 mA), and no base-emitter junction is reverse biased (vbe_reverse reads -0.41 V at worst, limit 0.9 V). The planted fault, emitter resistors drawn ten times too wide, raises the DC power to 95.5 mW and is caught by dc_power.
 
 | reported figure | value | run |
 |---|---|---|
@@ -55,7 +55,7 @@ Simulation time was measured on this 8-core machine, with one ngspice thread per
 | CPU time per simulated ns, whole circuit | 8.6 s/ns | at most 15 s/ns | `signoff sim` of tran at tt alone, 34.6 s for the operating point and 4 ns |
 | longest single ngspice run | about 95 s, one startup temperature (three runs of 3.5 ns) | at most 10 minutes | `signoff sim` of startup at tt, 187 s for both temperatures |
 | band at one corner, 24 points on 8 workers | 76 s wall, 586 s CPU | | `signoff sim` of band at tt |
-| whole `signoff run` | 10.4 minutes wall, 75 CPU minutes | 30 minutes for CI | `signoff run` of this revision |
+| whole CI, .ci/run on a clean clone | 9.0 minutes wall, 63 CPU minutes | 30 minutes | .ci/run of this revision with an empty HOME |
 
 ## Running
 
