@@ -10,8 +10,6 @@ import post
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "bowsprit_lo.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-BAND_CODES = range(8)
-TUNING_LEVELS_MV = range(200, 1201, 100)
 
 
 class WorkerError(Exception):
@@ -93,11 +91,11 @@ def run_workers(bench, parameter, values, label):
 
 
 def band():
-    return run_workers("band", "code", BAND_CODES, lambda code, name: f"band_c{code}_{name[len('band_'):]}")
+    return run_workers("band", "code", range(post.BAND_CODES), lambda code, name: f"band_c{code}_{name[len('band_'):]}")
 
 
 def tuning():
-    return run_workers("tuning", "tune_mv", TUNING_LEVELS_MV, lambda level, name: f"tuning_v{level}.dat")
+    return run_workers("tuning", "tune_mv", post.TUNING_LEVELS_MV, lambda level, name: f"tuning_v{level}.dat")
 
 
 def main():
