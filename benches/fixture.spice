@@ -1,25 +1,11 @@
 xdut vdd 0 vtune band0 band1 band2 iref out bowsprit_lo
 
-* band code bits
-.param bit0 = {code - 2*floor(code/2)}
-.param bit1 = {floor(code/2) - 2*floor(code/4)}
-.param bit2 = {floor(code/4)}
-
 * supply
 * supply_start = 1 holds vdd from the operating point, 0 steps it from 0 with a 50 ps edge
 vsupply vdd 0 pwl(0 {vdd*supply_start} 10p {vdd*supply_start} 60p {vdd})
 rload out 0 50
 
-* vtune through 1 kohm from vtune_drive, which each bench drives
-rtune vtune_drive vtune 1k
-
-* band pins through 1 kohm
-vband0 band0_drive 0 {vdd*bit0}
-vband1 band1_drive 0 {vdd*bit1}
-vband2 band2_drive 0 {vdd*bit2}
-rband0 band0_drive band0 1k
-rband1 band1_drive band1 1k
-rband2 band2_drive band2 1k
+.include pins.spice
 
 * reference current
 * a vdd-referred source with 200 kohm output resistance, stepped with the supply

@@ -12,18 +12,9 @@ xcoils b1 b2 tap s1 s2 tail e1 r1 e2 r2 bl1 bl2 pbias vdd coll dcb out coils
 rload out 0 50
 
 * supply, pins and reference
-.param bit0 = {code - 2*floor(code/2)}
-.param bit1 = {floor(code/2) - 2*floor(code/4)}
-.param bit2 = {floor(code/4)}
+.include pins.spice
 vsupply vdd 0 {vdd}
 vtune_source vtune_drive 0 {tune_level}
-rtune vtune_drive vtune 1k
-vband0 band0_drive 0 {vdd*bit0}
-vband1 band1_drive 0 {vdd*bit1}
-vband2 band2_drive 0 {vdd*bit2}
-rband0 band0_drive band0 1k
-rband1 band1_drive band1 1k
-rband2 band2_drive band2 1k
 iref_source vdd iref 100u
 rref_source vdd iref 200k
 

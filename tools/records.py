@@ -78,9 +78,9 @@ def sweep():
         values = figures("band", simulate("band", corner))
         codes[corner] = int(values["code"])
         margins[corner] = values["cover_mhz"]
-        for code in range(8):
+        for code in range(post.BAND_CODES):
             rows.append(
-                [corner, code] + [f"{values[f'f_c{code}_v{level}_ghz']:.3f}" for level in (200, 700, 1200)]
+                [corner, code] + [f"{values[f'f_c{code}_v{level}_ghz']:.3f}" for level in post.BAND_LEVELS_MV]
             )
     write_csv("records/band_sweep.csv", ["corner", "code", "f_v200_ghz", "f_v700_ghz", "f_v1200_ghz"], rows, "sweep")
     with open(ROOT / "records/band_code.spice", "w") as handle:

@@ -1,0 +1,15 @@
+* band code bits
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4)}
+
+* vtune through 1 kohm from vtune_drive, which each bench drives
+rtune vtune_drive vtune 1k
+
+* band pins through 1 kohm
+vband0 band0_drive 0 {vdd*bit0}
+vband1 band1_drive 0 {vdd*bit1}
+vband2 band2_drive 0 {vdd*bit2}
+rband0 band0_drive band0 1k
+rband1 band1_drive band1 1k
+rband2 band2_drive band2 1k
