@@ -10,9 +10,9 @@ xcx3 base3 s1 cap_cmim w=6.32u l=6.32u
 xcx4 base4 s2 cap_cmim w=6.32u l=6.32u
 
 * base degeneration
-* 100 ohm times the transit time sets the inductive part of the emitter impedance
-xrb3 base3 bl1 vss rsil w=2u l=28.6u
-xrb4 base4 bl2 vss rsil w=2u l=28.6u
+* 100 ohm times the transit time sets the inductive part of the emitter impedance; rppd at +170 ppm/K keeps it from rising with temperature
+xrb3 base3 bl1 vss rppd w=4u l=1.27u
+xrb4 base4 bl2 vss rppd w=4u l=1.27u
 
 * base bias
 * 50 ohm and 1 pF filter vdd with a 50 ps time constant, short against start-up
