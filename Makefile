@@ -1,4 +1,7 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all check test signoff main records sweep clean
 
@@ -26,3 +29,23 @@ sweep:
 
 clean:
 	rm -rf build
+
+# drawn core
+.PHONY: layout pictures
+layout: build/layout/colpitts.gds
+pictures: doc/colpitts_layout.png
+
+build/layout/colpitts.gds: build/layout/npn13G2_nx4.gds
+
+build/layout/npn13G2_nx%.gds: layout/npn.py
+	$(PYTHON_EXE) layout/npn.py $* $@
+
+# Magic waits for input after a script error, so it reads /dev/null, and a missing GDS fails the target.
+build/layout/%.gds: layout/%.tcl
+	rm -f $@
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || true
+	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+doc/%_layout.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $* $@
