@@ -25,11 +25,4 @@ xrcm tap vbias vss rsil w=1u l=14.3u
 * 300 fF is 4 ohm at 122.5 GHz against the 50 ohm load
 xcdc coll dcb cap_cmim w=14.1u l=14.1u
 
-* wire loads
-* estimated as 30 um of 2 um top metal at 0.1 fF/um per node
-cw1 b1 vss 3f
-cw2 b2 vss 3f
-cw3 e1 vss 3f
-cw4 e2 vss 3f
-cw5 coll vss 6f
 .ends colpitts
