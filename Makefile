@@ -26,3 +26,18 @@ sweep:
 
 clean:
 	rm -rf build
+
+# drawn core
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: build/layout/tuning_pair.gds
+
+build/layout/npn13G2_nx%.gds: layout/npn.py
+	$(PYTHON_EXE) layout/npn.py $* $@
+
+build/layout/tuning_pair.gds: layout/tuning_pair.tcl build/layout/npn13G2_nx10.gds
+	$(MAGIC) layout/tuning_pair.tcl < /dev/null
+
+doc/tuning_pair_layout.png: build/layout/tuning_pair.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py tuning_pair $@
