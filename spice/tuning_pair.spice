@@ -18,9 +18,4 @@ xrb4 base4 bl2 vss rppd w=4u l=1.27u
 * 50 ohm and 1 pF filter vdd with a 50 ps time constant, short against start-up
 xrbias vdd pbias vss rsil w=4u l=28.6u
 xcbias pbias vss cap_cmim w=25.8u l=25.8u
-
-* wire loads
-* estimated as 30 um of 2 um top metal at 0.1 fF/um per node
-cw1 s1 vss 3f
-cw2 s2 vss 3f
 .ends tuning_pair
