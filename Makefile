@@ -32,10 +32,11 @@ clean:
 
 # drawn core
 .PHONY: layout pictures
-layout: build/layout/colpitts.gds
-pictures: doc/colpitts_layout.png
+layout: build/layout/colpitts.gds build/layout/tuning_pair.gds
+pictures: doc/colpitts_layout.png doc/tuning_pair_layout.png
 
 build/layout/colpitts.gds: build/layout/npn13G2_nx4.gds
+build/layout/tuning_pair.gds: build/layout/npn13G2_nx10.gds
 
 build/layout/npn13G2_nx%.gds: layout/npn.py
 	$(PYTHON_EXE) layout/npn.py $* $@
