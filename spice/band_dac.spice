@@ -1,4 +1,4 @@
-.subckt band_dac vdd band0 band1 band2 pref ctl vss
+.subckt band_dac vdd band0 band1 band2 unit ctl vss
 * pin buffers
 * two inverters from vdd per pin give rail-to-rail steering gates of both senses from pins as low as 1.08 V
 xinput0n low0 band0 vss vss sg13_hv_nmos w=1u l=0.45u
@@ -15,14 +15,14 @@ xoutput2n high2 low2 vss vss sg13_hv_nmos w=1u l=0.45u
 xoutput2p high2 low2 vdd vdd sg13_hv_pmos w=2u l=0.45u
 
 * legs
-* a 12.5 uA unit is a 1 um slice of the 4 um, 50 uA device that pref defines, so one code step moves the exponent by about 0.17
-xleg0 leg0 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
-xleg1a leg1 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
-xleg1b leg1 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
-xleg2a leg2 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
-xleg2b leg2 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
-xleg2c leg2 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
-xleg2d leg2 pref vdd vdd sg13_hv_pmos w=1u l=0.5u
+* each leg is one 8.3 uA cell unit, so one code step moves the exponent by 359 ohm x VT ln 8 / (4 x 1.62 kohm), 0.115 at every corner
+xleg0 leg0 unit vdd vdd sg13_hv_pmos w=4u l=0.5u
+xleg1a leg1 unit vdd vdd sg13_hv_pmos w=4u l=0.5u
+xleg1b leg1 unit vdd vdd sg13_hv_pmos w=4u l=0.5u
+xleg2a leg2 unit vdd vdd sg13_hv_pmos w=4u l=0.5u
+xleg2b leg2 unit vdd vdd sg13_hv_pmos w=4u l=0.5u
+xleg2c leg2 unit vdd vdd sg13_hv_pmos w=4u l=0.5u
+xleg2d leg2 unit vdd vdd sg13_hv_pmos w=4u l=0.5u
 
 * steering
 * each leg runs all the time and is steered into ctl or to ground, so a code change moves no source node

@@ -1,4 +1,4 @@
-.subckt core_bias vdd iref vbias pref vss
+.subckt core_bias vdd iref vbias unit scale vss
 
 * reference input
 * An npn diode takes iref instead of an hv NMOS diode, because the short hv NMOS mirror moved the unit current by about 10% between corners through channel-length modulation.
@@ -6,24 +6,46 @@ xinput iref iref vss vss npn13G2 Nx=1 ; pin sits near 0.8 V and sees a few fF
 xsink sense iref vss vss npn13G2 Nx=2 ; twice iref for four sense units, 189 V Early voltage holds the ratio over corners
 
 * pref loop
-xsense1 sense pref vdd vdd sg13_hv_pmos w=4u l=0.5u ; same geometry as the 50 uA load unit on pref
-xsense2 sense pref vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
-xsense3 sense pref vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
-xshift follower pref vdd vdd sg13_hv_pmos w=4u l=0.5u ; fourth sense unit, its current through xlevel lifts the follower base
+xsense1 sense pref vdd vdd sg13_hv_pmos w=12u l=0.5u ng=3 ; same geometry as the 50 uA load unit on pref, wide enough that pref stays 0.25 V above vss at ss, 1.4 V and -20 C
+xsense2 sense pref vdd vdd sg13_hv_pmos w=12u l=0.5u ng=3 ; sense unit
+xsense3 sense pref vdd vdd sg13_hv_pmos w=12u l=0.5u ng=3 ; sense unit
+xshift follower pref vdd vdd sg13_hv_pmos w=12u l=0.5u ng=3 ; fourth sense unit, its current through xlevel lifts the follower base
 xlevel follower sense vss rppd w=1u l=21.6u ; 5.6 kohm drops 0.27 V, so the sense drains sit near the 0.8 V drains of the loads
 xfollower vdd follower pref vss npn13G2 Nx=4 ; pulls pref up, Nx 4 keeps its base current near 2 uA at 1.7 mA
-xpulldown pref vss vss rppd w=2u l=1.6u ; 240 ohm discharges pref from vdd within 0.3 ns and biases the follower
+xpulldown pref vss vss rppd w=1u l=2.03u ; 600 ohm discharges the 0.5 pF of pref gates within 0.3 ns and biases the follower
 xhold vdd follower cap_cmim w=8u l=8u ; 100 fF dominant pole, on the follower base so that both sense paths integrate on it
 
 * core replica
-xfeed vbias pref vdd vdd sg13_hv_pmos w=120u l=0.5u ng=30 ; 30 load units give 1.5 mA, a quarter of a 6 mA core side
+xfeed vbias pref vdd vdd sg13_hv_pmos w=360u l=0.5u ng=90 ; 30 load units give 1.5 mA, a quarter of a 6 mA core side
 xreplica vbias vbias emitter vss npn13G2 Nx=2 ; 2 of the 8 stripes of a core side, at the core current density
 xdegeneration emitter vss vss rsil w=2u l=30.4u ; 111 ohm, four times the 27.7 ohm core emitter path at a quarter of its current, tracks its 20 ohm rsil
-xbypass vbias vss cap_cmim w=8u l=8u ; 100 fF keeps base current spikes local, the 1 pF at the tap does the rest
+xbypass vbias vss cap_cmim w=8u l=8u ; 100 fF keeps base current spikes local
 
+* vt cell
+* The difference of two base-emitter voltages at a density ratio of 8 across rsil gives a cell current of VT ln 8 / R, so every unit mirrored from it moves the rsil exponent of vtoi by a fixed ratio of resistors.
+xcella vb unit vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; four 8.3 uA units
+xcellb unit unit vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; diode side, four units
+xsmall vb vb vss vss npn13G2 Nx=1 ; density 8
+xlarge unit vb cell vss npn13G2 Nx=8 ; density 1
+xcell cell vss vss rsil w=0.5u l=115u ; 1.62 kohm carries 33 uA with VT ln 8 across it
+
+* anchor scale
+* A copy of the large device across rppd gives VT ln 8 / rppd, so the anchor of the exponent, and with it the tail current, follows absolute temperature.
+xcopy scale vb copy vss npn13G2 Nx=8 ; same density as xlarge at tt
+xscaled copy vss vss rppd w=1u l=5.97u ; 1.62 kohm of rppd
+xscale scale scale vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; diode, four units of the anchor mirror
+
+* cell start-up
+* With no current in the cell, kick sits at vdd and xstart pulls the unit gates down, which feeds vb through xcella; once the cell runs, xwatch holds kick near 0.3 V and xstart is off.
+xwatch kick vb vss vss npn13G2 Nx=1 ; carries the 33 uA cell current
+xkick vdd kick vss rppd w=0.5u l=69u ; 36 kohm drops more than 1.1 V at the cell current
+xstart unit kick vss vss sg13_hv_nmos w=4u l=0.5u ; about 0.3 mA at full gate drive slews the 0.6 pF of unit gates within 2 ns
+* The cell has a second state with no current, in which the operating point can settle; 1 Mohm from vdd trickles 0.7 uA into vb, which removes that state and moves the cell current by about 1%.
+xbleed vdd vb vss rppd w=0.5u l=1900u
 
 * wire loads
-* vbias runs about 100 um to the core centre tap, pref about 300 um to the unit gates in vtoi and band_dac, both at 0.1 fF/um
+* vbias runs about 100 um to the core centre tap, unit and scale about 300 um to the gates in vtoi and band_dac, all at 0.1 fF/um
 cw1 vbias vss 10f
-cw2 pref vss 30f
+cw2 unit vss 30f
+cw3 scale vss 30f
 .ends

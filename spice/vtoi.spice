@@ -1,30 +1,30 @@
-.subckt vtoi vdd vtune pref ctl tail vss
+.subckt vtoi vdd vtune unit scale ctl tail vss
 * attenuator
 * 9 kohm over 3 kohm puts vtune 0.2 to 1.2 V at 0.05 to 0.3 V on the PMOS gates and presents 12 kohm
 xupper vtune atten vss rppd w=0.5u l=17.3u
 xlower atten vss vss rppd w=0.5u l=5.77u
 
 * fine pair
-* two 120 uA sources and 2.85 kohm between the sources move 40 uA from one input to the other over the vtune range
-xtaila sourcea pref vdd vdd sg13_hv_pmos w=9.6u l=0.5u ng=2
-xtailb sourceb pref vdd vdd sg13_hv_pmos w=9.6u l=0.5u ng=2
-xdegeneration sourcea sourceb vss rppd w=1u l=10.6u
+* two sources of 20 cell units and 1.7 kohm between the sources move about 70 uA from one input to the other over the vtune range
+xtaila sourcea unit vdd vdd sg13_hv_pmos w=80u l=0.5u ng=20
+xtailb sourceb unit vdd vdd sg13_hv_pmos w=80u l=0.5u ng=20
+xdegeneration sourcea sourceb vss rppd w=1u l=6.27u
 * bulks at the sources avoid body effect, and the width keeps the sources low enough for the tail sources at 1.4 V
 xinputa fine atten sourcea sourcea sg13_hv_pmos w=40u l=0.5u ng=8
 xinputb vss vss sourceb sourceb sg13_hv_pmos w=40u l=0.5u ng=8
 
 * fine current
-* the input side falls as vtune rises, so 1.75 times its current is sunk from ctl, a 70 uA span; 0.45 um keeps the node fast
+* the input side falls as vtune rises, so 1.75 times its current is sunk from ctl; 0.45 um keeps the node fast
 xfinediode fine fine vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xfinemirror ctl fine vss vss sg13_hv_nmos w=35u l=0.45u ng=7
 
 * centring
-* 57 uA into ctl puts band code 4 at vtune 0.6 V near the 4 mA of tail current that gives 122.5 GHz
-xcentre ctl pref vdd vdd sg13_hv_pmos w=4.56u l=0.5u
+* cell units into ctl put the middle of the band codes at vtune 0.7 V near the tail current that gives 122.5 GHz at tt
+xcentre ctl unit vdd vdd sg13_hv_pmos w=72u l=0.5u ng=18
 
 * exponential converter
-* The output is a quarter of the anchor current times exp(359 ohm x the net ctl current / VT). rsil rises with temperature nearly as VT does, so the exponent holds over temperature.
-xreference anchor pref vdd vdd sg13_hv_pmos w=28.8u l=0.5u ng=6
+* The output is a quarter of the anchor current times exp(359 ohm x the net ctl current / VT). Every current into ctl but the vtune part is a cell unit of VT ln 8 / rsil, so the exponent is a ratio of resistors.
+xreference anchor scale vdd vdd sg13_hv_pmos w=176u l=0.5u ng=44 ; 44 units of the scale diode, 360 uA at tt
 xanchora anchor anchor vss vss npn13G2 Nx=4
 xanchorb anchor anchor vss vss npn13G2 Nx=4
 xspan ctl anchor vss rsil w=1u l=50u
@@ -34,7 +34,8 @@ xexponent sense ctl vss vss npn13G2 Nx=2
 xreplica replica gate vss vss sg13_hv_nmos w=30u l=0.45u ng=3 ; 1/75 of the tail sink, same 10 um finger
 xsense_diode replica replica vdd vdd sg13_hv_pmos w=20u l=0.4u ng=2 ; its drop lets replica follow the tail node at tt
 xsense_copy sense replica vdd vdd sg13_hv_pmos w=20u l=0.4u ng=2 ; matches xsense_diode
-xshunt gate sense vss vss npn13G2 Nx=4 ; gate buffer, about 0.3 mA per Nx at tt
+* The gate buffer runs with self-heating off, because its 5 K rise inside the loop stopped the operating point from converging at fast_cold with a high code, and the loop takes out its Vbe either way.
+xshunt gate sense vss vss npn13G2 Nx=4 selft=0 ; gate buffer, about 0.3 mA per Nx at tt
 xr_pullup vdd gate vss rppd w=6u l=9.2u ; 400 ohm, about 1.8 mA of standing current at tt, charges the sink gate at power-up within the 2 ns start-up
 xc_miller sense miller cap_cmim w=10u l=10u ; splits the poles at sense and gate
 xr_zero miller gate vss rppd w=1u l=8u ; 2 kohm, moves the Miller zero into the left half plane
