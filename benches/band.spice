@@ -15,7 +15,7 @@ save xdut.b1 xdut.b2 out l.xdut.xcoils.ls1#branch l.xdut.xcoils.ls2#branch
 foreach level 200 700 1200
   alterparam tune_mv = $level
   reset
-  * The operating point comes from a 50 ns power-up transient from zero, because gmin and source stepping do not converge on the self-biased cell in core_bias at every corner; reset clears the setting.
+  * operating point from power-up, set again after reset
   optran 0 0 0 10p 50n 0
   tran 0.1p 2.75n 2.2n 0.1p
   let vbase = v(xdut.b1) - v(xdut.b2)

@@ -18,3 +18,6 @@ rref_source vdd iref 200k
 iseed xdut.b2 xdut.b1 trrandom(2 1p 0 2.2u 0)
 
 .options method=gear reltol=1e-4
+
+* operating point
+* Every bench finds its operating point with optran 0 0 0 10p 50n 0, a 50 ns power-up transient from zero, because gmin and source stepping fail on the self-biased cell in core_bias at some corners and codes.

@@ -11,6 +11,8 @@ iseed b2 b1 pwl(0 0 0.5p 12u 1p 0)
 
 .control
 set num_threads=1
+* operating point from power-up
+optran 0 0 0 10p 50n 0
 set wr_singlescale
 set wr_vecnames
 save b1 b2 out

@@ -16,6 +16,8 @@ save b1 b2 out
 foreach current 1 2 3 4 6 8 12 16 20
   alterparam tail_current = {$current}m
   reset
+  * operating point from power-up, set again after reset
+  optran 0 0 0 10p 50n 0
   tran 0.1p 3n 1.5n 0.1p
   let vbase = v(b1) - v(b2)
   let vout = v(out)

@@ -16,6 +16,8 @@ save b1 b2
 foreach current 1 2 3 4 6 8 12 16 20
   alterparam tail_current = {$current}m
   reset
+  * operating point from power-up, set again after reset
+  optran 0 0 0 10p 50n 0
   tran 0.1p 0.3n 0.02n 0.1p
   let vring = v(b1) - v(b2)
   wrdata ring_i{$current}.dat vring

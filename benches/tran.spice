@@ -6,6 +6,8 @@ vtune_source vtune_drive 0 0.7
 
 .control
 set num_threads=1
+* operating point from power-up
+optran 0 0 0 10p 50n 0
 save xdut.b1 xdut.b2 xdut.e1 xdut.e2 xdut.coll out xdut.s1 xdut.s2 xdut.xpair.base3 xdut.xpair.base4 @q.xdut.xcore.xq1a.qnpn13g2[ic]
 * readings start at 1.5 ns, after growth from the seed and bias settling
 tran 0.1p 4n 1.5n 0.1p

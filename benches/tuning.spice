@@ -9,6 +9,8 @@ vtune_source vtune_drive 0 {tune_mv/1000}
 
 .control
 set num_threads=1
+* operating point from power-up
+optran 0 0 0 10p 50n 0
 set wr_singlescale
 set wr_vecnames
 save xdut.b1 xdut.b2 out l.xdut.xcoils.ls1#branch l.xdut.xcoils.ls2#branch
