@@ -28,6 +28,8 @@ ikick2 0 b2 pwl(0 0 10p 0 10.5p {10m*(1-2*differential)} 11p 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 15 digits print the short steps at source breakpoints as distinct times
+set numdgt=15
 save b1 b2
 * lowest and highest tail current, each with a differential and a common-mode kick
 foreach setting 0 1

@@ -13,6 +13,8 @@ iseed b2 b1 pwl(0 0 0.5p 12u 1p 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 15 digits print the short steps at source breakpoints as distinct times
+set numdgt=15
 save b1 b2 out
 tran 0.1p 3n 1.5n 0.1p
 let vbase = v(b1) - v(b2)

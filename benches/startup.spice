@@ -1,11 +1,8 @@
-bowsprit-lo startup: supply and reference stepped from 0 at the recorded band code
+bowsprit-lo startup: supply and reference stepped from 0 at the corner's recorded band code, one run of tools/workers.py
 .include ../spice/bowsprit_lo.spice
-.include ../records/band_code.spice
-* the corners differ in supply, so vdd selects the recorded code of the corner being run
-.param code = {vdd < 1.45 ? code_slow_cold : (vdd > 1.55 ? code_fast_hot : code_tt)}
-.param supply_start=0 tune_level=0.2 common_kick=0 kick_time=0.6n
+.param supply_start=0 kick_time=0.6n
 .include fixture.spice
-vtune_source vtune_drive 0 {tune_level}
+vtune_source vtune_drive 0 {tune_mv/1000}
 
 * common-mode kick
 * 10 mA for 1 ps into each base at 0.6 ns, once the core is biased, lifts both by about 0.1 V in phase, against which the differential mode must still win
@@ -17,32 +14,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd out xdut.b1 xdut.b2 xdut.vbias xdut.pref xdut.xvtoi.gate
-* both ends of the vtune range, then the low end with a common-mode kick; the worst run counts
-foreach run 1 2 3
-  if $run = 1
-    alterparam tune_level = 0.2
-    alterparam common_kick = 0
-    set label = low
-  end
-  if $run = 2
-    alterparam tune_level = 1.2
-    set label = high
-  end
-  if $run = 3
-    alterparam tune_level = 0.2
-    alterparam common_kick = 1
-    set label = kick
-  end
-  reset
-  tran 0.1p 3.5n 0 0.1p uic
-  let vout = v(out)
-  let vb1 = v(xdut.b1)
-  let vb2 = v(xdut.b2)
-  let vbias = v(xdut.vbias)
-  let pref = v(xdut.pref)
-  let tail_gate = v(xdut.xvtoi.gate)
-  wrdata startup_{$label}.dat vdd vout vb1 vb2 vbias pref tail_gate
-  destroy all
-end
+tran 0.1p $record_stop 0 0.1p uic
+let vout = v(out)
+let vb1 = v(xdut.b1)
+let vb2 = v(xdut.b2)
+let vbias = v(xdut.vbias)
+let pref = v(xdut.pref)
+let tail_gate = v(xdut.xvtoi.gate)
+* 15 digits print the short steps at source breakpoints as distinct times
+set numdgt=15
+wrdata startup.dat vdd vout vb1 vb2 vbias pref tail_gate
 .endc
 .end

@@ -12,6 +12,8 @@ iseed b2 b1 pwl(0 0 0.5p 12u 1p 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 15 digits print the short steps at source breakpoints as distinct times
+set numdgt=15
 save b1 b2 out
 foreach current 1 2 3 4 6 8 12 16 20
   alterparam tail_current = {$current}m

@@ -1,19 +1,27 @@
-bowsprit-lo tran: whole circuit at band code 4 and vtune 0.7 V
+bowsprit-lo tran: whole circuit at the corner's recorded band code and the centre of vtune, run by tools/workers.py
 .include ../spice/bowsprit_lo.spice
-.param code=4 supply_start=1
+.param supply_start=1
 .include fixture.spice
-vtune_source vtune_drive 0 0.7
+vtune_source vtune_drive 0 {tune_mv/1000}
 
 .control
 set num_threads=1
 save xdut.b1 xdut.b2 xdut.e1 xdut.e2 xdut.coll out xdut.s1 xdut.s2 xdut.xpair.base3 xdut.xpair.base4 @q.xdut.xcore.xq1a.qnpn13g2[ic]
-* readings start at 1.5 ns, after growth from the seed and bias settling
-tran 0.1p 4n 1.5n 0.1p
+* base currents of the core devices, saved by name so that they are recorded at every step
+save @q.xdut.xcore.xq1a.qnpn13g2[ib] @q.xdut.xcore.xq1b.qnpn13g2[ib] @q.xdut.xcore.xq2a.qnpn13g2[ib] @q.xdut.xcore.xq2b.qnpn13g2[ib]
+* readings start after growth from the seed and bias settling
+tran 0.1p $record_stop $record_start 0.1p
 let vbase = v(xdut.b1) - v(xdut.b2)
 let vout = v(out)
+let ibase_q1a = @q.xdut.xcore.xq1a.qnpn13g2[ib]
+let ibase_q1b = @q.xdut.xcore.xq1b.qnpn13g2[ib]
+let ibase_q2a = @q.xdut.xcore.xq2a.qnpn13g2[ib]
+let ibase_q2b = @q.xdut.xcore.xq2b.qnpn13g2[ib]
 set wr_singlescale
 set wr_vecnames
-wrdata tran.dat vbase vout
+* 15 digits print the short steps at source breakpoints as distinct times
+set numdgt=15
+wrdata tran.dat vbase vout ibase_q1a ibase_q1b ibase_q2a ibase_q2b
 
 * device stress
 let vce1 = v(xdut.coll) - v(xdut.e1)

@@ -76,4 +76,4 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
      - Start-up was run at one code, but a slow or fast part uses a code near 7 or 0, where the tail gate has further to go.
      - medium
      - Run startup at each corner's recorded code at both ends of vtune and report the worse t90.
-     - In place: startup reads records/band_code.spice. tran at the recorded code outside tt comes with the corners.
+     - In place: tran, startup and tuning take each corner's code from records/band_code.spice by the corner's name.

@@ -84,6 +84,19 @@ def test_read_table_fails(tmp_path, text, message):
         measure.read_table(path, ("time", "vbase", "vout"))
 
 
+def test_read_table_needs_fifteen_digits(tmp_path):
+    # steps after a breakpoint too short for 9 digits, which ngspice can take at each step of the seed source
+    time = np.concatenate((np.arange(5) * 0.1 * PS, 0.5 * PS + np.arange(1, 4) * 1e-19)) + 2.2 * NS
+    columns = {"time": time, "vbase": np.arange(8.0), "vout": np.arange(8.0)}
+    fifteen = tmp_path / "fifteen.dat"
+    np.savetxt(fifteen, np.column_stack(list(columns.values())), fmt="%.14e", header="time vbase vout", comments="")
+    assert measure.read_table(fifteen, ("time",))["time"] == pytest.approx(time, rel=1e-14, abs=0)
+    nine = tmp_path / "nine.dat"
+    np.savetxt(nine, np.column_stack(list(columns.values())), fmt="%.8e", header="time vbase vout", comments="")
+    with pytest.raises(MeasureError, match="line 8: time does not increase"):
+        measure.read_table(nine, ("time",))
+
+
 def test_crossings_edges():
     time = grid(0.2 * NS)
     wave = np.sin(2 * np.pi * F1 * time)
@@ -187,6 +200,14 @@ def test_settle_time_fails_without_step():
         measure.settle_time(time, np.full(len(time), 0.8), 0)
 
 
+def test_whole_period_average():
+    time = grid(0.41 * NS, seed=11)
+    wave = 5e-6 + 2e-3 * np.sin(2 * np.pi * F1 * time + 0.7)
+    assert measure.whole_period_average(time, wave, F1) == pytest.approx(5e-6, abs=2e-8)
+    assert abs(measure.average(time, wave) - 5e-6) > 1e-6
+    assert measure.average(time, time, 0.1 * NS, 0.3 * NS) == pytest.approx(0.2 * NS, rel=1e-12)
+
+
 def test_decay_db():
     time = grid(1 * NS)
     ring = 0.1 * np.exp(-time / (0.25 * NS)) * np.sin(2 * np.pi * 100e9 * time)
@@ -202,12 +223,19 @@ def test_worst_both_orders(values):
     assert measure.worst(values, "max") == (2.5, high)
 
 
-def tran_record(path, amplitude_late=0.15):
-    time = grid(2 * NS, seed=2)
+BASE_MEANS_UA = (12.0, 15.0, -3.0, 20.0)
+
+
+def tran_record(path, amplitude_late=0.15, base_means_ua=BASE_MEANS_UA, start=1.5 * NS, stop=4 * NS):
+    time = start + grid(stop - start, seed=2)
     phase = 2 * np.pi * F1 * time + 0.4
-    amplitude = np.where(time < 1 * NS, 0.15, amplitude_late)
+    amplitude = np.where(time < (start + stop) / 2, 0.15, amplitude_late)
     vout = amplitude * np.sin(2 * phase + 0.2) + 0.0015 * np.sin(phase)
-    write_table(path / "tran.dat", {"time": time, "vbase": 0.3 * np.sin(phase), "vout": vout})
+    columns = {"time": time, "vbase": 0.3 * np.sin(phase), "vout": vout}
+    # each base current swings by 2.5 mA at the fundamental and its second harmonic about its mean
+    for index, (name, mean) in enumerate(zip(post.BASE_CURRENT_COLUMNS, base_means_ua)):
+        columns[name] = 1e-6 * (mean + 2000 * np.sin(phase + index) + 500 * np.cos(2 * phase))
+    write_table(path / "tran.dat", columns)
 
 
 def test_post_tran(tmp_path, capsys):
@@ -220,6 +248,45 @@ def test_post_tran(tmp_path, capsys):
     assert figures["drift_db"] < 0.01
 
 
+@pytest.mark.parametrize(
+    "means, lowest",
+    [((12.0, 15.0, -3.0, 20.0), -3.0), ((-3.0, 20.0, 12.0, 15.0), -3.0), ((9.0, 5.0, 20.0, 7.0), 5.0), ((7.0, 20.0, 5.0, 9.0), 5.0)],
+)
+def test_post_tran_base_current(tmp_path, capsys, means, lowest):
+    tran_record(tmp_path, base_means_ua=means)
+    code, figures, _ = run_post(capsys, "tran", tmp_path)
+    assert code == 0
+    assert figures["base_current_min_ua"] == pytest.approx(lowest, abs=0.05)
+
+
+def test_post_tran_fails_without_a_base_current(tmp_path, capsys):
+    tran_record(tmp_path)
+    table = measure.read_table(tmp_path / "tran.dat", ())
+    table.pop("ibase_q2b")
+    write_table(tmp_path / "tran.dat", table)
+    code, figures, error = run_post(capsys, "tran", tmp_path)
+    assert code == 1 and not figures
+    assert "missing column ibase_q2b" in error
+
+
+@pytest.mark.parametrize("start, stop, message", [(1.0 * NS, 4 * NS, "starts at 1 ns"), (1.5 * NS, 3.5 * NS, "ends at 3.5 ns")])
+def test_post_tran_fails_outside_its_window(tmp_path, capsys, start, stop, message):
+    tran_record(tmp_path, start=start, stop=stop)
+    code, figures, error = run_post(capsys, "tran", tmp_path)
+    assert code == 1 and not figures
+    assert message in error
+
+
+def test_post_spread_reads_its_own_record(tmp_path, capsys):
+    time = 1.5 * NS + grid(1.5 * NS, seed=2)
+    phase = 2 * np.pi * F1 * time
+    write_table(tmp_path / "tran.dat", {"time": time, "vbase": 0.3 * np.sin(phase), "vout": 0.1 * np.sin(2 * phase)})
+    code, figures, _ = run_post(capsys, "spread", tmp_path)
+    assert code == 0
+    assert figures["f_out_ghz"] == pytest.approx(2 * F1 / 1e9, abs=1e-3)
+    assert "base_current_min_ua" not in figures
+
+
 def test_post_spur_with_drift(tmp_path, capsys):
     tran_record(tmp_path, amplitude_late=0.16)
     code, figures, _ = run_post(capsys, "spur", tmp_path)
@@ -227,8 +294,9 @@ def test_post_spur_with_drift(tmp_path, capsys):
     assert figures["drift_db"] == pytest.approx(20 * math.log10(0.16 / 0.15), abs=0.02)
 
 
-def point_record(path, out, amplitude, drift, length=0.4 * NS, seed=3):
-    time = grid(length, seed)
+def point_record(path, out, amplitude, drift, length=0.4 * NS, seed=3, stop=post.POINT_WINDOW_NS[1] * NS):
+    elapsed = grid(length, seed)
+    time = stop - length + elapsed
     phase = np.pi * out * time
     write_table(
         path,
@@ -236,7 +304,7 @@ def point_record(path, out, amplitude, drift, length=0.4 * NS, seed=3):
             "time": time,
             "vbase": 0.3 * np.sin(phase),
             "vout": amplitude * np.sin(2 * phase) + 0.002 * np.sin(phase),
-            "itail": 3e-3 * (1 + 0.05 * np.sin(2 * phase) + drift * time / length),
+            "itail": 3e-3 * (1 + 0.05 * np.sin(2 * phase) + drift * elapsed / length),
         },
     )
 
@@ -288,6 +356,14 @@ def test_post_band_fails_on_missing_level(tmp_path, capsys):
     assert "band_c0_v700.dat" in error
 
 
+def test_post_band_fails_on_a_point_past_its_window(tmp_path, capsys):
+    band_records(tmp_path)
+    point_record(tmp_path / "band_c2_v700.dat", band_frequency(2, 0.7), 0.15, 0.003, stop=3 * NS)
+    code, figures, error = run_post(capsys, "band", tmp_path)
+    assert code == 1 and not figures
+    assert "band_c2_v700.dat: record ends at 3 ns, not at 2.75 ns" in error
+
+
 def tuning_records(path, frequencies, drift=0.002):
     for index, frequency in enumerate(frequencies):
         name = f"tuning_v{200 + 100 * index}.dat"
@@ -329,11 +405,53 @@ def test_post_tuning_fails_outside_band(tmp_path, capsys):
     assert "not 122.0 to 123.0 GHz" in error
 
 
-def startup_record(path, base=0.25, out=0.12, growth_ns=1.0, name="startup_low.dat"):
-    time = grid(3 * NS, seed=4)
+def settled_at(time, phase, begin, tolerance=1e-3):
+    # the rising crossings of sin(phase), found by inverting the phase rather than by sampling the wave
+    turns = np.arange(math.ceil(np.interp(begin, time, phase) / (2 * np.pi)), math.floor(phase[-1] / (2 * np.pi)) + 1)
+    edges = np.interp(2 * np.pi * turns, phase, time)
+    frequencies = 1 / np.diff(edges)
+    final = frequencies[-max(math.ceil(0.1 * len(frequencies)), 5) :].mean()
+    outside = np.nonzero(np.abs(frequencies / final - 1) > tolerance)[0]
+    return edges[outside[-1] + 1]
+
+
+def settling_phase(time, pull, constant, start=0.1 * NS):
+    after = np.clip(time - start, 0, None)
+    return phase_of(time, F1 * (1 + pull * np.exp(-after / constant)))
+
+
+@pytest.mark.parametrize("pull", [0.05, -0.05])
+def test_frequency_settle_time(pull):
+    time = grid(3 * NS, seed=10)
+    phase = settling_phase(time, pull, 0.2 * NS)
+    settle = measure.frequency_settle_time(time, 0.3 * np.sin(phase), 0.1 * NS, 1e-3)
+    assert settle == pytest.approx(settled_at(time, phase, 0.1 * NS), abs=0.5 * PS)
+    assert settle == pytest.approx(0.1 * NS + 0.2 * NS * math.log(50), abs=1 / F1)
+
+
+def test_frequency_settle_time_fails():
+    time = grid(3 * NS, seed=10)
+    chirp = phase_of(time, F1 * (1 + 0.05 * time / (3 * NS)))
+    with pytest.raises(MeasureError, match="last period lies outside"):
+        measure.frequency_settle_time(time, np.sin(chirp), 0.1 * NS, 1e-3)
+    with pytest.raises(MeasureError, match="0 rising crossings"):
+        measure.frequency_settle_time(time, np.zeros(len(time)), 0.1 * NS, 1e-3)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.frequency_settle_time(time, np.sin(chirp), -1 * NS, 1e-3)
+
+
+def startup_time(stop=post.STARTUP_RECORD_NS * NS):
+    # the fine grid of the rows' part, then coarser steps to the end of the run
+    rows = grid(post.STARTUP_ROWS_NS * NS, seed=4)
+    rest = np.arange(rows[-1] + 0.3 * PS, stop, 0.3 * PS)
+    return np.concatenate((rows, rest, [stop])) if stop > rows[-1] else rows
+
+
+def startup_record(path, base=0.25, out=0.12, growth_ns=1.0, name="startup_low.dat", pull=0.0, settle_ns=0.2, stop=None):
+    time = startup_time() if stop is None else startup_time(stop)
     ramp = np.clip((time - 0.1 * NS) / (0.1 * NS), 0, 1)
     growth = 1 / (1 + np.exp(-(time - growth_ns * NS) / (0.1 * NS)))
-    phase = 2 * np.pi * F1 * time
+    phase = settling_phase(time, pull, settle_ns * NS)
     after = np.clip(time - 0.1 * NS, 0, None)
     write_table(
         path / name,
@@ -347,6 +465,7 @@ def startup_record(path, base=0.25, out=0.12, growth_ns=1.0, name="startup_low.d
             "gate_tail": 0.7 + 0.5 * np.exp(-after / (0.15 * NS)),
         },
     )
+    return time, phase
 
 
 def test_post_startup(tmp_path, capsys):
@@ -370,8 +489,35 @@ def test_post_startup_takes_the_slower_run(tmp_path, capsys, first, second):
     assert figures["t90_ns_low"] == pytest.approx(first + 0.1 * math.log(9) - 0.101, abs=0.015)
 
 
+@pytest.mark.parametrize("first, second", [(0.15, 0.25), (0.25, 0.15)])
+def test_post_startup_takes_the_slower_frequency_settling(tmp_path, capsys, first, second):
+    begin = 0.101 * NS
+    time, phase = startup_record(tmp_path, name="startup_low.dat", pull=0.05, settle_ns=first)
+    low = settled_at(time, phase, begin) - begin
+    time, phase = startup_record(tmp_path, name="startup_kick.dat", pull=-0.05, settle_ns=second)
+    kick = settled_at(time, phase, begin) - begin
+    code, figures, _ = run_post(capsys, "startup", tmp_path)
+    assert code == 0
+    assert figures["f_settle_ns"] == pytest.approx(max(low, kick) / NS, abs=5e-4)
+    assert figures["f_settle_ns"] == pytest.approx(0.1 + 0.25 * math.log(50) - 0.101, abs=0.017)
+
+
+def test_post_startup_fails_while_the_frequency_moves(tmp_path, capsys):
+    startup_record(tmp_path, pull=0.5, settle_ns=6)
+    code, figures, error = run_post(capsys, "startup", tmp_path)
+    assert code == 1 and not figures
+    assert "frequency of vb1 - vb2: the last period lies outside" in error
+
+
+def test_post_startup_fails_on_a_short_run(tmp_path, capsys):
+    startup_record(tmp_path, stop=post.STARTUP_ROWS_NS * NS)
+    code, figures, error = run_post(capsys, "startup", tmp_path)
+    assert code == 1 and not figures
+    assert "record ends at 3.5 ns, not at 15 ns" in error
+
+
 def test_post_startup_in_phase_bases(tmp_path, capsys):
-    time = grid(3 * NS, seed=4)
+    time = startup_time()
     phase = 2 * np.pi * F1 * time
     growth = 1 / (1 + np.exp(-(time - 1 * NS) / (0.1 * NS)))
     write_table(
@@ -435,7 +581,7 @@ def test_cli_directory(tmp_path):
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
 
     (tmp_path / "tran.dat").write_text("time vbase vout\n0 1 2\n1e-13 2 3\n2e-13 3\n")
-    result = subprocess.run([sys.executable, script, "tran", tmp_path], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, script, "spread", tmp_path], capture_output=True, text=True)
     assert result.returncode == 1 and result.stdout == ""
     assert "tran.dat line 4" in result.stderr
 

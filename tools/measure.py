@@ -96,6 +96,24 @@ def _mean(t, v):
     return np.trapezoid(v, t) / (t[-1] - t[0])
 
 
+def average(t, v, start=None, stop=None):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start, stop = _window(t, start, stop)
+    inside = (t > start) & (t < stop)
+    edges = np.interp([start, stop], t, v)
+    return float(_mean(np.concatenate(([start], t[inside], [stop])), np.concatenate(([edges[0]], v[inside], [edges[1]]))))
+
+
+def whole_period_average(t, v, fundamental):
+    t = np.asarray(t, dtype=float)
+    period = 1.0 / fundamental
+    count = math.floor((t[-1] - t[0]) / period + 1e-9)
+    if count < 1:
+        raise MeasureError("record is shorter than one period")
+    return average(t, v, t[-1] - count * period, t[-1])
+
+
 def crossings(t, v, level, edge):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -218,6 +236,33 @@ def settle_time(t, v, start, fraction=0.9):
         raise MeasureError("node ends short of its threshold")
     share = (threshold - v[last]) / (v[last + 1] - v[last])
     return float(t[last] + share * (t[last + 1] - t[last]))
+
+
+def frequency_settle_time(t, v, start, tolerance):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    _window(t, start, None)
+    # Cross at the mean over whole periods at the end, because a partial period's offset moves the crossings while the swing grows.
+    tail = t >= t[-1] - 0.1 * (t[-1] - t[0])
+    rough = crossings(t[tail], v[tail], _mean(t[tail], v[tail]), "rise")
+    if len(rough) < 2:
+        raise MeasureError(f"{len(rough)} rising crossings in the last tenth of the record, need 2")
+    level = average(t, v, rough[0], rough[-1])
+    first = np.searchsorted(t, start, "left")
+    times = crossings(t[first:], v[first:], level, "rise")
+    if len(times) < 21:
+        raise MeasureError(f"{len(times)} rising crossings after {start:.6g} s, need 21")
+    frequencies = 1.0 / np.diff(times)
+    final, count = _final(frequencies)
+    if len(frequencies) < 4 * count:
+        raise MeasureError(f"{len(frequencies)} periods, too few to find a final frequency")
+    outside = np.nonzero(np.abs(frequencies / final - 1.0) > tolerance)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == len(frequencies) - 1:
+        raise MeasureError(f"the last period lies outside {tolerance:.3g} of the final frequency {final:.6g} Hz")
+    # the end of the last period outside the band is the start of the first one that stays inside
+    return float(times[outside[-1] + 1])
 
 
 def drift(early, late):

@@ -10,13 +10,36 @@ import measure
 from measure import MeasureError
 
 BAND_CODES = 8
-BAND_LEVELS_MV = (200, 700, 1200)
-TUNING_LEVELS_MV = tuple(range(200, 1201, 100))
-TUNING_STEP_V = 0.1
+CENTRE_CODE = 4
+VTUNE_LOW_MV = 200
+VTUNE_CENTRE_MV = 700
+VTUNE_HIGH_MV = 1200
+BAND_LEVELS_MV = (VTUNE_LOW_MV, VTUNE_CENTRE_MV, VTUNE_HIGH_MV)
+TUNING_STEP_MV = 100
+TUNING_LEVELS_MV = tuple(range(VTUNE_LOW_MV, VTUNE_HIGH_MV + 1, TUNING_STEP_MV))
+# start-up runs at both ends of vtune, and once more at the low end with a common-mode kick
+STARTUP_RUNS = {"low": (VTUNE_LOW_MV, 0), "high": (VTUNE_HIGH_MV, 0), "kick": (VTUNE_LOW_MV, 1)}
 BAND_LOW_HZ = 122.0e9
 BAND_HIGH_HZ = 123.0e9
+
+# reading windows
+# From its operating point the tail holds within 0.1% from 2.5 ns at the lowest current (an 8 ns run of code 0 at 0.2 V, tt), so band and tuning read from there.
+# tran starts from the operating point too and reads after growth from the seed and bias settling.
+POINT_WINDOW_NS = (2.5, 2.75)
+TRAN_WINDOW_NS = (1.5, 4.0)
+# Band and tuning records start 0.3 ns before their window, so that the window lies inside the record.
+POINT_RECORD_START_NS = 2.2
+# Start-up rows read the first 3.5 ns. The frequency keeps drifting by about 0.1% at 5 ns as the devices heat, so the run goes on to 15 ns for its settling.
+STARTUP_ROWS_NS = 3.5
+STARTUP_RECORD_NS = 15.0
+# ngspice ends a record within a step of its stop time
+RECORD_TOLERANCE_NS = 1e-4
+
 POINT_COLUMNS = ("time", "vbase", "vout", "itail")
+TRAN_COLUMNS = ("time", "vbase", "vout")
+BASE_CURRENT_COLUMNS = ("ibase_q1a", "ibase_q1b", "ibase_q2a", "ibase_q2b")
 STARTUP_COLUMNS = ("time", "vdd", "vout", "vb1", "vb2")
+FREQUENCY_TOLERANCE = 1e-3
 # Print this kv ratio when the tuning curve does not rise at every step, so a limit check fails instead of the run.
 KV_RATIO_NOT_RISING = 1e9
 MINIMUM_SWING_V = 0.01
@@ -31,12 +54,19 @@ def _mhz(hertz):
     return hertz / 1e6
 
 
-def _point(directory, name, window):
+def _ends_at(path, time, stop_ns):
+    if abs(time[-1] * 1e9 - stop_ns) > RECORD_TOLERANCE_NS:
+        raise MeasureError(f"{path.name}: record ends at {time[-1] * 1e9:.6g} ns, not at {stop_ns:.6g} ns")
+
+
+def _point(directory, name):
     path = directory / name
     table = measure.read_table(path, POINT_COLUMNS)
     time = table["time"]
+    first_ns, last_ns = POINT_WINDOW_NS
+    _ends_at(path, time, last_ns)
     stop = time[-1]
-    start = stop - window
+    start = stop - (last_ns - first_ns) * 1e-9
     try:
         inside = time >= start
         _oscillating(time[inside], table["vbase"][inside])
@@ -62,8 +92,14 @@ def _oscillating(time, vbase):
         raise MeasureError(f"no oscillation, vbase swings {swing:.4g} V peak to peak")
 
 
-def tran(directory, options):
-    table = measure.read_table(directory / "tran.dat", ("time", "vbase", "vout"))
+def _base_current(table, fundamental):
+    # Average over whole periods, because the base current swings by milliamperes about a mean of microamperes.
+    # ngspice counts a terminal current positive into the device, so a negative mean is base current driven out by avalanche.
+    means = [measure.whole_period_average(table["time"], table[name], fundamental) * 1e6 for name in BASE_CURRENT_COLUMNS]
+    return measure.worst(means, "min")[0]
+
+
+def _harmonics(table):
     time, vout = table["time"], table["vout"]
     _oscillating(time, table["vbase"])
     try:
@@ -75,7 +111,7 @@ def tran(directory, options):
     middle = (time[0] + time[-1]) / 2
     early = measure.dbm(measure.harmonic_amplitude(time, vout, fundamental, 2, stop=middle))
     late = measure.dbm(measure.harmonic_amplitude(time, vout, fundamental, 2, start=middle))
-    return [
+    return fundamental, [
         ("f_out_ghz", _ghz(2 * fundamental)),
         ("h2_dbm", second),
         ("h1_rejection_db", second - first),
@@ -83,13 +119,28 @@ def tran(directory, options):
     ]
 
 
-def band(directory, options):
-    window = options.window_ns * 1e-9
+def tran(directory):
+    path = directory / "tran.dat"
+    table = measure.read_table(path, TRAN_COLUMNS + BASE_CURRENT_COLUMNS)
+    time = table["time"]
+    first_ns, last_ns = TRAN_WINDOW_NS
+    if abs(time[0] * 1e9 - first_ns) > RECORD_TOLERANCE_NS:
+        raise MeasureError(f"{path.name}: record starts at {time[0] * 1e9:.6g} ns, not at {first_ns:.6g} ns")
+    _ends_at(path, time, last_ns)
+    fundamental, figures = _harmonics(table)
+    return figures + [("base_current_min_ua", _base_current(table, fundamental))]
+
+
+def spread(directory):
+    return _harmonics(measure.read_table(directory / "tran.dat", TRAN_COLUMNS))[1]
+
+
+def band(directory):
     out = {}
     moves = []
     for code in range(BAND_CODES):
         for level_mv in BAND_LEVELS_MV:
-            frequency, _, move = _point(directory, f"band_c{code}_v{level_mv}.dat", window)
+            frequency, _, move = _point(directory, f"band_c{code}_v{level_mv}.dat")
             out[code, level_mv] = frequency
             moves.append(move)
 
@@ -109,7 +160,7 @@ def band(directory, options):
         ("step_max_pct", measure.worst(steps, "max")[0]),
         ("cover_mhz", cover),
         ("code", best),
-        ("f_mid_ghz", _ghz(out[4, middle])),
+        ("f_mid_ghz", _ghz(out[CENTRE_CODE, middle])),
         ("tail_move_pct", measure.worst(moves, "max")[0]),
     ]
     for code in range(BAND_CODES):
@@ -129,11 +180,10 @@ def _band_powers(out, power):
     return inside
 
 
-def tuning(directory, options):
-    window = options.window_ns * 1e-9
+def tuning(directory):
     out, power, moves = [], [], []
     for level_mv in TUNING_LEVELS_MV:
-        frequency, level_power, move = _point(directory, f"tuning_v{level_mv}.dat", window)
+        frequency, level_power, move = _point(directory, f"tuning_v{level_mv}.dat")
         out.append(frequency)
         power.append(level_power)
         moves.append(move)
@@ -144,7 +194,7 @@ def tuning(directory, options):
             f"not {_ghz(BAND_LOW_HZ):.1f} to {_ghz(BAND_HIGH_HZ):.1f} GHz"
         )
     rises = np.diff(out)
-    gains = rises / TUNING_STEP_V
+    gains = rises / (TUNING_STEP_MV / 1000)
     if (gains <= 0).any():
         ratio = KV_RATIO_NOT_RISING
     else:
@@ -164,7 +214,11 @@ def tuning(directory, options):
 
 
 def _startup_record(path):
-    table = measure.read_table(path, STARTUP_COLUMNS)
+    record = measure.read_table(path, STARTUP_COLUMNS)
+    _ends_at(path, record["time"], STARTUP_RECORD_NS)
+    # the rows read the first part of the record, and only the frequency settling reads all of it
+    early = record["time"] <= STARTUP_ROWS_NS * 1e-9 * (1 + 1e-12)
+    table = {name: values[early] for name, values in record.items()}
     time, vdd, vout = table["time"], table["vdd"], table["vout"]
     supply = vdd[-1]
     if not supply > 0:
@@ -193,8 +247,14 @@ def _startup_record(path):
         raise MeasureError("vb1 or vb2 has no component at the fundamental")
     phase = math.degrees(np.angle(base1 / base2)) % 360.0
 
+    try:
+        settle = measure.frequency_settle_time(record["time"], record["vb1"] - record["vb2"], begin, FREQUENCY_TOLERANCE)
+    except MeasureError as error:
+        raise MeasureError(f"frequency of vb1 - vb2: {error}") from None
+
     figures = {
         "t90_ns": (rise - begin) * 1e9,
+        "f_settle_ns": (settle - begin) * 1e9,
         "h1_rejection_db": measure.dbm(second) - measure.dbm(first),
         "base_phase_error_deg": abs(phase - 180.0),
     }
@@ -208,7 +268,7 @@ def _startup_record(path):
     return figures
 
 
-def startup(directory, options):
+def startup(directory):
     paths = sorted(directory.glob("startup_*.dat"))
     if not paths:
         raise MeasureError(f"no startup_*.dat files in {directory}")
@@ -233,7 +293,7 @@ def startup(directory, options):
     return figures
 
 
-def pair(directory, options):
+def pair(directory):
     paths = sorted(directory.glob("pair_*.dat"))
     if not paths:
         raise MeasureError(f"no pair_*.dat files in {directory}")
@@ -262,7 +322,7 @@ def _current_files(directory, prefix):
     return sorted(found)
 
 
-def tail_table(directory, options):
+def tail_table(directory):
     figures = []
     for current, path in _current_files(directory, "tail"):
         table = measure.read_table(path, ("time", "vbase", "vout"))
@@ -279,7 +339,7 @@ def tail_table(directory, options):
     return figures
 
 
-def tank_q(directory, options):
+def tank_q(directory):
     figures = []
     for current, path in _current_files(directory, "ring"):
         table = measure.read_table(path, ("time", "vring"))
@@ -298,7 +358,7 @@ BENCHES = {
     "tuning": tuning,
     "startup": startup,
     "pair": pair,
-    "spread": tran,
+    "spread": spread,
     "tail_table": tail_table,
     "tank_q": tank_q,
 }
@@ -315,9 +375,8 @@ def print_figures(found):
         print(f"{name} = {_format(value)}")
 
 
-def figures(bench, directory, window_ns=0.25):
-    options = argparse.Namespace(window_ns=window_ns)
-    found = BENCHES[bench](Path(directory), options)
+def figures(bench, directory):
+    found = BENCHES[bench](Path(directory))
     for name, value in found:
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not a finite number")
@@ -328,19 +387,15 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="post.py", description="Turn bench waveform files into figures.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("directory", nargs="?", help="directory holding the waveform files (default $SIGNOFF_DIR)")
-    parser.add_argument("--window-ns", type=float, default=0.25, help="reading window at the end of each band or tuning run")
     options = parser.parse_args(arguments)
 
     directory = options.directory or os.environ.get("SIGNOFF_DIR")
     if not directory:
         print("post.py: give a directory or set SIGNOFF_DIR", file=sys.stderr)
         return 2
-    if not options.window_ns > 0:
-        print("post.py: --window-ns must be positive", file=sys.stderr)
-        return 2
 
     try:
-        found = figures(options.bench, directory, options.window_ns)
+        found = figures(options.bench, directory)
     except MeasureError as error:
         print(f"post.py {options.bench}: {error}", file=sys.stderr)
         return 1

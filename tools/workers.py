@@ -1,19 +1,39 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import post
+import records
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 TOP = ROOT / "spice" / "bowsprit_lo.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+# the deck that each bench runs, where it is another bench's
+DECKS = {"spur": "tran"}
+# figures that a deck prints itself, beside those of post.py
+DECK_FIGURES = {"tran": ("vce_peak_v", "vbe_reverse_v", "stripe_peak_ma")}
+FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+ERROR = re.compile(
+    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|undefined parameter|no such command|failed!",
+    re.IGNORECASE,
+)
 
 
 class WorkerError(Exception):
     pass
+
+
+@dataclass
+class Point:
+    label: str
+    parameters: dict
+    variables: dict = field(default_factory=dict)
 
 
 def environment(name):
@@ -23,30 +43,85 @@ def environment(name):
     return value
 
 
+def corner_code():
+    try:
+        return records.recorded_code(environment("SIGNOFF_CORNER"))
+    except records.RecordError as error:
+        raise WorkerError(str(error)) from None
+
+
+def nanoseconds(value):
+    return f"{value:g}n"
+
+
+def window(start_ns, stop_ns):
+    return {"record_start": nanoseconds(start_ns), "record_stop": nanoseconds(stop_ns)}
+
+
+def points(bench):
+    point_window = window(post.POINT_RECORD_START_NS, post.POINT_WINDOW_NS[1])
+    if bench == "band":
+        return [
+            Point(f"c{code}_v{level}", {"code": code, "tune_mv": level}, point_window)
+            for code in range(post.BAND_CODES)
+            for level in post.BAND_LEVELS_MV
+        ]
+    code = corner_code()
+    if bench == "tuning":
+        return [Point(f"v{level}", {"code": code, "tune_mv": level}, point_window) for level in post.TUNING_LEVELS_MV]
+    if bench in ("tran", "spur"):
+        return [Point("", {"code": code, "tune_mv": post.VTUNE_CENTRE_MV}, window(*post.TRAN_WINDOW_NS))]
+    if bench == "startup":
+        return [
+            Point(label, {"code": code, "tune_mv": level, "common_kick": kick}, {"record_stop": nanoseconds(post.STARTUP_RECORD_NS)})
+            for label, (level, kick) in post.STARTUP_RUNS.items()
+        ]
+    raise WorkerError(f"no workers for bench {bench}")
+
+
 def top_level():
     # The leaves come from signoff's netlist, so only the top-level subcircuit is taken from the file.
     lines = [line for line in TOP.read_text().splitlines() if not line.lower().startswith(".include")]
     return "\n".join(lines) + "\n"
 
 
-def deck(bench, parameter, value, header, netlist):
-    text = (ROOT / "benches" / f"{bench}.spice").read_text()
-    lines = text.splitlines()
+def _included(lines):
+    texts = []
+    for line in lines:
+        if line.startswith(".include ") and not line.startswith(".include ../"):
+            path = BENCHES / line.split()[1]
+            included = path.read_text().splitlines()
+            texts += included + _included(included)
+    return texts
+
+
+def deck(name, point, header, netlist):
+    path = BENCHES / f"{name}.spice"
+    lines = path.read_text().splitlines()
+    body = lines[1:]
+    circuit = body + _included(body)
+    for parameter in point.parameters:
+        if any(re.match(rf"\.param\b.*\b{parameter}\s*=", line) for line in circuit):
+            raise WorkerError(f"{path.name} sets {parameter} itself, which the worker writes")
+        if not any(re.search(rf"\b{parameter}\b", line) for line in circuit if not line.startswith("*")):
+            raise WorkerError(f"{path.name} never uses the parameter {parameter}")
+    for variable in point.variables:
+        if not any(f"${variable}" in line for line in body):
+            raise WorkerError(f"{path.name} never uses the variable ${variable}")
+    if point.variables and ".control" not in body:
+        raise WorkerError(f"{path.name} has no .control line for the variables of the worker")
+
     out = [lines[0], f".include {header}", f".include {netlist}", top_level()]
-    found = False
-    for line in lines[1:]:
+    if point.parameters:
+        out.append(".param " + " ".join(f"{setting}={value}" for setting, value in point.parameters.items()))
+    for line in body:
         if line.startswith(".include ../spice/"):
             continue
         if line.startswith(".include "):
-            line = f".include {ROOT / 'benches' / line.split()[1]}"
-        if line.startswith(f".param {parameter}="):
-            words = line.split()
-            words = [f"{parameter}={value}" if word.startswith(f"{parameter}=") else word for word in words]
-            line = " ".join(words)
-            found = True
+            line = f".include {BENCHES / line.split()[1]}"
         out.append(line)
-    if not found:
-        raise WorkerError(f"benches/{bench}.spice has no .param line starting with {parameter}=")
+        if line == ".control":
+            out += [f"set {setting} = {value}" for setting, value in point.variables.items()]
     return "\n".join(out) + "\n"
 
 
@@ -65,48 +140,65 @@ def simulate(folder):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if result.returncode != 0 or errors:
         raise WorkerError(f"ngspice failed in {folder}: {errors[:3] or result.returncode}")
 
 
-def run_workers(bench, parameter, values, label):
+def deck_figures(name, log):
+    found = [match.groups() for match in map(FIGURE.match, log.read_text().splitlines()) if match]
+    missing = [figure for figure in DECK_FIGURES[name] if figure not in dict(found)]
+    if missing:
+        raise WorkerError(f"{log} prints no {', '.join(missing)}")
+    return found
+
+
+def worker_count(count):
+    # BOWSPRIT_WORKERS bounds the ngspice runs at a time on a shared machine
+    limit = os.environ.get("BOWSPRIT_WORKERS", "")
+    if not limit:
+        return min(count, os.cpu_count() or 1)
+    if not limit.isdigit() or int(limit) < 1:
+        raise WorkerError(f"BOWSPRIT_WORKERS is {limit}, not a positive whole number")
+    return min(count, int(limit))
+
+
+def run(bench):
+    name = DECKS.get(bench, bench)
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     directory = Path(environment("SIGNOFF_DIR"))
+    chosen = points(bench)
     folders = []
-    for value in values:
-        folder = directory / f"{parameter}{value}"
+    for point in chosen:
+        folder = directory / "_".join(filter(None, (name, point.label)))
         folder.mkdir(exist_ok=True)
         (folder / ".spiceinit").write_text(initialisation())
-        (folder / "run.sp").write_text(deck(bench, parameter, value, header, netlist))
+        (folder / "run.sp").write_text(deck(name, point, header, netlist))
         folders.append(folder)
     # one thread per ngspice run and one folder per worker
-    with ThreadPoolExecutor(max_workers=min(len(folders), os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=worker_count(len(folders))) as pool:
         list(pool.map(simulate, folders))
-    for value, folder in zip(values, folders):
-        for path in folder.glob(f"{bench}_v*.dat"):
-            path.replace(directory / label(value, path.name))
-    return post.figures(bench, directory)
-
-
-def band():
-    return run_workers("band", "code", range(post.BAND_CODES), lambda code, name: f"band_c{code}_{name[len('band_'):]}")
-
-
-def tuning():
-    return run_workers("tuning", "tune_mv", post.TUNING_LEVELS_MV, lambda level, name: f"tuning_v{level}.dat")
+    for point, folder in zip(chosen, folders):
+        record = folder / f"{name}.dat"
+        if not record.is_file():
+            raise WorkerError(f"ngspice wrote no {record}")
+        record.replace(directory / f"{folder.name}.dat")
+    printed = deck_figures(name, folders[0] / "run.log") if name in DECK_FIGURES else []
+    return printed, post.figures(bench, directory)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Run a bench as parallel ngspice workers under signoff.")
-    parser.add_argument("bench", choices=["band", "tuning"])
+    parser.add_argument("bench", choices=["band", "tuning", "tran", "spur", "startup"])
     options = parser.parse_args()
     try:
-        figures = {"band": band, "tuning": tuning}[options.bench]()
+        printed, figures = run(options.bench)
     except (WorkerError, post.MeasureError) as error:
         print(f"workers.py {options.bench}: {error}", file=sys.stderr)
         return 1
+    for name, value in printed:
+        print(f"{name} = {value}")
     post.print_figures(figures)
     return 0
 

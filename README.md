@@ -53,8 +53,8 @@ Simulation time was measured on this 8-core machine, with one ngspice thread per
 | quantity | value | budget | run |
 |---|---|---|---|
 | CPU time per simulated ns, whole circuit | 8.6 s/ns | at most 15 s/ns | `signoff sim` of tran at tt alone, 34.6 s for the operating point and 4 ns |
-| longest single ngspice run | about 95 s, one startup temperature (three runs of 3.5 ns) | at most 10 minutes | `signoff sim` of startup at tt, 187 s for both temperatures |
-| band at one corner, 24 points on 8 workers | 76 s wall, 586 s CPU | | `signoff sim` of band at tt |
+| longest single ngspice run | about 130 s, one start-up worker of 15 ns | at most 10 minutes | hand run of the low start-up worker at tt and -20 C, 131 s; `BOWSPRIT_WORKERS=2 signoff sim -j 1` of startup at tt took 518 s wall and 772 s CPU for both temperatures |
+| band at one corner, 24 points on 2 workers at a time | 272 s wall, 534 s CPU | | `BOWSPRIT_WORKERS=2 signoff sim -j 1` of band at tt |
 | whole CI, .ci/run on a clean clone | 9.0 minutes wall, 63 CPU minutes | 30 minutes | .ci/run of this revision with an empty HOME |
 
 ## Running
@@ -70,7 +70,11 @@ make check
 
 `signoff` is a tool that the project needs on the machine, next to ngspice with OSDI and the IHP SG13G2 kit under $PDK_ROOT. It judges every row of the specification over the corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds what is not met or not built yet.
 
-`make records` rewrites records/tail_table.csv and records/spread.csv, and `make sweep` rewrites records/band_code.spice and records/band_sweep.csv. The tuning and startup benches read the selected code of each corner from records/band_code.spice.
+`make records` rewrites records/tail_table.csv and records/spread.csv, and `make sweep` runs band at tt, slow_cold and fast_hot and writes the selected code of each corner into records/band_code.spice and its frequencies into records/band_sweep.csv. `python3 tools/records.py sweep --configuration CONFIG --corners NAME ...` runs the named corners of another configuration and adds or renews them, keeping the codes of every other corner in the record.
+
+tran, spur, tuning and startup run the code that records/band_code.spice holds under the name of the corner being run, which signoff passes as $SIGNOFF_CORNER. A corner with no code in the record fails with a message that names it, so a new corner needs a sweep first.
+
+tools/workers.py runs these benches and band as parallel ngspice workers, one thread and one folder each, as many at a time as the machine has cores. On a shared machine, BOWSPRIT_WORKERS bounds the number of ngspice runs at a time, and `signoff sim -j 1` keeps signoff from starting several corners or samples at once, for example `BOWSPRIT_WORKERS=2 signoff sim -j 1 signoff/bowsprit_lo.toml band --corner tt`.
 
 ## Blocks
 
@@ -100,15 +104,17 @@ The control law is exponential. The band legs and the fine current are summed at
 
 ## Benches
 
-Benches are plain ngspice decks in benches/ with one thread each, and tools/workers.py runs the band and tuning decks point by point as parallel workers, one folder each. Every whole-circuit bench drives vtune and the band pins through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current from the simulator's fixed seed runs across the bases all the time, sized to the tank's kT/C noise of 0.15 mV rms, so the oscillation grows from the noise floor. All benches but startup start from the operating point. tools/post.py turns the waveform files into figures, and tests/test_measure.py tests it.
+Benches are plain ngspice decks in benches/ with one thread each. tools/workers.py runs the tran, spur, band, tuning and startup decks one point per worker, and writes into each worker's deck its band code, its vtune level and its reading window. Those values are stated once, in tools/post.py, which reads the same windows. Every whole-circuit bench drives vtune and the band pins through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current from the simulator's fixed seed runs across the bases all the time, sized to the tank's kT/C noise of 0.15 mV rms, so the oscillation grows from the noise floor. All benches but startup start from the operating point. Every deck sets 15 digits before it writes a waveform file, so that the short steps that ngspice takes at the breakpoints of a source print as distinct times, since the reader refuses a time that does not increase. tools/post.py turns the waveform files into figures, tests/test_measure.py tests it, and tests/test_workers.py tests the workers and the code record.
 
 | bench | what it runs | figures |
 |---|---|---|
-| tran | whole circuit at band code 4 and vtune 0.7 V, read from 1.5 to 4 ns | h2_dbm, drift_db, vce_peak_v, vbe_reverse_v, stripe_peak_ma, f_out_ghz |
-| spur | the tran deck with ten fixed-seed mismatch samples | h1_rejection_db |
-| band | every band code at vtune 0.2, 0.7 and 1.2 V, each point from its operating point and read from 2.5 to 2.75 ns, eight codes as parallel workers | cover_mhz, span_min_pct, step_max_pct, f_mid_ghz, code, tail_move_pct |
-| tuning | the recorded code at vtune 0.2 to 1.2 V in 0.1 V steps, read as band, eleven points as parallel workers | rise_min_mhz, kv_ratio, p_min_dbm, p_var_db, tail_move_pct |
-| startup | vdd and iref stepped from 0 with 50 ps edges at the recorded code and both ends of vtune, and once more with a common-mode kick at 0.6 ns, at -20 and 85 C | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns |
+| tran | whole circuit at the corner's recorded band code and vtune 0.7 V, read from 1.5 to 4 ns | h2_dbm, drift_db, vce_peak_v, vbe_reverse_v, stripe_peak_ma, f_out_ghz, base_current_min_ua |
+| spur | the tran deck at tt's recorded code, once for each of ten fixed-seed mismatch samples | h1_rejection_db |
+| band | every band code at vtune 0.2, 0.7 and 1.2 V, read from 2.5 to 2.75 ns, 24 points as parallel workers, each from its own operating point | cover_mhz, span_min_pct, step_max_pct, f_mid_ghz, code, tail_move_pct |
+| tuning | the corner's recorded code at vtune 0.2 to 1.2 V in 0.1 V steps, read as band, eleven points as parallel workers | rise_min_mhz, kv_ratio, p_min_dbm, p_var_db, tail_move_pct |
+| startup | vdd and iref stepped from 0 with 50 ps edges at the corner's recorded code and both ends of vtune, and once more with a common-mode kick at 0.6 ns, at -20 and 85 C, three parallel workers of 15 ns each, rows read in the first 3.5 ns | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns, f_settle_ns |
 | dcpower | band code 7 and vtune 1.2 V, average supply power from 2 to 4 ns | pdc_mw |
 | pair | differential and common-mode kicks into the unbiased core with the pair on its real tail, at code 0 and 0.2 V and at code 7 and 1.2 V | decay_db |
 | tail_table, tank_q, spread | core, pair and coils on an ideal fixed tail current, for make records only | f, power, swing and ring-down Q against tail current |
+
+Two figures are reported without a row. f_settle_ns is the time from the supply step until the output frequency, taken period by period from the rising crossings of the differential base voltage, comes within 0.1% of its final value and stays there, the latest of the three runs. The final value is the mean over the last tenth of the 15 ns run, since the devices keep heating long after the rows' 3.5 ns. base_current_min_ua is the smallest mean base current of the four core devices over whole periods of the tran reading window, counted positive into the base, so a negative value means that avalanche drives the base bias.

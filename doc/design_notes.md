@@ -61,3 +61,15 @@ With the continuous start-up noise, the spread of single-period means of the tai
 ## Tank Q below the plan's budget
 
 The ring-down of the tank with the core unbiased gives a loaded Q of 2.0 to 2.5 between 1 and 20 mA of tail current (records/tail_table.csv, make records at tt). The plan budgets at least 5. The pair's emitter impedance has a real part comparable to its reactance over the whole range, and the core's divider and emitter chokes add their own loss. The core still starts with a large margin, because its negative resistance is near -100 ohm against a few tens of ohm of tank loss, so this costs phase noise rather than function. It stays open until the phase-noise estimate exists.
+
+## Band code chosen by the supply
+
+startup and tuning picked the recorded band code by comparing vdd with 1.45 and 1.55 V, and tran ran code 4 at every corner. A supply names a corner only while no two corners share one, and slow_hot and slow_cold, which the crossings add, both run at 1.4 V. tools/workers.py now takes the code from records/band_code.spice by the corner's name, which signoff passes as $SIGNOFF_CORNER, and fails for a corner that the record lacks. tran, spur, tuning and startup all run through it.
+
+## Base current averaged over part of a period
+
+The base current of each core device swings by about 2.5 mA at the fundamental about a mean of a few microamperes. Averaged over the whole tran window from 1.5 to 4 ns, which holds no whole number of periods, it read 4.07 uA on one side and 12.36 uA on the other (tran at tt, schematic). tran now averages it over whole periods that end at 4 ns, and both sides read 8.34 and 8.35 uA in the same run.
+
+## Frequency still moving at the end of the start-up run
+
+After the supply step the output frequency overshoots and then creeps back as the devices heat. In the low run at tt and -20 C it sits 14% above its final value from 1.0 to 1.5 ns, 0.26% above at 3.5 ns, where the start-up run used to end, 0.10% above at 5 ns and under 0.03% after 10 ns (a 15 ns hand run of that worker, schematic). Read against the mean of the last tenth of the record, the settling to 0.1% came out at 3.59, 4.00 and 5.17 ns for records of 5, 10 and 15 ns, because the heating tail runs close to the 0.1% line for several nanoseconds. The start-up runs now last 15 ns, and the rows still read the first 3.5 ns, which leaves their figures as they were.
