@@ -26,6 +26,7 @@ records:
 
 sweep:
 	$(PYTHON) tools/records.py sweep
+	$(PYTHON) tools/records.py sweep --configuration signoff/crossings.toml --corners slow_hot fast_cold fast_hot_low ss_fast_passives ff_slow_passives
 
 clean:
 	rm -rf build

@@ -13,16 +13,18 @@ ikick2 0 xdut.b2 pwl(0 0 {kick_time} 0 {kick_time+0.5p} {10m*common_kick} {kick_
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd out xdut.b1 xdut.b2 xdut.vbias xdut.pref xdut.xvtoi.gate
+save vdd out xdut.b1 xdut.b2 xdut.vbias xdut.xbias.pref xdut.unit xdut.scale xdut.xvtoi.gate
 tran 0.1p $record_stop 0 0.1p uic
 let vout = v(out)
 let vb1 = v(xdut.b1)
 let vb2 = v(xdut.b2)
 let vbias = v(xdut.vbias)
-let pref = v(xdut.pref)
+let pref = v(xdut.xbias.pref)
+let unit = v(xdut.unit)
+let scale = v(xdut.scale)
 let tail_gate = v(xdut.xvtoi.gate)
 * 15 digits print the short steps at source breakpoints as distinct times
 set numdgt=15
-wrdata startup.dat vdd vout vb1 vb2 vbias pref tail_gate
+wrdata startup.dat vdd vout vb1 vb2 vbias pref unit scale tail_gate
 .endc
 .end

@@ -16,18 +16,18 @@ xinputb vss vss sourceb sourceb sg13_hv_pmos w=40u l=0.5u ng=8
 * fine current
 * the input side falls as vtune rises, so 1.75 times its current is sunk from ctl; 0.45 um keeps the node fast
 xfinediode fine fine vss vss sg13_hv_nmos w=20u l=0.45u ng=4
-xfinemirror ctl fine vss vss sg13_hv_nmos w=35u l=0.45u ng=7
+xfinemirror ctl fine vss vss sg13_hv_nmos w=40u l=0.45u ng=8
 
 * centring
 * cell units into ctl put the middle of the band codes at vtune 0.7 V near the tail current that gives 122.5 GHz at tt
-xcentre ctl unit vdd vdd sg13_hv_pmos w=72u l=0.5u ng=18
+xcentre ctl unit vdd vdd sg13_hv_pmos w=76u l=0.5u ng=19
 
 * exponential converter
 * The output is a quarter of the anchor current times exp(359 ohm x the net ctl current / VT). Every current into ctl but the vtune part is a cell unit of VT ln 8 / rsil, so the exponent is a ratio of resistors.
 xreference anchor scale vdd vdd sg13_hv_pmos w=176u l=0.5u ng=44 ; 44 units of the scale diode, 360 uA at tt
 xanchora anchor anchor vss vss npn13G2 Nx=4
 xanchorb anchor anchor vss vss npn13G2 Nx=4
-xspan ctl anchor vss rsil w=1u l=50u
+xspan ctl anchor vss rsil w=1u l=63u
 xexponent sense ctl vss vss npn13G2 Nx=2
 
 * replica loop

@@ -652,3 +652,48 @@ def test_post_tail_table_fails_on_a_bad_name(tmp_path, capsys):
     code, figures, error = run_post(capsys, "tail_table", tmp_path)
     assert code == 1 and not figures
     assert "whole number" in error
+
+
+def reference_record(path, unit_residue, scale_residue):
+    time = np.linspace(0.5e-9, 20.5e-9, 2001)
+    kicked = np.where(time > 1e-9, np.exp(-(time - 1e-9) / 2e-9), 0.0)
+    unit = 0.6 + 1e-3 * kicked + unit_residue * np.sin(2 * np.pi * 1e9 * time)
+    scale = 0.6 + 1e-3 * kicked + scale_residue * np.sin(2 * np.pi * 1e9 * time)
+    itail = 4e-3 * (1 + 1e-2 * kicked)
+    return write_table(path / "reference.dat", {"time": time, "unit": unit, "scale": scale, "itail": itail})
+
+
+def test_post_reference_takes_the_worse_node(tmp_path, capsys):
+    # a 1 mV kick against a 10 uV and a 100 uV residue, in both orders
+    for unit_residue, scale_residue, worse in ((1e-5, 1e-4, "scale"), (1e-4, 1e-5, "unit")):
+        reference_record(tmp_path, unit_residue, scale_residue)
+        code, figures, _ = run_post(capsys, "reference", tmp_path)
+        assert code == 0
+        assert figures["decay_db"] == figures[f"decay_db_{worse}"]
+        assert figures["decay_db"] == pytest.approx(20.0, abs=0.3)
+
+
+def test_post_reference_reads_a_ringing_loop_as_no_decay(tmp_path, capsys):
+    time = np.linspace(0.5e-9, 20.5e-9, 2001)
+    ring = 1e-3 * np.sin(2 * np.pi * 1e9 * time)
+    write_table(tmp_path / "reference.dat", {"time": time, "unit": 0.6 + ring, "scale": 0.6 + ring, "itail": 4e-3 + 1e-5 * ring})
+    code, figures, _ = run_post(capsys, "reference", tmp_path)
+    assert code == 0
+    assert abs(figures["decay_db"]) < 0.5
+
+
+def test_post_reference_fails_on_a_node_that_never_moves(tmp_path, capsys):
+    time = np.linspace(0.5e-9, 20.5e-9, 2001)
+    ring = 1e-3 * np.sin(2 * np.pi * 1e9 * time)
+    write_table(tmp_path / "reference.dat", {"time": time, "unit": 0.6 + ring, "scale": 0.6 + ring, "itail": 4e-3 + 0 * time})
+    code, figures, error = run_post(capsys, "reference", tmp_path)
+    assert code == 1
+    assert "itail" in error
+
+
+def test_post_reference_fails_without_a_column(tmp_path, capsys):
+    time = np.linspace(0.5e-9, 20.5e-9, 11)
+    write_table(tmp_path / "reference.dat", {"time": time, "unit": 0 * time, "itail": 0 * time})
+    code, figures, error = run_post(capsys, "reference", tmp_path)
+    assert code == 1
+    assert "scale" in error

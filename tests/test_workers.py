@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -84,7 +85,23 @@ def band_values(code, offset):
     for each in range(post.BAND_CODES):
         for level in post.BAND_LEVELS_MV:
             values[f"f_c{each}_v{level}_ghz"] = 115.0 + each + level / 1000 + offset / 1000
+            values[f"i_c{each}_v{level}_ma"] = 1.0 + 3.0 * (level - 200) / 1000
     return values
+
+
+def test_sensitivity_has_a_known_answer():
+    # f rises by 10% while the tail current rises fourfold, so S = ln 1.1 / ln 4
+    values = {"f_c2_v200_ghz": 110.0, "f_c2_v1200_ghz": 121.0, "i_c2_v200_ma": 1.0, "i_c2_v1200_ma": 4.0}
+    assert records.sensitivity(values, 2) == pytest.approx(0.06875, abs=1e-4)
+    values["f_c2_v200_ghz"], values["f_c2_v1200_ghz"] = 121.0, 110.0
+    assert records.sensitivity(values, 2) == pytest.approx(-0.06875, abs=1e-4)
+
+
+@pytest.mark.parametrize("tails", [(2.0, 2.0), (0.0, 4.0), (-1.0, 4.0)])
+def test_sensitivity_fails_without_a_tail_change(tails):
+    values = {"f_c0_v200_ghz": 110.0, "f_c0_v1200_ghz": 121.0, "i_c0_v200_ma": tails[0], "i_c0_v1200_ma": tails[1]}
+    with pytest.raises(records.RecordError):
+        records.sensitivity(values, 0)
 
 
 def test_sweep_keeps_the_corners_it_does_not_run(record, tmp_path, monkeypatch):
@@ -109,7 +126,8 @@ def test_sweep_keeps_the_corners_it_does_not_run(record, tmp_path, monkeypatch):
     assert found["fast_cold"] == (2, 1007)
     table = records.read_sweep()
     assert [row[0] for row in table] == ["tt"] * 8 + ["slow_cold"] * 8 + ["fast_hot"] * 8 + ["slow_hot"] * 8 + ["fast_cold"] * 8
-    assert table[5] == ["tt", "5", "120.207", "120.707", "121.207"]
+    assert table[5][:8] == ["tt", "5", "120.207", "120.707", "121.207", "1.000", "2.500", "4.000"]
+    assert float(table[5][8]) == pytest.approx(math.log(121.207 / 120.207) / math.log(4.0), abs=1e-4)
     assert table[8] == ["slow_cold", "0", "1", "2", "3"]
 
 

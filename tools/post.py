@@ -73,9 +73,10 @@ def _point(directory, name):
         fundamental = measure.frequency(time, table["vbase"], start, stop)
         second = measure.harmonic_amplitude(time, table["vout"], fundamental, 2, start, stop)
         move = _tail_move(table, fundamental, start, stop)
+        tail = float(np.mean(measure.period_means(time, table["itail"], fundamental, start, stop)))
     except MeasureError as error:
         raise MeasureError(f"{name}: {error}") from None
-    return 2 * fundamental, measure.dbm(second), move
+    return 2 * fundamental, measure.dbm(second), move, tail
 
 
 def _tail_move(table, fundamental, start, stop):
@@ -137,11 +138,13 @@ def spread(directory):
 
 def band(directory):
     out = {}
+    tails = {}
     moves = []
     for code in range(BAND_CODES):
         for level_mv in BAND_LEVELS_MV:
-            frequency, _, move = _point(directory, f"band_c{code}_v{level_mv}.dat")
+            frequency, _, move, tail = _point(directory, f"band_c{code}_v{level_mv}.dat")
             out[code, level_mv] = frequency
+            tails[code, level_mv] = tail
             moves.append(move)
 
     low, middle, high = BAND_LEVELS_MV
@@ -166,6 +169,7 @@ def band(directory):
     for code in range(BAND_CODES):
         for level_mv in BAND_LEVELS_MV:
             figures.append((f"f_c{code}_v{level_mv}_ghz", _ghz(out[code, level_mv])))
+            figures.append((f"i_c{code}_v{level_mv}_ma", tails[code, level_mv] * 1e3))
     return figures
 
 
@@ -183,7 +187,7 @@ def _band_powers(out, power):
 def tuning(directory):
     out, power, moves = [], [], []
     for level_mv in TUNING_LEVELS_MV:
-        frequency, level_power, move = _point(directory, f"tuning_v{level_mv}.dat")
+        frequency, level_power, move, _ = _point(directory, f"tuning_v{level_mv}.dat")
         out.append(frequency)
         power.append(level_power)
         moves.append(move)
@@ -351,9 +355,22 @@ def tank_q(directory):
     return figures
 
 
+def reference(directory):
+    table = measure.read_table(directory / "reference.dat", ("time", "unit", "scale", "itail"))
+    decays = []
+    for name in ("unit", "scale", "itail"):
+        try:
+            decays.append(measure.decay_db(table["time"], table[name]))
+        except MeasureError as error:
+            raise MeasureError(f"reference.dat {name}: {error}") from None
+    figures = [("decay_db", measure.worst(decays, "min")[0])]
+    return figures + [(f"decay_db_{name}", value) for name, value in zip(("unit", "scale", "itail"), decays)]
+
+
 BENCHES = {
     "tran": tran,
     "spur": tran,
+    "reference": reference,
     "band": band,
     "tuning": tuning,
     "startup": startup,

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import math
 import re
 import subprocess
 import sys
@@ -141,6 +142,16 @@ def read_sweep(path=None):
     return list(csv.reader(lines))[1:]
 
 
+def sensitivity(values, code):
+    # S = d ln f / d ln Itail across the fine range of one code
+    low, high = post.VTUNE_LOW_MV, post.VTUNE_HIGH_MV
+    frequencies = [values[f"f_c{code}_v{level}_ghz"] for level in (low, high)]
+    tails = [values[f"i_c{code}_v{level}_ma"] for level in (low, high)]
+    if min(tails) <= 0 or tails[0] == tails[1]:
+        raise RecordError(f"code {code} has tail currents {tails} mA, from which S cannot be taken")
+    return math.log(frequencies[1] / frequencies[0]) / math.log(tails[1] / tails[0])
+
+
 def sweep(configuration=CONFIGURATION, corners=CORNERS):
     # Corners that this sweep does not run keep their record, since another configuration may have written them.
     records = read_band_codes() if BAND_CODE_RECORD.exists() else {}
@@ -151,13 +162,21 @@ def sweep(configuration=CONFIGURATION, corners=CORNERS):
         values = figures("band", simulate("band", corner, configuration=configuration))
         records[corner] = (int(values["code"]), round(values["cover_mhz"]))
         rows[corner] = [
-            [corner, code] + [f"{values[f'f_c{code}_v{level}_ghz']:.3f}" for level in post.BAND_LEVELS_MV]
+            [corner, code]
+            + [f"{values[f'f_c{code}_v{level}_ghz']:.3f}" for level in post.BAND_LEVELS_MV]
+            + [f"{values[f'i_c{code}_v{level}_ma']:.3f}" for level in post.BAND_LEVELS_MV]
+            + [f"{sensitivity(values, code):.4f}"]
             for code in range(post.BAND_CODES)
         ]
     missing = [corner for corner in records if corner not in rows]
     if missing:
         raise RecordError(f"{BAND_SWEEP_RECORD.name} has no rows for {', '.join(missing)}, which {BAND_CODE_RECORD.name} holds")
-    header = ["corner", "code"] + [f"f_v{level}_ghz" for level in post.BAND_LEVELS_MV]
+    header = (
+        ["corner", "code"]
+        + [f"f_v{level}_ghz" for level in post.BAND_LEVELS_MV]
+        + [f"itail_v{level}_ma" for level in post.BAND_LEVELS_MV]
+        + ["s_fine"]
+    )
     write_csv(BAND_SWEEP_RECORD, header, [row for corner in records for row in rows[corner]], "sweep")
     write_band_codes(records)
 
