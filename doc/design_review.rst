@@ -15,7 +15,7 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
    * - DR-1
      - A 16 mA tail sink at 0.2 V of drain voltage has several picofarads on its gate. Fed from a diode at low codes it settles in 2 to 4 ns, so a reading taken early sees a low frequency that can pass band_cover.
      - high
-     - The sink gate is driven by an npn shunt against a 600 ohm pull-up with 1.2 mA of standing current, inside a replica loop. Every band and tuning point starts from its own operating point, so no reading waits for a control step. The tail current must not drift by more than 0.1% between the halves of each reading window.
+     - The sink gate is driven by an npn shunt against a 400 ohm pull-up with about 1.8 mA of standing current, inside a replica loop. Every band and tuning point starts from its own operating point, so no reading waits for a control step. The tail current must not drift by more than 0.1% between the halves of each reading window.
      - In place: band and tuning average the tail current over whole periods in each window and print tail_move_pct, held to 0.1% by the rows tail_settled_band and tail_settled_tuning. From its operating point the tail node follows the core's self-heating and holds within 0.1% from 2.5 ns, where the windows start.
    * - DR-2
      - vbias charged from 100 uA alone takes several nanoseconds at slow_cold, so start-up misses 2 ns. Any mirror gate fed by a small current and loaded by wide gates does the same.
@@ -36,7 +36,7 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
      - The emitter inductance law was off by two and left out the 1/gm real part, so tank Q falls at the ends of the current range and the pair switches at the working swing.
      - high
      - Plan the tuning from a recorded table of frequency and tank Q against tail current at oscillation amplitude.
-     - In place: make records writes records/tail_table.csv. The Q column is a small-signal ring-down with the core unbiased and reads 2.4 to 3.1, below the plan's budget of 5 (see the design notes).
+     - In place: make records writes records/tail_table.csv. The Q column is a small-signal ring-down with the core unbiased and reads 2.0 to 2.5, below the first plan's budget of 5 (see the design notes and DR-14).
    * - DR-6
      - Equal binary steps on the emitter-inductance law make df/dItail vary 3:1 to 40:1, so steps run from 2% to 0.3% and spans from 10% to 0.8%.
      - high

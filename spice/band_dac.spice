@@ -15,7 +15,7 @@ xoutput2n high2 low2 vss vss sg13_hv_nmos w=1u l=0.45u
 xoutput2p high2 low2 vdd vdd sg13_hv_pmos w=2u l=0.45u
 
 * legs
-* each leg is one 8.3 uA cell unit, so one code step moves the exponent by 359 ohm x VT ln 8 / (4 x 1.62 kohm), 0.115 at every corner
+* each leg is one 8.3 uA cell unit, so one code step moves the exponent by 446 ohm x ln 8 / (4 x 1.62 kohm), 0.14 at every corner and temperature
 xleg0 leg0 unit vdd vdd sg13_hv_pmos w=4u l=0.5u
 xleg1a leg1 unit vdd vdd sg13_hv_pmos w=4u l=0.5u
 xleg1b leg1 unit vdd vdd sg13_hv_pmos w=4u l=0.5u

@@ -27,7 +27,7 @@ xcella vb unit vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; four 8.3 uA units
 xcellb unit unit vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; diode side, four units
 xsmall vb vb vss vss npn13G2 Nx=1 ; density 8
 xlarge unit vb cell vss npn13G2 Nx=8 ; density 1
-xcell cell vss vss rsil w=0.5u l=115u ; 1.62 kohm carries 33 uA with VT ln 8 across it
+xcell cell vss vss rsil w=0.5u l=115u ; 1.62 kohm carries about 34 uA with VT ln 8 across it
 
 * anchor scale
 * A copy of the large device across rppd gives VT ln 8 / rppd, so the anchor of the exponent, and with it the tail current, follows absolute temperature.
@@ -39,7 +39,7 @@ xscale scale scale vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; diode, four units of
 * With no current in the cell, kick sits at vdd and xstart pulls the unit gates down, which feeds vb through xcella; once the cell runs, xwatch holds kick near 0.3 V and xstart is off.
 xwatch kick vb vss vss npn13G2 Nx=1 ; carries the 33 uA cell current
 xkick vdd kick vss rppd w=0.5u l=69u ; 36 kohm drops more than 1.1 V at the cell current
-xstart unit kick vss vss sg13_hv_nmos w=4u l=0.5u ; about 0.3 mA at full gate drive slews the 0.6 pF of unit gates within 2 ns
+xstart unit kick vss vss sg13_hv_nmos w=4u l=0.5u ; pulls the unit gates down at power-up
 * The cell has a second state with no current, in which the operating point can settle; 1 Mohm from vdd trickles 0.7 uA into vb, which removes that state and moves the cell current by about 1%.
 xbleed vdd vb vss rppd w=0.5u l=1900u
 

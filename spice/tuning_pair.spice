@@ -1,11 +1,11 @@
 .subckt tuning_pair vdd s1 s2 bl1 bl2 pbias vss
 * tuning pair
-* Nx=10 raises Cje, which widens the ratio of emitter inductance between 3 and 16 mA, and keeps 8 mA per device under ikf
+* Nx=10 raises Cje, which widens the ratio of emitter inductance over the tail range, and keeps the 20 mA of the highest code at slow_cold, 10 mA per device, under ikf
 xq3 vdd base3 s1 vss npn13G2 Nx=10
 xq4 vdd base4 s2 vss npn13G2 Nx=10
 
 * added base-emitter capacitance
-* 60 fF on top of Cje makes the emitter inductance follow 1/Itail over 1 to 16 mA, which widens the tuning range from 9% to 19%
+* 60 fF on top of Cje makes the emitter inductance follow 1/Itail over 1 to 20 mA, which more than doubled the tuning range of the bare pair
 xcx3 base3 s1 cap_cmim w=6.32u l=6.32u
 xcx4 base4 s2 cap_cmim w=6.32u l=6.32u
 

@@ -5,7 +5,7 @@ xupper vtune atten vss rppd w=0.5u l=17.3u
 xlower atten vss vss rppd w=0.5u l=5.77u
 
 * fine pair
-* two sources of 20 cell units and 1.7 kohm between the sources move about 70 uA from one input to the other over the vtune range
+* two sources of 20 cell units and 1.7 kohm between the sources move about 60 uA from one input to the other over the vtune range
 xtaila sourcea unit vdd vdd sg13_hv_pmos w=80u l=0.5u ng=20
 xtailb sourceb unit vdd vdd sg13_hv_pmos w=80u l=0.5u ng=20
 xdegeneration sourcea sourceb vss rppd w=1u l=6.27u
@@ -14,20 +14,24 @@ xinputa fine atten sourcea sourcea sg13_hv_pmos w=40u l=0.5u ng=8
 xinputb vss vss sourceb sourceb sg13_hv_pmos w=40u l=0.5u ng=8
 
 * fine current
-* the input side falls as vtune rises, so 1.75 times its current is sunk from ctl; 0.45 um keeps the node fast
+* the input side falls as vtune rises, so twice its current is sunk from ctl; 0.45 um keeps the node fast
 xfinediode fine fine vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xfinemirror ctl fine vss vss sg13_hv_nmos w=40u l=0.45u ng=8
 
 * centring
 * cell units into ctl put the middle of the band codes at vtune 0.7 V near the tail current that gives 122.5 GHz at tt
-xcentre ctl unit vdd vdd sg13_hv_pmos w=76u l=0.5u ng=19
+xcentre ctl unit vdd vdd sg13_hv_pmos w=48u l=0.5u ng=12
+
+* temperature term
+* Seven units of the rppd scale add an exponent of 446 ohm x 7 x 8.3 uA / VT, near 1, that follows rsil over rppd, +2900 ppm/K, and lifts the tail by about 30% more from -20 to 85 C than the VT-proportional anchor alone, which made the frequency fall by about 2% over that range at ss.
+xtemperature ctl scale vdd vdd sg13_hv_pmos w=28u l=0.5u ng=7
 
 * exponential converter
-* The output is a quarter of the anchor current times exp(359 ohm x the net ctl current / VT). Every current into ctl but the vtune part is a cell unit of VT ln 8 / rsil, so the exponent is a ratio of resistors.
+* The output is a quarter of the anchor current times exp(446 ohm x the net ctl current / VT). Every current into ctl but the vtune part and the temperature term is a cell unit of VT ln 8 / rsil, so its exponent is a ratio of resistors.
 xreference anchor scale vdd vdd sg13_hv_pmos w=176u l=0.5u ng=44 ; 44 units of the scale diode, 360 uA at tt
 xanchora anchor anchor vss vss npn13G2 Nx=4
 xanchorb anchor anchor vss vss npn13G2 Nx=4
-xspan ctl anchor vss rsil w=1u l=63u
+xspan ctl anchor vss rsil w=1u l=63u ; 446 ohm sets the exponent per unit of ctl current
 xexponent sense ctl vss vss npn13G2 Nx=2
 
 * replica loop

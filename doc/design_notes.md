@@ -24,7 +24,7 @@ With the core, the bias block and the estimated wire loads in place, the tuning 
 
 ## Low power and frequency with Nx=6 core devices
 
-Raising the tank frequency by shrinking the primary cost 4 dB of output power, because the tank impedance falls with it. Two Nx=4 devices per side in place of two Nx=6 cut the junction capacitance by a third, which lifted the frequency to the wanted centre with the 290 pH primary and raised the second harmonic to about -4 dBm. The peak per emitter stripe rose from 1.5 to 2.5 mA, still under the 3 mA limit, and the replica in core_bias was rescaled to one quarter of a side.
+Raising the tank frequency by shrinking the primary cost 4 dB of output power, because the tank impedance falls with it. Two Nx=4 devices per side in place of two Nx=6 cut the junction capacitance by a third, which lifted the frequency to the wanted centre with the 297 pH primary and raised the second harmonic to about -4 dBm. The peak per emitter stripe rose from 1.5 to 2.5 mA, still under the 3 mA limit, and the replica in core_bias was rescaled to one quarter of a side.
 
 ## Hyperbolic law no longer fitting
 
@@ -73,3 +73,11 @@ The base current of each core device swings by about 2.5 mA at the fundamental a
 ## Frequency still moving at the end of the start-up run
 
 After the supply step the output frequency overshoots and then creeps back as the devices heat. In the low run at tt and -20 C it sits 14% above its final value from 1.0 to 1.5 ns, 0.26% above at 3.5 ns, where the start-up run used to end, 0.10% above at 5 ns and under 0.03% after 10 ns (a 15 ns hand run of that worker, schematic). Read against the mean of the last tenth of the record, the settling to 0.1% came out at 3.59, 4.00 and 5.17 ns for records of 5, 10 and 15 ns, because the heating tail runs close to the 0.1% line for several nanoseconds. The start-up runs now last 15 ns, and the rows still read the first 3.5 ns, which leaves their figures as they were.
+
+## Operating point lost with the VT cell
+
+With the VT cell in core_bias, ngspice's gmin and source stepping failed on the whole circuit at several points (band at tt, code 1 and vtune 1.2 V first, schematic), and the transient operating point that follows them failed too, so the band run stopped. The cell has a second solution with no current, and the homotopy lands near it. Three changes were needed. A 1 Mohm rppd from vdd into vb trickles 0.7 uA into the cell, which removes the zero-current solution and let dynamic gmin stepping converge at tt. The gate buffer of the tail loop (xshunt) runs with self-heating off, because its 5 K rise inside the loop stopped gmin stepping at fast_cold with code 3 and vtune 1.2 V; the loop removes its Vbe either way. Points at slow_cold (code 1, 0.2 V) and fast_cold (code 7, 1.2 V) still failed, so every bench now finds its operating point with `optran 0 0 0 10p 50n 0`, a 50 ns power-up transient from zero, which converged at every corner and code tried. The band figures at tt agreed with the gmin-stepping operating point within 0.1%.
+
+## VT cell held off at slow_cold
+
+The first start-up transistor of the VT cell ran from the unit gates into vb. Once the 1 Mohm trickle had lifted vb to 0.68 V, its gate drive was only 0.72 V at 1.4 V of supply, under the hv NMOS threshold at ss and -20 C. The power-up left the cell at 0.7 uA instead of 33 uA, the tail at 0.6 mA at every code, and every band point at 102.7 GHz, the cut-off state of the pair (band at slow_cold, schematic). The start-up transistor now pulls the unit gates to vss, and a 36 kohm load on xwatch holds its gate near 0.2 V once the cell runs, so it leaks nothing measurable.
