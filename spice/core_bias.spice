@@ -23,25 +23,44 @@ xbypass vbias vss cap_cmim w=8u l=8u ; 100 fF keeps base current spikes local
 
 * vt cell
 * The difference of two base-emitter voltages at a density ratio of 8 across rsil gives a cell current of VT ln 8 / R, so every unit mirrored from it moves the rsil exponent of vtoi by a fixed ratio of resistors.
-xcella vb unit vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; four 8.3 uA units
-xcellb unit unit vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; diode side, four units
+xcella vb cellgate vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; four 8.3 uA units
+xcellb cellgate cellgate vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; diode side, four units
 xsmall vb vb vss vss npn13G2 Nx=1 ; density 8
-xlarge unit vb cell vss npn13G2 Nx=8 ; density 1
+xlarge cellgate vb cell vss npn13G2 Nx=8 ; density 1
 xcell cell vss vss rsil w=0.5u l=115u ; 1.62 kohm carries about 34 uA with VT ln 8 across it
 
-* anchor scale
-* A copy of the large device across rppd gives VT ln 8 / rppd, so the anchor of the exponent, and with it the tail current, follows absolute temperature.
-xcopy scale vb copy vss npn13G2 Nx=8 ; same density as xlarge at tt
-xscaled copy vss vss rppd w=1u l=5.97u ; 1.62 kohm of rppd
-xscale scale scale vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; diode, four units of the anchor mirror
-
 * cell start-up
-* With no current in the cell, kick sits at vdd and xstart pulls the unit gates down, which feeds vb through xcella; once the cell runs, xwatch holds kick near 0.3 V and xstart is off.
-xwatch kick vb vss vss npn13G2 Nx=1 ; carries the 33 uA cell current
+* With no current in the cell, kick sits at vdd and xstart pulls the cell gate down, which feeds vb through xcella; once the cell runs, xwatch holds kick near 0.2 V and xstart is off.
+xwatch kick vb vss vss npn13G2 Nx=1 ; carries the cell current
 xkick vdd kick vss rppd w=0.5u l=69u ; 36 kohm drops more than 1.1 V at the cell current
-xstart unit kick vss vss sg13_hv_nmos w=4u l=0.5u ; pulls the unit gates down at power-up
+xstart cellgate kick vss vss sg13_hv_nmos w=4u l=0.5u ; pulls the cell gate down at power-up
 * The cell has a second state with no current, in which the operating point can settle; 1 Mohm from vdd trickles 0.7 uA into vb, which removes that state and moves the cell current by about 1%.
 xbleed vdd vb vss rppd w=0.5u l=1900u
+
+* unit loop
+* The unit gates of vtoi and band_dac hold about 0.6 pF, which the 34 uA of the cell would slew in tens of nanoseconds, so an npn follower drives them and a copy of xsmall sets their current, as the pref loop does for iref.
+xunitsink unitsense vb vss vss npn13G2 Nx=1 ; sinks the cell current
+xunitsense1 unitsense unit vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
+xunitsense2 unitsense unit vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
+xunitsense3 unitsense unit vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
+xunitshift unitfollower unit vdd vdd sg13_hv_pmos w=4u l=0.5u ; fourth unit, its current through xunitlevel lifts the follower base
+xunitlevel unitfollower unitsense vss rppd w=0.5u l=80.5u ; 42 kohm drops about 0.35 V, which leaves the sense units 0.4 V of drain voltage at both supply ends
+xunitfollower vdd unitfollower unit vss npn13G2 Nx=1
+xunitpulldown unit vss vss rppd w=1u l=7.2u ; 2 kohm discharges the unit gates within about 1 ns and biases the follower
+xunithold vdd unitfollower cap_cmim w=8u l=8u ; 100 fF dominant pole
+
+* scale loop
+* A copy of the large device across rppd gives VT ln 8 / rppd, so the anchor of the exponent, and with it the tail current, follows absolute temperature; a follower drives the 0.5 pF of scale gates as in the unit loop.
+xcopy scalesense vb copy vss npn13G2 Nx=8 ; same density as xlarge at tt
+xscaled copy vss vss rppd w=1u l=5.97u ; 1.62 kohm of rppd
+xscalesense1 scalesense scale vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
+xscalesense2 scalesense scale vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
+xscalesense3 scalesense scale vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
+xscaleshift scalefollower scale vdd vdd sg13_hv_pmos w=4u l=0.5u ; fourth unit through xscalelevel
+xscalelevel scalefollower scalesense vss rppd w=0.5u l=80.5u ; 42 kohm
+xscalefollower vdd scalefollower scale vss npn13G2 Nx=1
+xscalepulldown scale vss vss rppd w=1u l=7.2u ; 2 kohm
+xscalehold vdd scalefollower cap_cmim w=8u l=8u ; 100 fF dominant pole
 
 * wire loads
 * vbias runs about 100 um to the core centre tap, unit and scale about 300 um to the gates in vtoi and band_dac, all at 0.1 fF/um

@@ -81,3 +81,7 @@ With the VT cell in core_bias, ngspice's gmin and source stepping failed on the 
 ## VT cell held off at slow_cold
 
 The first start-up transistor of the VT cell ran from the unit gates into vb. Once the 1 Mohm trickle had lifted vb to 0.68 V, its gate drive was only 0.72 V at 1.4 V of supply, under the hv NMOS threshold at ss and -20 C. The power-up left the cell at 0.7 uA instead of 33 uA, the tail at 0.6 mA at every code, and every band point at 102.7 GHz, the cut-off state of the pair (band at slow_cold, schematic). The start-up transistor now pulls the unit gates to vss, and a 36 kohm load on xwatch holds its gate near 0.2 V once the cell runs, so it leaks nothing measurable.
+
+## Law gates slewed by the cell current
+
+The first VT cell drove the unit and scale gates of vtoi and band_dac straight from its own PMOS diodes, about 0.6 pF and 0.5 pF charged by 34 uA. After the power-up step at slow_cold the scale gate sat near vdd for 3 ns and then fell with a time constant of about 4 ns, the unit gate overshot to 0.25 V and crept back, and the output frequency wandered from 51 to 63 GHz for 10 ns. The start-up bench could not find where the frequency settled in its 15 ns and failed (startup at slow_cold, extracted core). Each gate is now driven by an npn follower with a 2 kohm pull-down, inside a loop like the pref loop, whose sink is a copy of the cell's own device, and the cell keeps a small mirror of its own. The same run then gave a scale gate at 90% in 1.5 ns, t90 of 1.92 ns and the frequency within 0.1% of its final value after 8.1 to 9.0 ns.
