@@ -7,24 +7,27 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 
 all: check
 
-check: test
+CONFIGURATIONS = bowsprit_lo crossings colpitts tuning_pair
+
+# every configuration runs, and a failure in any of them fails the target
+check: test layout
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
-	signoff run signoff/bowsprit_lo.toml
+	@status=0; for name in $(CONFIGURATIONS); do signoff run signoff/$$name.toml || status=1; done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run signoff/bowsprit_lo.toml
 
-main:
+main: layout
 	signoff sim signoff/bowsprit_lo.toml tran --corner tt
 
-records:
+records: layout
 	$(PYTHON) tools/records.py characterise
 
-sweep:
+sweep: layout
 	$(PYTHON) tools/records.py sweep
 	$(PYTHON) tools/records.py sweep --configuration signoff/crossings.toml --corners slow_hot fast_cold fast_hot_low ss_fast_passives ff_slow_passives
 

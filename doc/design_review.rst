@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-DR-1 to DR-10 come from a review of the plan before design work began, worked on paper against the specification and the kit's model files. SR-1 to SR-3 come from a second reading of the plan, also without simulation. The table keeps each failing case, its severity, the fix, and the run that covers it. "In place" means the run exists in this revision and is part of ``signoff run``. "With the corners" means it arrives when corners and mismatch are closed on the schematic.
+DR-1 to DR-10 come from a review of the plan before design work began, worked on paper against the specification and the kit's model files. SR-1 to SR-3 come from a second reading of the plan, also without simulation. DR-11 to DR-14 come from a review of the revised frequency plan against the first cut's records. CR-1 to CR-5 are faults that the corner, crossing and layout runs of the revised law found. The table keeps each failing case, its severity, the fix, and the run that covers it. "In place" means the run exists in this revision and is part of ``signoff run``. "With the corners" means it arrives when corners and mismatch are closed on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
      - The range was sized for slow_cold and fast_hot only, where process and temperature offset each other. A slow part at 85 C lies about 2.7% lower, and a fast part at -20 C higher.
      - high
      - Measure the spread also at slow and hot and at fast and cold, and size the total range to the largest.
-     - Still open and listed: records/spread.csv gives 16.5% from slow_hot (112.1 GHz) to fast_cold (130.7 GHz), which needs 19.4% of total range against the 16.9% built. Band rows at those crossings come with the corners.
+     - In place: signoff/crossings.toml runs band at slow_hot, fast_cold and the other three crossings in CI. slow_hot and fast_cold still miss band_cover and are listed, after three recorded attempts (DR-12 and the design notes).
    * - SR-2
      - Each side is a complete Colpitts oscillator, so the core can start in the in-phase mode and a start-up row that only measures t90 would still pass.
      - high
@@ -77,3 +77,48 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
      - medium
      - Run startup at each corner's recorded code at both ends of vtune and report the worse t90.
      - In place: tran, startup and tuning take each corner's code from records/band_code.spice by the corner's name.
+   * - DR-11
+     - A ratio-set exponent step removes only the rsil part of the step spread. S = d ln f / d ln Itail runs from 4.9 to 12.4 %/unit across corners and crossings, so a step of 0.1735 reaches 2.15% at ff_slow_passives.
+     - high
+     - Every current into the control node but the vtune part comes from one VT cell as cell units of VT ln 8 / rsil, so a code step moves the exponent by 446 ohm x ln 8 / (4 x 1.62 kohm) at every corner and temperature. The step is sized from the largest S found.
+     - In place: band holds code_step to 1.5% at the three corners (signoff/bowsprit_lo.toml) and at the five crossings (signoff/crossings.toml). make sweep records the tail current at every point and S for every code in records/band_sweep.csv. The largest step is 1.23% at ff_slow_passives (attempt 2).
+   * - DR-12
+     - With a smaller step the total exponent must still reach from the fastest centre down to 122 GHz and from the slowest up to 123 GHz, which needs at least 2.45 units.
+     - high
+     - The exponent grows to about 3.2 units through a 446 ohm span resistor and a fine mirror of 2, carried mostly by the fine pair, so spans reach 10 to 12% at tt.
+     - In place: band_cover at every corner and crossing. The three corners are met. slow_hot and fast_cold miss after three recorded attempts, because the fast_cold tank bottoms out near 123 GHz and the slow_hot top would need about 70 mW at tt (design notes). Listed in signoff/pending.
+   * - DR-13
+     - The fine pair's standing current still crossed the span resistor from pref, and the lowest tail at slow_cold fell below the 1 mA to which the pair had been shown to conduct.
+     - high
+     - The fine pair's tail sources, the centring current and the band units all come from the VT cell. The anchor is VT ln 8 across rppd, and a temperature term of seven rppd units lifts the tail at 85 C, which held the frequency at a fixed code within the drift record's figures.
+     - In place: band's f_mid_ghz at every corner and crossing in records/band_sweep.csv. The tail table below 1 mA at slow_cold is in the characterisation records (make records).
+   * - DR-14
+     - A loaded tank Q of 4 cannot be bought with the pair's current inside 60 mW.
+     - medium
+     - The Q budget is the first cut's 2.0 or more. More Q was sought from larger base inductors, with the pair's decay kept at every corner.
+     - Recorded attempt in the characterisation records (make records) and the design notes. pair_stable holds at every corner.
+   * - CR-1
+     - With the VT cell in core_bias, gmin and source stepping did not converge on the whole circuit at several corners and codes, so a band run stopped.
+     - high
+     - A 1 Mohm trickle removes the cell's zero-current state, and every bench takes its operating point from a 50 ns power-up transient (optran).
+     - In place: every bench at every corner and crossing of the sign-off runs.
+   * - CR-2
+     - The VT cell's start-up transistor lost its gate drive once the trickle lifted vb, so at slow_cold the cell stayed at 0.7 uA after power-up and the pair was cut off at every code.
+     - high
+     - The start-up transistor pulls the cell gate to vss, and a 36 kohm load holds its gate near 0.2 V once the cell runs.
+     - In place: startup reports unit_t90_ns and scale_t90_ns at every corner and both temperature ends, and band at slow_cold.
+   * - CR-3
+     - The unit and scale gates, 0.5 to 0.6 pF each, were charged by the 34 uA of the cell, so the law took about 15 ns to settle after power-up at slow_cold.
+     - high
+     - Each gate is driven by an npn follower inside a loop like the pref loop, fed from a copy of the cell's device.
+     - In place: startup's t90, scale_t90_ns and f_settle_ns at every corner, and the row reference_stable, which kicks the cell and its loops.
+   * - CR-4
+     - The extracted colpitts names its parallel core devices by number, so tran's probes by schematic name would find nothing.
+     - medium
+     - tools/workers.py maps each schematic name onto the extracted device on the same nets.
+     - In place: tests/test_workers.py, and tran at every corner on the extracted core.
+   * - CR-5
+     - A layout slip that keeps connectivity, such as one base lead drawn long on a lower metal, passes LVS while it unbalances the core.
+     - medium
+     - signoff/colpitts.toml holds the base capacitances of the two sides within 1% of each other (colpitts_balance), and signoff/tuning_pair.toml does the same for the emitters (emitter_balance).
+     - In place: the planted fault tests/faults/colpitts_base_lead.patch is caught by colpitts_balance.

@@ -6,7 +6,7 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
  vdd ─┬────────────── choke ──┬── dc block, line ── out (50 ohm)
       │                       │ joined collectors
  iref ► core_bias ─ vbias ─ 100 ohm ─ tank centre tap ─ colpitts  Q1 Q2, C1 (b-e), C2 (e-gnd)
-      │   │ pref                                          ║ primary 297 pH
+      │   │ unit, scale (VT cell)                         ║ primary 297 pH
       │   ▼                                               ║ k = 0.7
  band[2:0] ► band_dac ── ctl ──┐                          ║ secondary 400 pH
                                ▼                     tuning_pair  Q3 Q4, RB, LB, Cx
@@ -78,18 +78,30 @@ tools/workers.py runs these benches and band as parallel ngspice workers, one th
 
 ## Blocks
 
-Each block is one hand-written subcircuit in spice/, built from kit devices only (npn13G2, sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rsil, rppd). spice/bowsprit_lo.spice only connects them. The coils are lumped inductances with the series resistance for Q = 15 at their working frequency, kept in spice/coils.spice outside the core that will be drawn.
+Each block is one hand-written subcircuit in spice/, built from kit devices only (npn13G2, sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rsil, rppd). spice/bowsprit_lo.spice only connects them. The coils are lumped inductances with the series resistance for Q = 15 at their working frequency, kept in spice/coils.spice outside the drawn core.
 
 | block | file | contents |
 |---|---|---|
-| colpitts | spice/colpitts.spice | two npn13G2 Nx=4 per side, C1 and C2 in cap_cmim, 20 ohm rsil emitter DC paths, 100 ohm common-mode resistor at the tank centre tap, output DC block |
-| tuning_pair | spice/tuning_pair.spice | npn13G2 Nx=10 pair, 100 ohm rsil base resistors, 60 fF base-emitter capacitors, filtered base bias |
+| colpitts | spice/colpitts.spice, layout/colpitts.tcl | two npn13G2 Nx=4 per side, C1 and C2 in cap_cmim, 20 ohm rsil emitter DC paths, 100 ohm common-mode resistor at the tank centre tap, output DC block |
+| tuning_pair | spice/tuning_pair.spice, layout/tuning_pair.tcl | npn13G2 Nx=10 pair, 100 ohm rppd base resistors, 60 fF base-emitter capacitors, filtered base bias |
 | coils | spice/coils.spice | tank primary and tuning secondary with k = 0.7, emitter chokes, base inductors, collector choke, output line |
-| vtoi | spice/vtoi.spice | rppd attenuator, source-degenerated hv PMOS pair, exponential converter, hv NMOS tail sink held by a replica loop |
-| band_dac | spice/band_dac.spice | two hv inverters per band pin, binary legs of 1, 2 and 4 units of 12.5 uA steered into the control node |
-| core_bias | spice/core_bias.spice | npn input mirror for iref, the pref reference with its follower loop, npn replica that sets vbias |
+| vtoi | spice/vtoi.spice | rppd attenuator, source-degenerated hv PMOS pair, centring and temperature currents, exponential converter, hv NMOS tail sink held by a replica loop |
+| band_dac | spice/band_dac.spice | two hv inverters per band pin, binary legs of 1, 2 and 4 cell units steered into the control node |
+| core_bias | spice/core_bias.spice | npn input mirror for iref, the pref reference with its follower loop, npn replica that sets vbias, the VT cell with its start-up, and follower loops that drive the unit and scale gates |
 
-The control law is exponential. The band legs and the fine current are summed at one node, and 359 ohm of rsil between that node and an npn diode turns the sum into a voltage across a base-emitter pair, so the tail current follows exp(R x I / VT). The frequency is close to linear in the logarithm of the tail current (records/tail_table.csv), so equal current steps of the band code give near-equal frequency steps. rsil rises with temperature nearly as VT does, which holds the exponent over temperature.
+The control law is exponential. The band legs, the centring current, the temperature current and the fine current are summed at the control node ctl, and 446 ohm of rsil between that node and an npn diode turns the sum into a voltage across a base-emitter pair, so the tail current follows exp(R x I / VT). The frequency is close to linear in the logarithm of the tail current (records/tail_table.csv), so equal current steps of the band code give near-equal frequency steps.
+
+Every current into ctl comes from one VT cell in core_bias: two npn13G2 at a current-density ratio of 8 put VT ln 8 across 1.62 kohm of rsil, and the unit gate carries that current, 8.3 uA per unit at tt. A code step is one unit, so it moves the exponent by 446 ohm x ln 8 / (4 x 1.62 kohm), a ratio of resistors, at every corner and temperature. The fine pair's tail sources and the centring current are cell units too, and only the vtune part goes through rppd. A copy of the cell's large device across 1.62 kohm of rppd gives the scale gate, VT ln 8 / rppd, which feeds the anchor of the exponent, so the tail current follows absolute temperature, and seven scale units into ctl add a term that follows rsil over rppd and lifts the tail further at 85 C. The unit and scale gates are driven by npn followers inside loops like the pref loop, because the 34 uA of the cell would slew their 0.5 to 0.6 pF in tens of nanoseconds.
+
+## Layout
+
+colpitts and tuning_pair are drawn by short Magic Tcl scripts, layout/colpitts.tcl and layout/tuning_pair.tcl, from the kit's device generators. The npn13G2 devices are the kit's KLayout PCells, written flat by layout/npn.py and read into Magic after `gds readonly true`. Each cell is mirror-symmetric about its centre line, with both sides' transistors in the same orientation and the 61 GHz nodes on the top metals. `make layout` builds build/layout/colpitts.gds and build/layout/tuning_pair.gds, which are not committed, and `make pictures` redraws the two pictures below with layout/picture.py.
+
+| colpitts, 51.2 x 30.3 um | tuning_pair, 48.8 x 38.6 um |
+|---|---|
+| ![colpitts layout](doc/colpitts_layout.png) | ![tuning_pair layout](doc/tuning_pair_layout.png) |
+
+Both cells are signed off on their own by configurations of kind analog, signoff/colpitts.toml and signoff/tuning_pair.toml, with zero DRC errors in both kit decks, an LVS match, and one balance row each: the base capacitances of the two colpitts sides (colpitts_balance) and the emitter impedances of the two pair devices (emitter_balance) must agree within 1%. The planted layout fault tests/faults/colpitts_base_lead.patch draws side 2's base lead as a 20 um detour on Metal2, which passes DRC and LVS and is caught by colpitts_balance. In signoff/bowsprit_lo.toml and signoff/crossings.toml both cells carry their layout key, so every whole-circuit bench simulates their extracted netlists (capacitance only) in place of the schematics, which carry no estimated wire loads. The other blocks are simulated as schematics with estimated wire loads.
 
 ## Ports
 

@@ -85,3 +85,15 @@ The first start-up transistor of the VT cell ran from the unit gates into vb. On
 ## Law gates slewed by the cell current
 
 The first VT cell drove the unit and scale gates of vtoi and band_dac straight from its own PMOS diodes, about 0.6 pF and 0.5 pF charged by 34 uA. After the power-up step at slow_cold the scale gate sat near vdd for 3 ns and then fell with a time constant of about 4 ns, the unit gate overshot to 0.25 V and crept back, and the output frequency wandered from 51 to 63 GHz for 10 ns. The start-up bench could not find where the frequency settled in its 15 ns and failed (startup at slow_cold, extracted core). Each gate is now driven by an npn follower with a 2 kohm pull-down, inside a loop like the pref loop, whose sink is a copy of the cell's own device, and the cell keeps a small mirror of its own. The same run then gave a scale gate at 90% in 1.5 ns, t90 of 1.92 ns and the frequency within 0.1% of its final value after 8.1 to 9.0 ns.
+
+## Range short at the slow and hot and the fast and cold crossings
+
+The first ratio-set law (band unit of 8.3 uA, 359 ohm span resistor, fine mirror of 1.75, exponent step about 0.12 and total exponent about 2.5) covered tt and slow_cold, missed fast_hot by 1073 MHz, and missed slow_hot by 2927 MHz and fast_cold by 2207 MHz (band at every corner, extracted core, before make sweep existed for the crossings). Steps stayed at most 1.03% everywhere, the largest at ff_slow_passives, so the exponent could grow. Three attempts followed, each recorded by make sweep in records/band_sweep.csv.
+
+| attempt | change | slow_hot margin | fast_cold margin | locked corners |
+|---|---|---|---|---|
+| 1 | the law above | -2927 MHz | -2207 MHz | fast_hot -1073 MHz |
+| 2 | span resistor 446 ohm and fine mirror of 2, total exponent about 3.2, centring of 19 units for 58 mW at tt | -3291 MHz | -970 MHz | all met, slow_cold 1512 MHz |
+| 3 | temperature term of seven scale units in place of seven centring units | -2628 MHz | -915 MHz | all met, slow_cold 1108 MHz |
+
+Neither miss yields to the law. At fast_cold the frequency is nearly flat at the bottom of the range: code 0 falls only from 124.9 to 123.0 GHz while its tail current falls from 1.43 to 0.46 mA (S of 0.026, attempt 2), so no lower tail reaches 121.7 GHz. At slow_hot the top of code 7 needs about 3% more frequency, which at the S of 0.05 found there takes about 1.8 times the tail current, near 33 mA. The same law gives about 25 mA at tt with code 7 and vtune 1.2 V, and dc_power is already 58.9 mW there against the 60 mW limit. Both misses stay listed in signoff/pending with these figures. Closing them needs more tuning range per unit of tail current from the tank (the pair's inductance ratio against the 400 pH secondary), which was not attempted here.
