@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check test signoff main records sweep clean
+.PHONY: all check test signoff main records drift q_attempt sweep clean
 
 all: check
 
@@ -23,6 +23,12 @@ main:
 
 records:
 	$(PYTHON) tools/records.py characterise
+
+drift:
+	$(PYTHON) tools/records.py drift
+
+q_attempt:
+	$(PYTHON) tools/records.py q_attempt
 
 sweep:
 	$(PYTHON) tools/records.py sweep

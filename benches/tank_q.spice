@@ -15,14 +15,15 @@ set wr_vecnames
 * 15 digits print the short steps at source breakpoints as distinct times
 set numdgt=15
 save b1 b2
-foreach current 1 2 3 4 6 8 12 16 20
-  alterparam tail_current = {$current}m
+* tail currents in uA
+foreach current 300 500 700 1000 2000 3000 4000 6000 8000 12000 16000 20000
+  alterparam tail_current = {$current}u
   reset
   * operating point from power-up, set again after reset
   optran 0 0 0 10p 50n 0
   tran 0.1p 0.3n 0.02n 0.1p
   let vring = v(b1) - v(b2)
-  wrdata ring_i{$current}.dat vring
+  wrdata ring_u{$current}.dat vring
   destroy all
 end
 .endc

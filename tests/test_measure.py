@@ -619,39 +619,92 @@ def test_period_means_reject_ripple_and_keep_drift():
     assert np.diff(means) == pytest.approx(np.full(len(means) - 1, 1e5 * period), rel=0.01)
 
 
-def test_post_tail_table(tmp_path, capsys):
+def tail_record(path, out, amplitude, emitters_ma=(0.15, 0.15), collector_lows_ma=(-0.1, -0.1), columns=None):
     time = grid(0.3 * NS, seed=8)
-    for current, out, amplitude in ((3, 119.0e9, 0.10), (12, 125.0e9, 0.20)):
-        phase = np.pi * out * time
-        write_table(
-            tmp_path / f"tail_i{current}.dat",
-            {"time": time, "vbase": 0.6 * np.sin(phase), "vout": amplitude * np.sin(2 * phase)},
-        )
+    phase = np.pi * out * time
+    record = {"time": time, "vbase": 0.6 * np.sin(phase), "vout": amplitude * np.sin(2 * phase)}
+    # ngspice counts the emitter current into the device, and the displacement current swings it far past its mean
+    for index, (emitter, low) in enumerate(zip(emitters_ma, collector_lows_ma)):
+        record[f"iemitter{index + 3}"] = 1e-3 * (-emitter + 0.7 * np.sin(phase + index))
+        record[f"icollector{index + 3}"] = 1e-3 * (low + 0.4 * (1 + np.sin(phase + index)))
+    write_table(path, {name: values for name, values in record.items() if columns is None or name in columns})
+
+
+def test_post_tail_table(tmp_path, capsys):
+    tail_record(tmp_path / "tail_u300.dat", 101.0e9, 0.10, emitters_ma=(0.15, 0.16), collector_lows_ma=(-0.19, -0.05))
+    tail_record(tmp_path / "tail_u12000.dat", 125.0e9, 0.20, emitters_ma=(6.1, 5.9), collector_lows_ma=(3.0, 2.5))
     code, figures, _ = run_post(capsys, "tail_table", tmp_path)
     assert code == 0
-    assert figures["f_i3_ghz"] == pytest.approx(119.0, abs=0.05)
-    assert figures["f_i12_ghz"] == pytest.approx(125.0, abs=0.05)
-    assert figures["h2_i12_dbm"] - figures["h2_i3_dbm"] == pytest.approx(20 * math.log10(2), abs=0.05)
-    assert figures["swing_i3_v"] == pytest.approx(1.2, abs=0.01)
+    assert figures["f_u300_ghz"] == pytest.approx(101.0, abs=0.05)
+    assert figures["f_u12000_ghz"] == pytest.approx(125.0, abs=0.05)
+    assert figures["h2_u12000_dbm"] - figures["h2_u300_dbm"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert figures["swing_u300_v"] == pytest.approx(1.2, abs=0.01)
+    assert figures["iemitter3_u300_ma"] == pytest.approx(0.15, abs=0.003)
+    assert figures["iemitter4_u300_ma"] == pytest.approx(0.16, abs=0.003)
+    assert figures["iemitter3_u12000_ma"] == pytest.approx(6.1, abs=0.003)
+    assert figures["iemitter4_u12000_ma"] == pytest.approx(5.9, abs=0.003)
+    assert figures["icollector_low_u300_ma"] == pytest.approx(-0.19, abs=0.002)
+    assert figures["icollector_low_u12000_ma"] == pytest.approx(2.5, abs=0.002)
 
 
 def test_post_tank_q(tmp_path, capsys):
     time = grid(0.3 * NS, seed=9)
-    for current, quality in ((2, 4.0), (16, 9.0)):
+    for current, quality in ((500, 4.0), (16000, 9.0)):
         ring = 0.7 * np.exp(-np.pi * F1 * time / quality) * np.sin(2 * np.pi * F1 * time)
-        write_table(tmp_path / f"ring_i{current}.dat", {"time": time, "vring": ring})
+        write_table(tmp_path / f"ring_u{current}.dat", {"time": time, "vring": ring})
     code, figures, _ = run_post(capsys, "tank_q", tmp_path)
     assert code == 0
-    assert figures["q_i2"] == pytest.approx(4.0, rel=0.03)
-    assert figures["q_i16"] == pytest.approx(9.0, rel=0.03)
+    assert figures["q_u500"] == pytest.approx(4.0, rel=0.03)
+    assert figures["q_u16000"] == pytest.approx(9.0, rel=0.03)
 
 
-def test_post_tail_table_fails_on_a_bad_name(tmp_path, capsys):
-    time = grid(0.1 * NS, seed=8)
-    write_table(tmp_path / "tail_ilow.dat", {"time": time, "vbase": np.sin(time), "vout": np.sin(time)})
+@pytest.mark.parametrize("name", ["tail_ulow.dat", "tail_u0.dat", "tail_u0.5.dat"])
+def test_post_tail_table_fails_on_a_bad_name(tmp_path, capsys, name):
+    tail_record(tmp_path / "tail_u1000.dat", 105.0e9, 0.1)
+    tail_record(tmp_path / name, 105.0e9, 0.1)
     code, figures, error = run_post(capsys, "tail_table", tmp_path)
     assert code == 1 and not figures
-    assert "whole number" in error
+    assert "not a whole number of uA" in error
+
+
+def test_post_tail_table_fails_on_names_in_milliamperes(tmp_path, capsys):
+    tail_record(tmp_path / "tail_i3.dat", 105.0e9, 0.1)
+    code, figures, error = run_post(capsys, "tail_table", tmp_path)
+    assert code == 1 and not figures
+    assert "no tail_u*.dat files" in error
+
+
+def test_post_tail_table_fails_without_a_pair_current(tmp_path, capsys):
+    tail_record(tmp_path / "tail_u300.dat", 101.0e9, 0.1, columns=("time", "vbase", "vout", "iemitter3", "iemitter4", "icollector3"))
+    code, figures, error = run_post(capsys, "tail_table", tmp_path)
+    assert code == 1 and not figures
+    assert "missing column icollector4" in error
+
+
+def test_post_fixed(tmp_path, capsys):
+    point_record(tmp_path / "band_c4_v700.dat", 118.3e9, 0.12, 0.004)
+    code, figures, _ = run_post(capsys, "fixed", tmp_path)
+    assert code == 0
+    assert figures["f_out_ghz"] == pytest.approx(118.3, abs=1e-3)
+    assert figures["h2_dbm"] == pytest.approx(dbm_of(0.12), abs=0.05)
+    # the window holds the last 0.25 ns of a 0.4 ns record whose tail rises by 0.4% over the whole record
+    assert figures["itail_ma"] == pytest.approx(3.0 * (1 + 0.004 * (1 - 0.125 / 0.4)), abs=2e-3)
+    assert figures["tail_move_pct"] == pytest.approx(window_drift(0.004, 118.3e9), rel=0.02)
+
+
+def test_post_fixed_reads_code_4_at_700_mv_only(tmp_path, capsys):
+    point_record(tmp_path / "band_c3_v700.dat", 118.3e9, 0.12, 0.004)
+    point_record(tmp_path / "band_c4_v600.dat", 118.3e9, 0.12, 0.004)
+    code, figures, error = run_post(capsys, "fixed", tmp_path)
+    assert code == 1 and not figures
+    assert "band_c4_v700.dat: no such file" in error
+
+
+def test_post_fixed_fails_on_a_point_past_its_window(tmp_path, capsys):
+    point_record(tmp_path / "band_c4_v700.dat", 118.3e9, 0.12, 0.004, stop=3 * NS)
+    code, figures, error = run_post(capsys, "fixed", tmp_path)
+    assert code == 1 and not figures
+    assert "record ends at 3 ns, not at 2.75 ns" in error
 
 
 def reference_record(path, unit_residue, scale_residue):

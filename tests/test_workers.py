@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -292,3 +293,332 @@ def test_tran_deck_probes_the_extracted_devices(record, monkeypatch, tmp_path):
     assert "@q.xdut.xcore.x8.qnpn13g2[ic]" in text
     assert "@q.xdut.xcore.x10.qnpn13g2[ib]" in text
     assert "xdut.xcore.xq1a." not in text
+
+
+def test_points_of_fixed_need_no_recorded_code(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    (point,) = workers.points("fixed")
+    assert point.label == "c4_v700"
+    assert point.parameters == {"code": 4, "tune_mv": 700}
+    assert point.variables == {"record_start": "2.2n", "record_stop": "2.75n"}
+
+
+def test_fixed_runs_the_band_deck(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC_CORE)
+    (point,) = workers.points("fixed")
+    lines = workers.deck(workers.DECKS["fixed"], point, "/run/header.spice", str(netlist)).splitlines()
+    assert lines[0].startswith("bowsprit-lo band:")
+    assert ".param code=4 tune_mv=700" in lines
+    assert "wrdata band.dat vbase vout itail" in lines
+
+
+def tail_figures(currents, offset=0.0):
+    figures = {}
+    for current in currents:
+        figures[f"f_u{current}_ghz"] = 100.0 + current / 1000 + offset
+        figures[f"h2_u{current}_dbm"] = -7.0 + current / 10000
+        figures[f"swing_u{current}_v"] = 1.2 - current / 100000
+        figures[f"iemitter3_u{current}_ma"] = current / 2000 - 0.001
+        figures[f"iemitter4_u{current}_ma"] = current / 2000 + 0.001
+        figures[f"icollector_low_u{current}_ma"] = current / 4000 - 0.2
+    return figures
+
+
+def test_tail_rows_in_order_of_current():
+    # the figures arrive in no particular order, and 20000 uA sorts before 300 uA as text
+    table = tail_figures((20000, 300, 1000))
+    quality = {"q_u300": 2.4, "q_u1000": 2.5, "q_u20000": 2.2}
+    rows = records.tail_rows(table, quality)
+    assert [row[0] for row in rows] == ["0.3", "1", "20"]
+    assert rows[0] == ["0.3", "100.300", "-6.97", "1.197", "0.149", "0.151", "-0.125", "2.40"]
+    assert rows[2] == ["20", "120.000", "-5.00", "1.000", "9.999", "10.001", "4.800", "2.20"]
+    assert [len(row) for row in records.tail_rows(table)] == [7, 7, 7]
+
+
+def test_tail_rows_fail_on_currents_that_differ_between_benches():
+    with pytest.raises(records.RecordError, match=r"tank_q ran \[300\] uA and tail_table \[300, 1000\] uA"):
+        records.tail_rows(tail_figures((300, 1000)), {"q_u300": 2.4})
+
+
+@pytest.mark.parametrize("missing", ["iemitter4_u1000_ma", "icollector_low_u300_ma"])
+def test_tail_rows_fail_on_a_missing_figure(missing):
+    table = tail_figures((300, 1000))
+    del table[missing]
+    with pytest.raises(records.RecordError, match=f"tail_table printed no {missing}"):
+        records.tail_rows(table)
+
+
+def test_tail_rows_fail_without_frequencies():
+    with pytest.raises(records.RecordError, match="printed no frequency"):
+        records.tail_rows({"h2_u300_dbm": -7.0})
+
+
+def fixed_values(frequencies):
+    return {
+        temperature: {"f_out_ghz": frequency, "itail_ma": 3.0 + temperature / 100, "h2_dbm": -5.0 - temperature / 100}
+        for temperature, frequency in frequencies.items()
+    }
+
+
+def test_drift_rows_from_27_c():
+    rows = records.drift_rows("slow_cold", fixed_values({85: 118.58, -20: 122.21, 27: 121.0}))
+    assert rows == [
+        ["slow_cold", -20, "122.210", "1.00", "2.800", "-4.80"],
+        ["slow_cold", 27, "121.000", "0.00", "3.270", "-5.27"],
+        ["slow_cold", 85, "118.580", "-2.00", "3.850", "-5.85"],
+    ]
+
+
+def test_drift_rows_fail_without_the_reference():
+    with pytest.raises(records.RecordError, match="tt has no run at 27 C"):
+        records.drift_rows("tt", fixed_values({-20: 122.0, 85: 121.0}))
+
+
+def test_drift_rows_fail_on_a_missing_figure():
+    values = fixed_values({-20: 122.0, 27: 121.0, 85: 120.0})
+    del values[85]["itail_ma"]
+    with pytest.raises(records.RecordError, match="fixed printed no itail_ma"):
+        records.drift_rows("tt", values)
+
+
+@pytest.mark.parametrize("changes, largest", [(("0.50", "-1.20", "0.90"), "-1.20"), (("0.90", "-1.20", "0.50"), "-1.20"), (("-0.30", "0.80"), "0.80"), (("0.80", "-0.30"), "0.80")])
+def test_largest_drift_by_size_in_both_orders(changes, largest):
+    rows = [["tt", index, "120.000", change, "3.000", "-5.00"] for index, change in enumerate(changes)]
+    assert records.largest_drift(rows)[3] == largest
+
+
+def test_drift_runs_each_corner_at_three_temperatures(tmp_path, monkeypatch, capsys):
+    (tmp_path / "records").mkdir()
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    ran = []
+
+    def simulate(bench, corner, at=None, configuration=records.CONFIGURATION):
+        ran.append((bench, corner, at))
+        return corner, at
+
+    shifts = {"tt": -0.01, "slow_cold": -0.04, "fast_hot": 0.005}
+
+    def figures(bench, run):
+        corner, at = run
+        temperature = int(at.split("=")[1])
+        return fixed_values({temperature: 120.0 * (1 + shifts[corner] * (temperature - 27) / 58)})[temperature]
+
+    monkeypatch.setattr(records, "simulate", simulate)
+    monkeypatch.setattr(records, "figures", figures)
+    records.drift()
+    assert ran == [("fixed", corner, f"temp={temperature}") for corner in ("tt", "slow_cold", "fast_hot") for temperature in (-20, 27, 85)]
+    lines = (tmp_path / "records" / "drift.csv").read_text().splitlines()
+    assert lines[0] == "# generated by tools/records.py drift; do not edit"
+    assert lines[1] == "corner,temp_c,f_out_ghz,change_pct,itail_ma,h2_dbm"
+    assert lines[5] == "slow_cold,-20,123.890,3.24,2.800,-4.80"
+    assert lines[7] == "slow_cold,85,115.200,-4.00,3.850,-5.85"
+    assert "largest change from 27 C: -4.00% at slow_cold and 85 C" in capsys.readouterr().out
+
+
+def test_characterise_writes_both_tail_tables(tmp_path, monkeypatch):
+    (tmp_path / "records").mkdir()
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    monkeypatch.setattr(records, "simulate", lambda bench, corner, at=None, configuration=None: (bench, corner))
+    offsets = {"tt": 10.0, "slow_cold": 0.0}
+
+    def figures(bench, run):
+        corner = run[1]
+        if bench == "tail_table":
+            return tail_figures((300, 1000), offsets[corner])
+        if bench == "tank_q":
+            return {"q_u300": 2.4, "q_u1000": 2.5}
+        return {"f_out_ghz": 120.0}
+
+    monkeypatch.setattr(records, "figures", figures)
+    records.characterise()
+    typical = (tmp_path / "records" / "tail_table.csv").read_text().splitlines()
+    assert typical[1:] == [
+        "itail_ma,f_out_ghz,h2_dbm,vbase_pp_v,iemitter3_ma,iemitter4_ma,icollector_low_ma,tank_q",
+        "0.3,110.300,-6.97,1.197,0.149,0.151,-0.125,2.40",
+        "1,111.000,-6.90,1.190,0.499,0.501,0.050,2.50",
+    ]
+    slow = (tmp_path / "records" / "tail_table_slow_cold.csv").read_text().splitlines()
+    assert slow[1:] == [
+        "itail_ma,f_out_ghz,h2_dbm,vbase_pp_v,iemitter3_ma,iemitter4_ma,icollector_low_ma",
+        "0.3,100.300,-6.97,1.197,0.149,0.151,-0.125",
+        "1,101.000,-6.90,1.190,0.499,0.501,0.050",
+    ]
+
+
+def test_simulate_runs_one_corner_at_a_time(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "bowsprit_lo.toml").write_text("")
+    commands = []
+
+    def run(command, **options):
+        commands.append(command)
+        (tmp_path / "build" / "signoff" / "bowsprit_lo.sim.fixed" / "spec" / "fixed" / "tt_temp_85.0").mkdir(parents=True)
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(records.subprocess, "run", run)
+    folder = records.simulate("fixed", "tt", "temp=85")
+    assert folder.name == "tt_temp_85.0"
+    assert commands == [["signoff", "sim", "signoff/bowsprit_lo.toml", "fixed", "--corner", "tt", "-j", "1", "--at", "temp=85"]]
+
+
+COILS = (Path(__file__).resolve().parent.parent / "spice" / "coils.spice").read_text()
+
+
+def test_base_inductors_keep_their_q():
+    text = records.base_inductors(COILS, 240)
+    lines = text.splitlines()
+    assert "lb1 bl1 nb1 240p" in lines and "lb2 bl2 nb2 240p" in lines
+    assert "rlb1 nb1 pbias 6.15" in lines and "rlb2 nb2 pbias 6.15" in lines
+    assert "lp1 b1 np1 99p" in lines and "rch nch coll 2.05" in lines
+    assert len(lines) == len(COILS.splitlines())
+    assert records.base_inductors(COILS, 80) == COILS
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (COILS.replace("rlb2 nb2 pbias 2.05\n", ""), "coils has no rlb2"),
+        (COILS.replace("lb1 bl1 nb1 80p\n", "lb1 bl1 nb1 80p\nlb1 bl1 nb1 80p\n"), "coils has lb1 twice"),
+        (COILS.replace("lb2 bl2 nb2 80p", "lb2 bl2 nb2 80n"), "is not NAME NODE NODE VALUEp"),
+        ("", "coils has no lb1, lb2, rlb1, rlb2"),
+        (COILS.replace("rlb1 nb1 pbias 2.05", "rlb1 nb1 pbias"), "'rlb1 nb1 pbias' is not NAME NODE NODE VALUE"),
+        (COILS.replace("lb1 bl1 nb1 80p", "lb1 bl1 80p"), "'lb1 bl1 80p' is not NAME NODE NODE VALUEp"),
+    ],
+)
+def test_base_inductors_fail_on_a_garbled_coil_file(text, message):
+    with pytest.raises(records.RecordError, match=message):
+        records.base_inductors(text, 160)
+
+
+def test_attempt_copy_leaves_the_project_alone(tmp_path, monkeypatch):
+    for folder in records.ATTEMPT_FOLDERS:
+        (tmp_path / folder).mkdir()
+    (tmp_path / "spice" / "coils.spice").write_text(COILS)
+    (tmp_path / "build" / "layout").mkdir(parents=True)
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    copy = records.attempt_copy(160.0)
+    assert copy == tmp_path / "build" / "q_attempt" / "lb160"
+    assert "lb1 bl1 nb1 160p" in (copy / "spice" / "coils.spice").read_text()
+    assert (tmp_path / "spice" / "coils.spice").read_text() == COILS
+    assert (copy / "build" / "layout").resolve() == tmp_path / "build" / "layout"
+    assert records.attempt_copy(160.0) == copy
+
+
+def test_attempt_copy_fails_without_a_layout(tmp_path, monkeypatch):
+    for folder in records.ATTEMPT_FOLDERS:
+        (tmp_path / folder).mkdir()
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    with pytest.raises(records.RecordError, match="run make layout first"):
+        records.attempt_copy(160.0)
+
+
+def attempt_figures(qualities, powers, frequencies=(100.0, 110.0, 121.0, 133.1)):
+    currents = (300, 1000, 4000, 20000)
+    table = tail_figures(currents)
+    for current, power, frequency in zip(currents, powers, frequencies):
+        table[f"h2_u{current}_dbm"] = power
+        table[f"f_u{current}_ghz"] = frequency
+    quality = {f"q_u{current}": value for current, value in zip(currents, qualities)}
+    return table, quality
+
+
+def test_tail_span_has_a_known_answer():
+    # 10% per step, over a fourfold and then a fivefold current
+    table, _ = attempt_figures((1, 1, 1, 1), (0, 0, 0, 0))
+    currents, bottom, top, steepest = records.tail_span(table)
+    assert currents == [1000, 4000, 20000]
+    assert (bottom, top) == (110.0, 133.1)
+    assert steepest == pytest.approx(math.log(1.1) / math.log(4), rel=1e-9)
+
+
+@pytest.mark.parametrize("frequencies", [(100.0, 110.0, 112.0, 130.0), (100.0, 110.0, 127.6, 130.0)])
+def test_tail_span_takes_the_steepest_step_in_both_orders(frequencies):
+    table, _ = attempt_figures((1, 1, 1, 1), (0, 0, 0, 0), frequencies)
+    steps = [math.log(frequencies[2] / 110.0) / math.log(4), math.log(130.0 / frequencies[2]) / math.log(5)]
+    assert records.tail_span(table)[3] == pytest.approx(max(steps), rel=1e-9)
+    assert max(steps) > 1.5 * min(steps)
+
+
+@pytest.mark.parametrize(
+    "qualities, powers",
+    [((9.0, 2.4, 3.1, 2.9), (-1.0, -6.5, -4.0, -2.0)), ((0.5, 2.9, 3.1, 2.4), (-9.0, -2.0, -4.0, -6.5))],
+)
+def test_attempt_row_over_1_to_20_ma(qualities, powers):
+    # the 0.3 mA point lies outside the span, so its Q and power are left out in both orders
+    table, quality = attempt_figures(qualities, powers)
+    hot, _ = attempt_figures(qualities, powers, (90.0, 100.0, 105.0, 115.0))
+    decays = {"tt": 150.04, "slow_cold": 12.36, "fast_hot": -3.0}
+    row = records.attempt_row(160.0, table, quality, hot, 3.7365, decays)
+    assert row == ["160", "2.40", "3.10", "110.000", "133.100", "21.00", "0.0688", "15.00", "-6.50", "3.74", "150.0", "12.4", "-3.0"]
+
+
+def test_attempt_row_fails_without_20_ma():
+    table, quality = attempt_figures((2.0, 2.4, 3.1, 2.9), (-1.0, -6.5, -4.0, -2.0))
+    hot = dict(table)
+    del hot["f_u20000_ghz"]
+    with pytest.raises(records.RecordError, match="without both 1000 and 20000 uA"):
+        records.attempt_row(160.0, table, quality, hot, 2.5, {"tt": 1.0, "slow_cold": 1.0, "fast_hot": 1.0})
+
+
+def test_attempt_row_fails_without_a_corner():
+    table, quality = attempt_figures((2.0, 2.4, 3.1, 2.9), (-1.0, -6.5, -4.0, -2.0))
+    with pytest.raises(records.RecordError, match="no pair decay at fast_hot"):
+        records.attempt_row(160.0, table, quality, table, 2.5, {"tt": 1.0, "slow_cold": 1.0})
+
+
+def test_attempt_row_fails_without_a_tank_q():
+    table, quality = attempt_figures((2.0, 2.4, 3.1, 2.9), (-1.0, -6.5, -4.0, -2.0))
+    del quality["q_u4000"]
+    with pytest.raises(records.RecordError, match="tank_q printed no q_u4000"):
+        records.attempt_row(160.0, table, quality, table, 2.5, {"tt": 1.0, "slow_cold": 1.0, "fast_hot": 1.0})
+
+
+def test_printed_figure(tmp_path):
+    (tmp_path / "command.log").write_text("vce_peak_v = 1.97687\nstripe_peak_ma = 3.73647\nf_out_ghz = 115.1800\n")
+    assert records.printed_figure(tmp_path, "stripe_peak_ma") == 3.73647
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (None, "command.log is missing"),
+        ("vce_peak_v = 1.97687\n", "prints stripe_peak_ma 0 times"),
+        ("stripe_peak_ma = 3.1\nstripe_peak_ma = 3.2\n", "prints stripe_peak_ma 2 times"),
+        ("stripe_peak_ma = nan3\n", "stripe_peak_ma is nan3, not a number"),
+        ("max_stripe_peak_ma = 3.1\n", "prints stripe_peak_ma 0 times"),
+    ],
+)
+def test_printed_figure_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "command.log").write_text(text)
+    with pytest.raises(records.RecordError, match=message):
+        records.printed_figure(tmp_path, "stripe_peak_ma")
+
+
+@pytest.mark.parametrize("limit, count", [("2", 2), ("1", 1)])
+def test_attempt_workers(monkeypatch, limit, count):
+    monkeypatch.setenv("BOWSPRIT_WORKERS", limit)
+    assert records.attempt_workers() == count
+
+
+@pytest.mark.parametrize("limit", ["0", "two", ""])
+def test_attempt_workers_fail_on_a_bad_limit(monkeypatch, limit):
+    monkeypatch.setenv("BOWSPRIT_WORKERS", limit)
+    with pytest.raises(records.RecordError, match="not a positive whole number"):
+        records.attempt_workers()
+
+
+def test_q_attempt_keeps_the_order_of_the_values(tmp_path, monkeypatch):
+    (tmp_path / "records").mkdir()
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    monkeypatch.setenv("BOWSPRIT_WORKERS", "2")
+    monkeypatch.setattr(records, "attempt", lambda picohenry: [f"{picohenry:g}"] + ["1"] * 12)
+    records.q_attempt([160.0, 80.0, 240.0])
+    lines = (tmp_path / "records" / "q_attempt.csv").read_text().splitlines()
+    assert lines[1] == (
+        "lb_ph,tank_q_min,tank_q_max,f_1ma_ghz,f_20ma_ghz,range_pct,s_max,range_slow_hot_pct,h2_min_dbm,"
+        "stripe_peak_fast_hot_ma,decay_tt_db,decay_slow_cold_db,decay_fast_hot_db"
+    )
+    assert [line.split(",")[0] for line in lines[2:]] == ["160", "80", "240"]

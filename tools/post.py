@@ -17,6 +17,8 @@ VTUNE_HIGH_MV = 1200
 BAND_LEVELS_MV = (VTUNE_LOW_MV, VTUNE_CENTRE_MV, VTUNE_HIGH_MV)
 TUNING_STEP_MV = 100
 TUNING_LEVELS_MV = tuple(range(VTUNE_LOW_MV, VTUNE_HIGH_MV + 1, TUNING_STEP_MV))
+# the single point of the fixed bench, run on the band deck
+FIXED_LABEL = f"c{CENTRE_CODE}_v{VTUNE_CENTRE_MV}"
 # start-up runs at both ends of vtune, and once more at the low end with a common-mode kick
 STARTUP_RUNS = {"low": (VTUNE_LOW_MV, 0), "high": (VTUNE_HIGH_MV, 0), "kick": (VTUNE_LOW_MV, 1)}
 BAND_LOW_HZ = 122.0e9
@@ -39,6 +41,7 @@ POINT_COLUMNS = ("time", "vbase", "vout", "itail")
 TRAN_COLUMNS = ("time", "vbase", "vout")
 BASE_CURRENT_COLUMNS = ("ibase_q1a", "ibase_q1b", "ibase_q2a", "ibase_q2b")
 STARTUP_COLUMNS = ("time", "vdd", "vout", "vb1", "vb2")
+PAIR_CURRENT_COLUMNS = ("iemitter3", "iemitter4", "icollector3", "icollector4")
 FREQUENCY_TOLERANCE = 1e-3
 # Print this kv ratio when the tuning curve does not rise at every step, so a limit check fails instead of the run.
 KV_RATIO_NOT_RISING = 1e9
@@ -171,6 +174,16 @@ def band(directory):
             figures.append((f"f_c{code}_v{level_mv}_ghz", _ghz(out[code, level_mv])))
             figures.append((f"i_c{code}_v{level_mv}_ma", tails[code, level_mv] * 1e3))
     return figures
+
+
+def fixed(directory):
+    frequency, power, move, tail = _point(directory, f"band_{FIXED_LABEL}.dat")
+    return [
+        ("f_out_ghz", _ghz(frequency)),
+        ("h2_dbm", power),
+        ("itail_ma", tail * 1e3),
+        ("tail_move_pct", move),
+    ]
 
 
 def _band_powers(out, power):
@@ -315,31 +328,38 @@ def pair(directory):
 
 
 def _current_files(directory, prefix):
+    # tail currents are named in whole microamperes, so that currents under 1 mA have names too
     found = []
-    for path in directory.glob(f"{prefix}_i*.dat"):
+    for path in directory.glob(f"{prefix}_u*.dat"):
         label = path.stem[len(prefix) + 2:]
-        if not label.isdigit():
-            raise MeasureError(f"{path.name}: the tail current in the name is not a whole number of mA")
+        if not label.isdigit() or int(label) == 0:
+            raise MeasureError(f"{path.name}: the tail current in the name is not a whole number of uA")
         found.append((int(label), path))
     if not found:
-        raise MeasureError(f"no {prefix}_i*.dat files in {directory}")
+        raise MeasureError(f"no {prefix}_u*.dat files in {directory}")
     return sorted(found)
 
 
 def tail_table(directory):
     figures = []
     for current, path in _current_files(directory, "tail"):
-        table = measure.read_table(path, ("time", "vbase", "vout"))
+        table = measure.read_table(path, ("time", "vbase", "vout") + PAIR_CURRENT_COLUMNS)
         time, vbase = table["time"], table["vbase"]
         try:
             _oscillating(time, vbase)
             fundamental = measure.frequency(time, vbase)
             second = measure.harmonic_amplitude(time, table["vout"], fundamental, 2)
+            # ngspice counts a terminal current positive into the device, so the emitter current is negated
+            emitters = [-measure.whole_period_average(time, table[name], fundamental) for name in ("iemitter3", "iemitter4")]
         except MeasureError as error:
             raise MeasureError(f"{path.name}: {error}") from None
-        figures.append((f"f_i{current}_ghz", _ghz(2 * fundamental)))
-        figures.append((f"h2_i{current}_dbm", measure.dbm(second)))
-        figures.append((f"swing_i{current}_v", float(np.max(vbase) - np.min(vbase))))
+        collector_low = measure.worst([np.min(table["icollector3"]), np.min(table["icollector4"])], "min")[0]
+        figures.append((f"f_u{current}_ghz", _ghz(2 * fundamental)))
+        figures.append((f"h2_u{current}_dbm", measure.dbm(second)))
+        figures.append((f"swing_u{current}_v", float(np.max(vbase) - np.min(vbase))))
+        figures.append((f"iemitter3_u{current}_ma", emitters[0] * 1e3))
+        figures.append((f"iemitter4_u{current}_ma", emitters[1] * 1e3))
+        figures.append((f"icollector_low_u{current}_ma", collector_low * 1e3))
     return figures
 
 
@@ -351,7 +371,7 @@ def tank_q(directory):
             quality, _ = measure.ring_quality(table["time"], table["vring"])
         except MeasureError as error:
             raise MeasureError(f"{path.name}: {error}") from None
-        figures.append((f"q_i{current}", quality))
+        figures.append((f"q_u{current}", quality))
     return figures
 
 
@@ -372,6 +392,7 @@ BENCHES = {
     "spur": tran,
     "reference": reference,
     "band": band,
+    "fixed": fixed,
     "tuning": tuning,
     "startup": startup,
     "pair": pair,

@@ -15,7 +15,7 @@ BENCHES = ROOT / "benches"
 TOP = ROOT / "spice" / "bowsprit_lo.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # the deck that each bench runs, where it is another bench's
-DECKS = {"spur": "tran"}
+DECKS = {"spur": "tran", "fixed": "band"}
 # figures that a deck prints itself, beside those of post.py
 DECK_FIGURES = {"tran": ("vce_peak_v", "vbe_reverse_v", "stripe_peak_ma")}
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
@@ -66,6 +66,8 @@ def points(bench):
             for code in range(post.BAND_CODES)
             for level in post.BAND_LEVELS_MV
         ]
+    if bench == "fixed":
+        return [Point(post.FIXED_LABEL, {"code": post.CENTRE_CODE, "tune_mv": post.VTUNE_CENTRE_MV}, point_window)]
     code = corner_code()
     if bench == "tuning":
         return [Point(f"v{level}", {"code": code, "tune_mv": level}, point_window) for level in post.TUNING_LEVELS_MV]
@@ -214,7 +216,7 @@ def run(bench):
 
 def main():
     parser = argparse.ArgumentParser(description="Run a bench as parallel ngspice workers under signoff.")
-    parser.add_argument("bench", choices=["band", "tuning", "tran", "spur", "startup"])
+    parser.add_argument("bench", choices=["band", "fixed", "tuning", "tran", "spur", "startup"])
     options = parser.parse_args()
     try:
         printed, figures = run(options.bench)

@@ -43,9 +43,11 @@ The project's own rows hold as well: the tail current drifts by at most 0.037% i
 | output frequency at code 4 and vtune 0.7 V | 121.93 GHz at tt, 118.32 at slow_cold, 128.00 at fast_hot | tran in the signoff run |
 | total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 16.9% at tt | make sweep, records/band_sweep.csv |
 | selected band code | 4 at tt, 7 at slow_cold, 0 at fast_hot | make sweep, records/band_code.spice |
-| untrimmed centre spread with the tail fixed at 4 mA | 9.0% between slow_cold and fast_hot, 16.5% with slow_hot and fast_cold | make records, records/spread.csv |
-| frequency against tail current | 111.8 GHz at 1 mA to 133.3 GHz at 20 mA | make records, records/tail_table.csv |
-| tank Q with the pair loaded, ring-down with the core unbiased | 2.0 to 2.5 | make records, records/tail_table.csv |
+| untrimmed centre spread with the tail fixed at 4 mA | 10.5% between slow_cold and fast_hot, 17.6% with slow_hot and fast_cold | make records with the drawn core, records/spread.csv |
+| frequency against tail current | 111.5 GHz at 1 mA to 131.4 GHz at 20 mA at tt, 100.8 GHz at 0.3 mA to 124.5 GHz at 20 mA at slow_cold | make records with the drawn core, records/tail_table.csv and records/tail_table_slow_cold.csv |
+| tuning pair at slow_cold from 0.3 to 1 mA | conducting, the frequency rising smoothly from 100.8 to 104.9 GHz and the base swing between 1.08 and 1.19 V peak to peak | make records with the drawn core, records/tail_table_slow_cold.csv |
+| tank Q with the pair loaded, ring-down with the core unbiased | 2.1 to 2.4 from 0.3 to 20 mA | make records with the drawn core, records/tail_table.csv |
+| drift at code 4 and vtune 0.7 V from its value at 27 C, -20 to 85 C | -0.62 to +0.38% at tt, -1.23 to +0.94% at slow_cold, -0.40 to +0.43% at fast_hot | make drift with the drawn core, records/drift.csv |
 | supply current of core_bias, vtoi and band_dac, tail excluded | 5.56 mA at code 7 and vtune 1.2 V, against 6 mA in the plan | hand run of the three blocks at tt with the tail held at 0.6 V |
 
 Simulation time was measured on this 8-core machine, with one ngspice thread per run and a maximum step of 0.1 ps.
@@ -70,7 +72,9 @@ make check
 
 `signoff` is a tool that the project needs on the machine, next to ngspice with OSDI and the IHP SG13G2 kit under $PDK_ROOT. It judges every row of the specification over the corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds what is not met or not built yet.
 
-`make records` rewrites records/tail_table.csv and records/spread.csv, and `make sweep` runs band at tt, slow_cold and fast_hot and writes the selected code of each corner into records/band_code.spice and its frequencies into records/band_sweep.csv. `python3 tools/records.py sweep --configuration CONFIG --corners NAME ...` runs the named corners of another configuration and adds or renews them, keeping the codes of every other corner in the record.
+`make records` rewrites records/tail_table.csv at tt, records/tail_table_slow_cold.csv at slow_cold and records/spread.csv. `make sweep` runs band at tt, slow_cold and fast_hot and writes the selected code of each corner into records/band_code.spice and its frequencies into records/band_sweep.csv. `python3 tools/records.py sweep --configuration CONFIG --corners NAME ...` runs the named corners of another configuration and adds or renews them, keeping the codes of every other corner in the record.
+
+`make drift` runs the fixed bench at -20, 27 and 85 C at tt, slow_cold and fast_hot, each corner keeping its process, passives and supply, and writes records/drift.csv. `make q_attempt` runs tank_q and tail_table at tt and pair at the three corners with the pair's base inductors at 80 to 360 pH, each value in a copy of the project under build/q_attempt so that spice/coils.spice is left as it is, and writes records/q_attempt.csv.
 
 tran, spur, tuning and startup run the code that records/band_code.spice holds under the name of the corner being run, which signoff passes as $SIGNOFF_CORNER. A corner with no code in the record fails with a message that names it, so a new corner needs a sweep first.
 
@@ -104,7 +108,7 @@ The control law is exponential. The band legs and the fine current are summed at
 
 ## Benches
 
-Benches are plain ngspice decks in benches/ with one thread each. tools/workers.py runs the tran, spur, band, tuning and startup decks one point per worker, and writes into each worker's deck its band code, its vtune level and its reading window. Those values are stated once, in tools/post.py, which reads the same windows. Every whole-circuit bench drives vtune and the band pins through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current from the simulator's fixed seed runs across the bases all the time, sized to the tank's kT/C noise of 0.15 mV rms, so the oscillation grows from the noise floor. All benches but startup start from the operating point. Every deck sets 15 digits before it writes a waveform file, so that the short steps that ngspice takes at the breakpoints of a source print as distinct times, since the reader refuses a time that does not increase. tools/post.py turns the waveform files into figures, tests/test_measure.py tests it, and tests/test_workers.py tests the workers and the code record.
+Benches are plain ngspice decks in benches/ with one thread each. tools/workers.py runs the tran, spur, band, fixed, tuning and startup decks one point per worker, and writes into each worker's deck its band code, its vtune level and its reading window. Those values are stated once, in tools/post.py, which reads the same windows. Every whole-circuit bench drives vtune and the band pins through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current from the simulator's fixed seed runs across the bases all the time, sized to the tank's kT/C noise of 0.15 mV rms, so the oscillation grows from the noise floor. All benches but startup start from the operating point. Every deck sets 15 digits before it writes a waveform file, so that the short steps that ngspice takes at the breakpoints of a source print as distinct times, since the reader refuses a time that does not increase. tools/post.py turns the waveform files into figures, tests/test_measure.py tests it, and tests/test_workers.py tests the workers and the code record.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -115,6 +119,9 @@ Benches are plain ngspice decks in benches/ with one thread each. tools/workers.
 | startup | vdd and iref stepped from 0 with 50 ps edges at the corner's recorded code and both ends of vtune, and once more with a common-mode kick at 0.6 ns, at -20 and 85 C, three parallel workers of 15 ns each, rows read in the first 3.5 ns | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns, f_settle_ns |
 | dcpower | band code 7 and vtune 1.2 V, average supply power from 2 to 4 ns | pdc_mw |
 | pair | differential and common-mode kicks into the unbiased core with the pair on its real tail, at code 0 and 0.2 V and at code 7 and 1.2 V | decay_db |
-| tail_table, tank_q, spread | core, pair and coils on an ideal fixed tail current, for make records only | f, power, swing and ring-down Q against tail current |
+| fixed | the band deck at code 4 and vtune 0.7 V at any corner, one worker, for make drift only | f_out_ghz, h2_dbm, itail_ma, tail_move_pct |
+| tail_table, tank_q, spread | core, pair and coils on an ideal fixed tail current from 0.3 to 20 mA, for make records only | f, power, swing, mean emitter current and lowest collector current of each pair device, and ring-down Q against tail current |
+
+The lowest collector current of the tuning pair in tail_table includes the displacement current of the base-collector junction, so it reads a little below zero where a device turns off at the trough of each period.
 
 Two figures are reported without a row. f_settle_ns is the time from the supply step until the output frequency, taken period by period from the rising crossings of the differential base voltage, comes within 0.1% of its final value and stays there, the latest of the three runs. The final value is the mean over the last tenth of the 15 ns run, since the devices keep heating long after the rows' 3.5 ns. base_current_min_ua is the smallest mean base current of the four core devices over whole periods of the tran reading window, counted positive into the base, so a negative value means that avalanche drives the base bias.

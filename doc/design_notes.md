@@ -73,3 +73,17 @@ The base current of each core device swings by about 2.5 mA at the fundamental a
 ## Frequency still moving at the end of the start-up run
 
 After the supply step the output frequency overshoots and then creeps back as the devices heat. In the low run at tt and -20 C it sits 14% above its final value from 1.0 to 1.5 ns, 0.26% above at 3.5 ns, where the start-up run used to end, 0.10% above at 5 ns and under 0.03% after 10 ns (a 15 ns hand run of that worker, schematic). Read against the mean of the last tenth of the record, the settling to 0.1% came out at 3.59, 4.00 and 5.17 ns for records of 5, 10 and 15 ns, because the heating tail runs close to the 0.1% line for several nanoseconds. The start-up runs now last 15 ns, and the rows still read the first 3.5 ns, which leaves their figures as they were.
+
+## Tank Q from larger base inductors
+
+A larger base inductor LB gives the pair's emitter impedance a more negative real part, so it was raised from 80 pH to 120, 160, 240 and 360 pH, each with its series resistance scaled for Q = 15 (make q_attempt on the drawn core, records/q_attempt.csv). Tank Q, range, S and power come from tank_q and tail_table at tt over 1 to 20 mA, the range at slow and hot from tail_table at slow_cold moved to 85 C, the stripe peak from tran at fast_hot at its recorded code, and the decay from pair at the three corners.
+
+| LB | tank Q | range at tt | range at slow and hot | largest S at tt | lowest h2 at tt | stripe peak at fast_hot | worst pair decay |
+|---|---|---|---|---|---|---|---|
+| 80 pH | 2.13 to 2.40 | 17.85% | 17.52% | 0.068 | -7.35 dBm | 2.52 mA | 178.9 dB |
+| 120 pH | 2.57 to 3.02 | 18.62% | 17.22% | 0.075 | -3.56 dBm | 3.04 mA | 179.1 dB |
+| 160 pH | 2.84 to 3.18 | 19.05% | 16.88% | 0.085 | -0.66 dBm | 3.74 mA | 179.2 dB |
+| 240 pH | 3.18 to 3.49 | 21.70% | 16.42% | 0.129 | -0.94 dBm | 4.87 mA | 154.1 dB |
+| 360 pH | 2.73 to 4.40 | 25.38% | 18.04% | 0.191 | -5.82 dBm | 5.29 mA | 117.9 dB |
+
+The pair stays stable at every value and corner, and the Q rises as intended, but LB stays at 80 pH. From 120 to 240 pH the range grows at tt and shrinks at the slow and hot crossing, which is the one that the frequency plan is short of. The larger tank swing that lifts the power also lifts the peak stripe current past the 3 mA limit from 120 pH up. S peaks in the middle of the tail range, so the band step, which is sized from the largest S, would have to shrink. At 240 and 360 pH the gain in range comes from the pair cutting off at low current. The base swing at tt is 3.1 and 3.9 V peak to peak at 1 mA, against 1.1 V at 80 pH, and the frequency jumps by 5.4 and 8.1% between 4 and 6 mA, so no smooth law can be built across it. Every value above 80 pH also lowers the centre, by 2.8 GHz at 4 mA at 120 pH, which a smaller primary would have to restore.
