@@ -20,7 +20,7 @@ xfinemirror ctl fine vss vss sg13_hv_nmos w=40u l=0.45u ng=8
 
 * centring
 * cell units into ctl put the middle of the band codes at vtune 0.7 V near the tail current that gives 122.5 GHz at tt
-xcentre ctl unit vdd vdd sg13_hv_pmos w=48u l=0.5u ng=12
+xcentre ctl unit vdd vdd sg13_hv_pmos w=52u l=0.5u ng=13
 
 * temperature term
 * Seven units of the rppd scale add an exponent of 446 ohm x 7 x 8.3 uA / VT, near 1, that follows rsil over rppd, +2900 ppm/K, and lifts the tail by about 30% more from -20 to 85 C than the VT-proportional anchor alone, which made the frequency fall by about 2% over that range at ss.
