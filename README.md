@@ -68,7 +68,7 @@ bash tools/setup.sh && make main
 make check
 ```
 
-`make main` runs the tran bench at tt and prints f_out_ghz and h2_dbm among its figures. `make check` runs the measurement tests with pytest, prints signoff/pending and runs `signoff run signoff/bowsprit_lo.toml`, which is also what CI runs through .ci/run.
+`make main` builds the drawn core, runs the tran bench at tt and prints f_out_ghz and h2_dbm among its figures. `make check` runs the measurement tests with pytest, builds the drawn core with `make layout`, prints signoff/pending and runs `signoff run` on each configuration in signoff/: bowsprit_lo (the locked rows at tt, slow_cold and fast_hot), crossings (band at the five crossings), colpitts and tuning_pair (the drawn cells). A SIGNOFF FAIL in any of them fails the target. CI runs the same through .ci/run.
 
 `signoff` is a tool that the project needs on the machine, next to ngspice with OSDI and the IHP SG13G2 kit under $PDK_ROOT. It judges every row of the specification over the corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds what is not met or not built yet.
 
