@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check test signoff main records sweep clean
+.PHONY: all check test signoff main records sweep crossings recorded clean
 
 all: check
 
@@ -27,6 +27,12 @@ records:
 sweep:
 	$(PYTHON) tools/records.py sweep
 	$(PYTHON) tools/records.py sweep --configuration signoff/crossings.toml --corners slow_hot fast_cold fast_hot_low ss_fast_passives ff_slow_passives
+
+crossings:
+	$(PYTHON) tools/records.py crossings
+
+recorded:
+	$(PYTHON) tools/records.py recorded
 
 clean:
 	rm -rf build

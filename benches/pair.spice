@@ -1,6 +1,6 @@
 bowsprit-lo pair: kicks into the unbiased core with the tuning pair on its real tail
 .include ../spice/bowsprit_lo.spice
-.param code=0 tune_level=0.2 differential=1
+.param code=0 tune_level=0.2 differential=1 pin_high={vdd} pin_low=0
 
 * blocks as in bowsprit_lo, with the colpitts base bias tied to ground
 xbias vdd iref vbias_unused unit scale 0 core_bias

@@ -7,9 +7,10 @@
 rtune vtune_drive vtune 1k
 
 * band pins through 1 kohm
-vband0 band0_drive 0 {vdd*bit0}
-vband1 band1_drive 0 {vdd*bit1}
-vband2 band2_drive 0 {vdd*bit2}
+* a set bit drives pin_high and a clear bit pin_low, vdd and 0 in every bench but the recorded pin runs
+vband0 band0_drive 0 {pin_low + (pin_high - pin_low)*bit0}
+vband1 band1_drive 0 {pin_low + (pin_high - pin_low)*bit1}
+vband2 band2_drive 0 {pin_low + (pin_high - pin_low)*bit2}
 rband0 band0_drive band0 1k
 rband1 band1_drive band1 1k
 rband2 band2_drive band2 1k

@@ -697,3 +697,221 @@ def test_post_reference_fails_without_a_column(tmp_path, capsys):
     code, figures, error = run_post(capsys, "reference", tmp_path)
     assert code == 1
     assert "scale" in error
+
+
+def capped_growth(time, constant, start, floor=1e-4, final=0.6):
+    # exponential growth from floor times the final envelope, clipped at the final envelope
+    return final * np.minimum(1.0, floor * np.exp(np.clip(time - start, 0, None) / constant))
+
+
+@pytest.mark.parametrize("constant", [0.05 * NS, 0.1 * NS])
+def test_growth_time_of_an_exponential_envelope(constant):
+    time = np.linspace(0, 4 * NS, 4001)
+    envelope = capped_growth(time, constant, 0.2 * NS)
+    assert measure.growth_time(time, envelope, 0.1 * NS, 0.01, 0.1) == pytest.approx(constant, rel=1e-3)
+
+
+def test_growth_time_of_a_growing_oscillation():
+    # a logistic envelope takes ln 11 time constants from 1% to 10% of its final value
+    time = grid(3 * NS, seed=12)
+    growth = 1 / (1 + np.exp(-(time - 1 * NS) / (0.1 * NS)))
+    middles, swing = measure.envelope(time, 0.4 * growth * np.sin(2 * np.pi * F1 * time), F1)
+    found = measure.growth_time(middles, swing, 0.05 * NS, 0.01, 0.1)
+    assert found == pytest.approx(0.1 * NS * math.log(11) / math.log(10), rel=0.01)
+
+
+def test_growth_time_fails():
+    time = np.linspace(0, 4 * NS, 4001)
+    with pytest.raises(MeasureError, match="starts at 1 of its final value"):
+        measure.growth_time(time, np.full(len(time), 0.6), 0.1 * NS, 0.01, 0.1)
+    with pytest.raises(MeasureError, match="too short"):
+        measure.growth_time(time[::400], capped_growth(time[::400], 0.1 * NS, 0.2 * NS), 0, 0.01, 0.1)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        measure.growth_time(time, capped_growth(time, 0.1 * NS, 0.2 * NS, final=0.005), 0.1 * NS, 0.01, 0.1, minimum=0.01)
+    with pytest.raises(ValueError):
+        measure.growth_time(time, capped_growth(time, 0.1 * NS, 0.2 * NS), 0.1 * NS, 0.1, 0.01)
+
+
+def test_step_error_in_steps_of_the_nearer_code():
+    reference = [1.0, 1.2, 1.6, 2.0]
+    # 0.01 off at code 1 is 5% of its smaller step (0.2), 0.02 off at code 3 is 5% of its only step (0.4)
+    assert measure.step_error(reference, [1.0, 1.21, 1.6, 2.0]) == pytest.approx((0.05, 1))
+    assert measure.step_error(reference, [1.0, 1.2, 1.6, 1.98]) == pytest.approx((0.05, 3))
+    assert measure.step_error(reference, [1.0, 1.2, 1.58, 2.0]) == pytest.approx((0.05, 2))
+    assert measure.step_error(reference, [0.99, 1.2, 1.6, 2.0]) == pytest.approx((0.05, 0))
+    assert measure.step_error(reference, reference) == (0.0, 0)
+
+
+@pytest.mark.parametrize("other, worst", [([1.0, 1.202, 1.6, 2.04], (0.1, 3)), ([1.0, 1.22, 1.6, 2.004], (0.1, 1))])
+def test_step_error_takes_the_worse_code_in_both_orders(other, worst):
+    assert measure.step_error([1.0, 1.2, 1.6, 2.0], other) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize(
+    "reference, other, message",
+    [
+        ([1.0, 1.2, 1.6], [1.0, 1.2], "3 reference values against 2"),
+        ([1.0], [1.0], "fewer than 2 codes"),
+        ([1.0, 1.2, 1.2, 2.0], [1.0, 1.2, 1.2, 2.0], "codes 1 and 2 give the same value"),
+        ([1.0, 1.2, 1.6], [1.0, float("nan"), 1.6], "nan"),
+    ],
+)
+def test_step_error_fails(reference, other, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.step_error(reference, other)
+
+
+def drift_record(path, late_out=1.0003, late_amplitude=0.15 * 10 ** (0.1 / 20), stop=post.DRIFT_RECORD_NS * NS, late_swing=0.3):
+    # fine steps in the two reading windows and coarse ones between them, where nothing is read
+    early = 2.2 * NS + grid(0.6 * NS, seed=13)
+    late = stop - 0.4 * NS + grid(0.4 * NS, seed=14)
+    time = np.concatenate((early, np.arange(early[-1] + 1 * PS, late[0] - 0.5 * PS, 1 * PS), late))
+    share = np.clip((time - 3 * NS) / (stop - 0.4 * NS - 3 * NS), 0, 1)
+    out = 122.0e9 * (1 + (late_out - 1) * share)
+    phase = phase_of(time, out / 2)
+    amplitude = 0.15 + (late_amplitude - 0.15) * share
+    swing = 0.3 + (late_swing - 0.3) * share
+    write_table(
+        path / "band_drift.dat",
+        {
+            "time": time,
+            "vbase": swing * np.sin(phase),
+            "vout": amplitude * np.sin(2 * phase) + 0.002 * np.sin(phase),
+            "itail": 3e-3 * (1 + 0.05 * np.sin(2 * phase) + 0.002 * share),
+        },
+    )
+
+
+@pytest.mark.parametrize("late_out, late_amplitude", [(1.0003, 0.15 * 10 ** (0.1 / 20)), (0.9996, 0.15 * 10 ** (-0.3 / 20))])
+def test_post_drift(tmp_path, capsys, late_out, late_amplitude):
+    drift_record(tmp_path, late_out, late_amplitude)
+    code, figures, _ = run_post(capsys, "drift", tmp_path)
+    assert code == 0
+    assert figures["f_early_ghz"] == pytest.approx(122.0, abs=2e-4)
+    assert figures["f_late_ghz"] == pytest.approx(122.0 * late_out, abs=2e-4)
+    assert figures["f_drift_pct"] == pytest.approx(100 * (late_out - 1), abs=2e-4)
+    assert figures["h2_early_dbm"] == pytest.approx(dbm_of(0.15), abs=0.01)
+    assert figures["h2_drift_db"] == pytest.approx(20 * math.log10(late_amplitude / 0.15), abs=0.01)
+    assert figures["i_early_ma"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["tail_drift_pct"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_post_drift_fails_on_a_short_run(tmp_path, capsys):
+    drift_record(tmp_path, stop=10 * NS)
+    code, figures, error = run_post(capsys, "drift", tmp_path)
+    assert code == 1 and not figures
+    assert "record ends at 10 ns, not at 20 ns" in error
+
+
+def test_post_drift_fails_when_the_oscillation_dies(tmp_path, capsys):
+    drift_record(tmp_path, late_swing=0.01)
+    code, figures, error = run_post(capsys, "drift", tmp_path)
+    assert code == 1 and not figures
+    assert "late window: no oscillation" in error
+
+
+def pin_records(path, tails_ma, frequencies_ghz=None):
+    for pins, tails in tails_ma.items():
+        for code, tail in enumerate(tails):
+            frequency = (frequencies_ghz or {}).get(pins, [118.0 + code for code in range(8)])[code]
+            point_record(path / f"band_c{code}_{pins}.dat", frequency * 1e9, 0.15, 0.0, seed=code)
+            table = measure.read_table(path / f"band_c{code}_{pins}.dat", ())
+            table["itail"] = table["itail"] / 3e-3 * tail * 1e-3
+            write_table(path / f"band_c{code}_{pins}.dat", table)
+
+
+RAIL_TAILS_MA = [2.0, 2.4, 2.9, 3.5, 4.2, 5.0, 6.0, 7.2]
+
+
+@pytest.mark.parametrize("code, worse", [(2, 5), (5, 2)])
+def test_post_pin_levels(tmp_path, capsys, code, worse):
+    logic = list(RAIL_TAILS_MA)
+    # 0.01 mA off at one code and 0.005 mA at the other, where the smaller steps are 0.5 mA at code 2 and 0.8 mA at code 5
+    logic[code] += 0.01 if code == 2 else -0.01
+    logic[worse] += 0.005
+    pin_records(tmp_path, {"rail": RAIL_TAILS_MA, "logic": logic})
+    status, figures, _ = run_post(capsys, "pin_levels", tmp_path)
+    assert status == 0
+    assert figures["tail_error_steps"] == pytest.approx(0.01 / {2: 0.5, 5: 0.8}[code], rel=0.01)
+    assert figures["tail_error_code"] == code
+    assert figures["i_c3_rail_ma"] == pytest.approx(3.5, abs=1e-4)
+    assert figures[f"i_c{code}_logic_ma"] == pytest.approx(logic[code], abs=1e-4)
+    assert figures["f_c6_logic_ghz"] == pytest.approx(124.0, abs=1e-3)
+    assert figures["f_error_steps"] < 1e-3
+    assert figures["top_code_rail"] == 7 and figures["top_code_logic"] == 7
+
+
+def test_post_pin_levels_names_the_largest_code(tmp_path, capsys):
+    logic = list(RAIL_TAILS_MA)
+    logic[6], logic[7] = 7.3, 7.2
+    pin_records(tmp_path, {"rail": RAIL_TAILS_MA, "logic": logic})
+    status, figures, _ = run_post(capsys, "pin_levels", tmp_path)
+    assert status == 0
+    assert figures["top_code_logic"] == 6
+    assert figures["top_code_rail"] == 7
+    assert figures["tail_error_steps"] == pytest.approx(1.3 / 1.0, rel=0.01)
+    assert figures["tail_error_code"] == 6
+
+
+def test_post_pin_levels_fails_without_a_point(tmp_path, capsys):
+    pin_records(tmp_path, {"rail": RAIL_TAILS_MA, "logic": RAIL_TAILS_MA})
+    (tmp_path / "band_c4_logic.dat").unlink()
+    status, figures, error = run_post(capsys, "pin_levels", tmp_path)
+    assert status == 1 and not figures
+    assert "band_c4_logic.dat" in error
+
+
+def seed_records(path, growth_ns):
+    for (label, scale), centre in growth_ns.items():
+        startup_record(path, growth_ns=centre, name=f"startup_{label}_{scale}.dat")
+
+
+SEED_GROWTH_NS = {
+    (label, scale): centre + {"low": 0.0, "high": 0.1, "kick": 0.05}[label]
+    for scale, centre in (("tenth", 1.2), ("product", 1.0), ("tenfold", 0.85))
+    for label in ("low", "high", "kick")
+}
+
+
+def test_post_seed(tmp_path, capsys):
+    seed_records(tmp_path, SEED_GROWTH_NS)
+    code, figures, _ = run_post(capsys, "seed", tmp_path)
+    assert code == 0
+    # the logistic envelope of startup_record grows with 0.1 ns, read as 0.1 ln 11 / ln 10 between 1% and 10%
+    growth = 0.1 * math.log(11) / math.log(10)
+    assert figures["growth_ns_low"] == pytest.approx(growth, rel=0.02)
+    assert figures["t90_ns_product"] == pytest.approx(1.1 + 0.1 * math.log(9) - 0.101, abs=0.015)
+    assert figures["t90_ns_tenth"] == pytest.approx(1.3 + 0.1 * math.log(9) - 0.101, abs=0.015)
+    assert figures["t90_ns_low_tenfold"] == pytest.approx(0.85 + 0.1 * math.log(9) - 0.101, abs=0.015)
+    assert figures["t90_move_ns_high_tenth"] == pytest.approx(0.2, abs=0.01)
+    assert figures["t90_move_ns_kick_tenfold"] == pytest.approx(-0.15, abs=0.01)
+    assert figures["move_share_max"] == pytest.approx(0.2 / (growth * math.log(10)), rel=0.05)
+
+
+def test_post_seed_takes_the_larger_move_either_way(tmp_path, capsys):
+    moves = dict(SEED_GROWTH_NS)
+    moves["kick", "tenfold"] = 1.05 - 0.3
+    seed_records(tmp_path, moves)
+    code, figures, _ = run_post(capsys, "seed", tmp_path)
+    assert code == 0
+    growth = 0.1 * math.log(11) / math.log(10)
+    assert figures["t90_move_ns_kick_tenfold"] == pytest.approx(-0.3, abs=0.01)
+    assert figures["move_share_max"] == pytest.approx(0.3 / (growth * math.log(10)), rel=0.05)
+
+
+def test_post_seed_fails_without_a_run(tmp_path, capsys):
+    moves = dict(SEED_GROWTH_NS)
+    moves.pop(("high", "tenfold"))
+    seed_records(tmp_path, moves)
+    code, figures, error = run_post(capsys, "seed", tmp_path)
+    assert code == 1 and not figures
+    assert "startup_high_tenfold.dat" in error
+
+
+def test_post_seed_leaves_the_frequency_settling_to_startup(tmp_path, capsys):
+    seed_records(tmp_path, SEED_GROWTH_NS)
+    startup_record(tmp_path, growth_ns=SEED_GROWTH_NS["low", "tenth"], name="startup_low_tenth.dat", pull=0.5, settle_ns=6)
+    code, figures, _ = run_post(capsys, "seed", tmp_path)
+    assert code == 0
+    assert figures["t90_ns_low_tenth"] == pytest.approx(1.2 + 0.1 * math.log(9) - 0.101, abs=0.015)
+    assert "f_settle_ns" not in figures

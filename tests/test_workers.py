@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -146,8 +147,19 @@ def test_points_of_band():
     assert len(points) == post.BAND_CODES * len(post.BAND_LEVELS_MV) == 24
     assert len({point.label for point in points}) == 24
     chosen = {point.label: point for point in points}["c5_v700"]
-    assert chosen.parameters == {"code": 5, "tune_mv": 700}
+    assert chosen.parameters == {"code": 5, "tune_mv": 700, **PRODUCT_FIXTURE}
     assert chosen.variables == {"record_start": "2.2n", "record_stop": "2.75n"}
+
+
+PRODUCT_FIXTURE = {"seed_scale": 1, "pin_high": "{vdd}", "pin_low": 0}
+
+
+def test_points_of_the_pin_levels():
+    points = {point.label: point for point in workers.points("pin_levels")}
+    assert len(points) == 16
+    assert points["c3_logic"].parameters == {"code": 3, "tune_mv": 700, "seed_scale": 1, "pin_high": 1.08, "pin_low": 0.2}
+    assert points["c3_rail"].parameters == {"code": 3, "tune_mv": 700, **PRODUCT_FIXTURE}
+    assert points["c7_logic"].variables == {"record_start": "2.2n", "record_stop": "2.75n"}
 
 
 def test_points_at_the_recorded_code(record, monkeypatch):
@@ -156,15 +168,29 @@ def test_points_at_the_recorded_code(record, monkeypatch):
     assert [point.parameters["tune_mv"] for point in tuning] == list(range(200, 1201, 100))
     assert {point.parameters["code"] for point in tuning} == {7}
     (tran,) = workers.points("tran")
-    assert tran.parameters == {"code": 7, "tune_mv": 700}
+    assert tran.parameters == {"code": 7, "tune_mv": 700, **PRODUCT_FIXTURE}
     assert tran.variables == {"record_start": "1.5n", "record_stop": "4n"}
     startup = {point.label: point.parameters for point in workers.points("startup")}
     assert startup == {
-        "low": {"code": 7, "tune_mv": 200, "common_kick": 0},
-        "high": {"code": 7, "tune_mv": 1200, "common_kick": 0},
-        "kick": {"code": 7, "tune_mv": 200, "common_kick": 1},
+        "low": {"code": 7, "tune_mv": 200, "common_kick": 0, **PRODUCT_FIXTURE},
+        "high": {"code": 7, "tune_mv": 1200, "common_kick": 0, **PRODUCT_FIXTURE},
+        "kick": {"code": 7, "tune_mv": 200, "common_kick": 1, **PRODUCT_FIXTURE},
     }
     assert {point.variables["record_stop"] for point in workers.points("startup")} == {"15n"}
+    (drift,) = workers.points("drift")
+    assert drift.label == "drift"
+    assert drift.parameters == {"code": 7, "tune_mv": 700, **PRODUCT_FIXTURE}
+    assert drift.variables == {"record_start": "2.2n", "record_stop": "20n"}
+
+
+def test_points_of_the_seed_runs(record, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast_hot")
+    seeds = {point.label: point for point in workers.points("seed")}
+    assert len(seeds) == 9
+    assert seeds["kick_tenth"].parameters == {"code": 0, "tune_mv": 200, "common_kick": 1, **PRODUCT_FIXTURE, "seed_scale": 0.1}
+    assert seeds["high_tenfold"].parameters["seed_scale"] == 10
+    assert seeds["low_product"].parameters == {point.label: point for point in workers.points("startup")}["low"].parameters
+    assert {point.variables["record_stop"] for point in seeds.values()} == {"15n"}
 
 
 def test_deck_writes_the_point():
@@ -201,9 +227,37 @@ def test_every_bench_deck_takes_its_points(record, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(SCHEMATIC_CORE)
-    for bench in ("band", "tuning", "tran", "spur", "startup"):
+    for bench in ("band", "tuning", "tran", "spur", "startup", "seed", "drift", "pin_levels"):
         for point in workers.points(bench):
             workers.deck(workers.DECKS.get(bench, bench), point, "/run/header.spice", str(netlist))
+
+
+def test_recorded_runs_write_their_settings(record, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_cold")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC_CORE)
+    logic = {point.label: point for point in workers.points("pin_levels")}["c5_logic"]
+    lines = workers.deck("band", logic, "/run/header.spice", str(netlist)).splitlines()
+    assert ".param code=5 tune_mv=700 seed_scale=1 pin_high=1.08 pin_low=0.2" in lines
+    tenth = {point.label: point for point in workers.points("seed")}["high_tenth"]
+    lines = workers.deck("startup", tenth, "/run/header.spice", str(netlist)).splitlines()
+    assert ".param code=7 tune_mv=1200 common_kick=0 seed_scale=0.1 pin_high={vdd} pin_low=0" in lines
+    (drift,) = workers.points("drift")
+    lines = workers.deck("band", drift, "/run/header.spice", str(netlist)).splitlines()
+    control = lines.index(".control")
+    assert lines[control + 1 : control + 3] == ["set record_start = 2.2n", "set record_stop = 20n"]
+
+
+def test_decks_outside_the_workers_set_the_fixture_settings():
+    # a deck that signoff runs alone must set every parameter that the workers write for the others
+    for name in ("dcpower", "pair", "reference"):
+        lines = (workers.BENCHES / f"{name}.spice").read_text().splitlines()
+        circuit = lines + workers._included(lines)
+        uses = [line for line in circuit if not line.startswith(("*", ".param"))]
+        used = {parameter for parameter in PRODUCT_FIXTURE if any(re.search(rf"\b{parameter}\b", line) for line in uses)}
+        assert "pin_high" in used, name
+        for parameter in used:
+            assert any(re.match(rf"\.param\b.*\b{parameter}\s*=", line) for line in lines), f"{name} does not set {parameter}"
 
 
 def test_deck_figures(tmp_path):

@@ -215,6 +215,23 @@ def rise_time(t, envelope_values, start, fraction=0.9, minimum=0.0):
     return float(t[last] + share * (t[last + 1] - t[last]))
 
 
+def growth_time(t, envelope_values, start, low, high, minimum=0.0):
+    # For exponential growth the envelope takes ln(high / low) time constants to rise from one share of its final value to the other.
+    if not 0 < low < high < 1:
+        raise ValueError(f"shares {low} and {high} must rise between 0 and 1")
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(envelope_values, dtype=float)
+    final, _ = _final(values)
+    first = np.searchsorted(t, start, "left")
+    if first < len(values) and values[first] >= low * final:
+        raise MeasureError(f"envelope starts at {values[first] / final:.3g} of its final value, above {low:.3g}")
+    early = rise_time(t, values, start, low, minimum)
+    late = rise_time(t, values, start, high, minimum)
+    if not late > early:
+        raise MeasureError(f"envelope does not rise from {low:.3g} to {high:.3g} of its final value")
+    return (late - early) / math.log(high / low)
+
+
 def settle_time(t, v, start, fraction=0.9):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -326,6 +343,22 @@ def decay_db(t, v, start=None, stop=None):
     if residue == 0:
         raise MeasureError("node is exactly flat in the last quarter")
     return 20.0 * math.log10(kick / residue)
+
+
+def step_error(reference, other):
+    # largest difference between two runs over the codes, in units of the smaller step from the reference to a neighbouring code
+    reference = np.asarray(reference, dtype=float)
+    other = np.asarray(other, dtype=float)
+    if reference.shape != other.shape or reference.ndim != 1:
+        raise MeasureError(f"{reference.size} reference values against {other.size} others")
+    if reference.size < 2:
+        raise MeasureError("fewer than 2 codes, so there is no step")
+    steps = np.abs(np.diff(reference))
+    if not (steps > 0).all():
+        code = int(np.argmin(steps > 0))
+        raise MeasureError(f"codes {code} and {code + 1} give the same value, so there is no step")
+    nearest = np.minimum(np.append(steps, np.inf), np.insert(steps, 0, np.inf))
+    return worst(np.abs(other - reference) / nearest, "max")
 
 
 def worst(values, kind):

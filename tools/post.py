@@ -22,6 +22,11 @@ STARTUP_RUNS = {"low": (VTUNE_LOW_MV, 0), "high": (VTUNE_HIGH_MV, 0), "kick": (V
 BAND_LOW_HZ = 122.0e9
 BAND_HIGH_HZ = 123.0e9
 
+# fixture settings
+# Every bench runs the product's seed with the band pins at vdd and 0. The recorded runs of make recorded scale the seed and drive the pins at the specified logic levels.
+SEED_SCALES = {"tenth": 0.1, "product": 1, "tenfold": 10}
+PIN_LEVELS = {"rail": ("{vdd}", 0), "logic": (1.08, 0.2)}
+
 # reading windows
 # From its operating point the tail holds within 0.1% from 2.5 ns at the lowest current (an 8 ns run of code 0 at 0.2 V, tt), so band and tuning read from there.
 # tran starts from the operating point too and reads after growth from the seed and bias settling.
@@ -32,6 +37,10 @@ POINT_RECORD_START_NS = 2.2
 # Start-up rows read the first 3.5 ns. The frequency keeps drifting by about 0.1% at 5 ns as the devices heat, so the run goes on to 15 ns for its settling.
 STARTUP_ROWS_NS = 3.5
 STARTUP_RECORD_NS = 15.0
+# The drift run reads the band window and the same width at the end of its record.
+DRIFT_RECORD_NS = 20.0
+# growth of the base swing is timed between these shares of its final value, where it is still exponential
+GROWTH_SHARES = (0.01, 0.1)
 # ngspice ends a record within a step of its stop time
 RECORD_TOLERANCE_NS = 1e-4
 
@@ -59,6 +68,17 @@ def _ends_at(path, time, stop_ns):
         raise MeasureError(f"{path.name}: record ends at {time[-1] * 1e9:.6g} ns, not at {stop_ns:.6g} ns")
 
 
+def _reading(table, start, stop):
+    time = table["time"]
+    inside = (time >= start) & (time <= stop)
+    _oscillating(time[inside], table["vbase"][inside])
+    fundamental = measure.frequency(time, table["vbase"], start, stop)
+    second = measure.harmonic_amplitude(time, table["vout"], fundamental, 2, start, stop)
+    # Average the tail over whole periods, because it carries the second harmonic of the pair's emitters.
+    tails = measure.period_means(time, table["itail"], fundamental, start, stop)
+    return fundamental, second, tails
+
+
 def _point(directory, name):
     path = directory / name
     table = measure.read_table(path, POINT_COLUMNS)
@@ -68,21 +88,15 @@ def _point(directory, name):
     stop = time[-1]
     start = stop - (last_ns - first_ns) * 1e-9
     try:
-        inside = time >= start
-        _oscillating(time[inside], table["vbase"][inside])
-        fundamental = measure.frequency(time, table["vbase"], start, stop)
-        second = measure.harmonic_amplitude(time, table["vout"], fundamental, 2, start, stop)
-        move = _tail_move(table, fundamental, start, stop)
-        tail = float(np.mean(measure.period_means(time, table["itail"], fundamental, start, stop)))
+        fundamental, second, tails = _reading(table, start, stop)
+        move = _tail_move(tails)
     except MeasureError as error:
         raise MeasureError(f"{name}: {error}") from None
-    return 2 * fundamental, measure.dbm(second), move, tail
+    return 2 * fundamental, measure.dbm(second), move, float(np.mean(tails))
 
 
-def _tail_move(table, fundamental, start, stop):
-    # Average over whole periods first, because the tail carries the second harmonic of the pair's emitters.
+def _tail_move(means):
     # Compare the two halves of the window, because the start-up noise source jitters single periods.
-    means = measure.period_means(table["time"], table["itail"], fundamental, start, stop)
     half = len(means) // 2
     return 100.0 * measure.drift(means[:half], means[len(means) - half :])
 
@@ -217,7 +231,61 @@ def tuning(directory):
     return figures
 
 
-def _startup_record(path):
+def drift(directory):
+    path = directory / "band_drift.dat"
+    table = measure.read_table(path, POINT_COLUMNS)
+    time = table["time"]
+    _ends_at(path, time, DRIFT_RECORD_NS)
+    first_ns, last_ns = POINT_WINDOW_NS
+    windows = {"early": (first_ns * 1e-9, last_ns * 1e-9), "late": (time[-1] - (last_ns - first_ns) * 1e-9, time[-1])}
+    readings = {}
+    for name, (start, stop) in windows.items():
+        try:
+            fundamental, second, tails = _reading(table, start, stop)
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}, {name} window: {error}") from None
+        readings[name] = (2 * fundamental, measure.dbm(second), float(np.mean(tails)))
+    (f_early, p_early, i_early), (f_late, p_late, i_late) = readings["early"], readings["late"]
+    return [
+        ("f_early_ghz", _ghz(f_early)),
+        ("f_late_ghz", _ghz(f_late)),
+        ("f_drift_pct", 100.0 * (f_late / f_early - 1)),
+        ("h2_early_dbm", p_early),
+        ("h2_late_dbm", p_late),
+        ("h2_drift_db", p_late - p_early),
+        ("i_early_ma", i_early * 1e3),
+        ("i_late_ma", i_late * 1e3),
+        ("tail_drift_pct", 100.0 * (i_late / i_early - 1)),
+    ]
+
+
+def pin_levels(directory):
+    frequencies = {pins: [] for pins in PIN_LEVELS}
+    tails = {pins: [] for pins in PIN_LEVELS}
+    for pins in PIN_LEVELS:
+        for code in range(BAND_CODES):
+            frequency, _, _, tail = _point(directory, f"band_c{code}_{pins}.dat")
+            frequencies[pins].append(frequency)
+            tails[pins].append(tail)
+    # differences in units of the smaller step to a neighbouring code with the pins at the rails
+    tail_error, tail_code = measure.step_error(tails["rail"], tails["logic"])
+    frequency_error, frequency_code = measure.step_error(frequencies["rail"], frequencies["logic"])
+    figures = [
+        ("tail_error_steps", tail_error),
+        ("tail_error_code", tail_code),
+        ("f_error_steps", frequency_error),
+        ("f_error_code", frequency_code),
+    ]
+    for pins in PIN_LEVELS:
+        figures.append((f"top_code_{pins}", measure.worst(tails[pins], "max")[1]))
+    for code in range(BAND_CODES):
+        for pins in PIN_LEVELS:
+            figures.append((f"i_c{code}_{pins}_ma", tails[pins][code] * 1e3))
+            figures.append((f"f_c{code}_{pins}_ghz", _ghz(frequencies[pins][code])))
+    return figures
+
+
+def _startup_record(path, settling=True, growth=False):
     record = measure.read_table(path, STARTUP_COLUMNS)
     _ends_at(path, record["time"], STARTUP_RECORD_NS)
     # the rows read the first part of the record, and only the frequency settling reads all of it
@@ -251,17 +319,15 @@ def _startup_record(path):
         raise MeasureError("vb1 or vb2 has no component at the fundamental")
     phase = math.degrees(np.angle(base1 / base2)) % 360.0
 
-    try:
-        settle = measure.frequency_settle_time(record["time"], record["vb1"] - record["vb2"], begin, FREQUENCY_TOLERANCE)
-    except MeasureError as error:
-        raise MeasureError(f"frequency of vb1 - vb2: {error}") from None
-
-    figures = {
-        "t90_ns": (rise - begin) * 1e9,
-        "f_settle_ns": (settle - begin) * 1e9,
-        "h1_rejection_db": measure.dbm(second) - measure.dbm(first),
-        "base_phase_error_deg": abs(phase - 180.0),
-    }
+    figures = {"t90_ns": (rise - begin) * 1e9}
+    if settling:
+        try:
+            settle = measure.frequency_settle_time(record["time"], record["vb1"] - record["vb2"], begin, FREQUENCY_TOLERANCE)
+        except MeasureError as error:
+            raise MeasureError(f"frequency of vb1 - vb2: {error}") from None
+        figures["f_settle_ns"] = (settle - begin) * 1e9
+    figures["h1_rejection_db"] = measure.dbm(second) - measure.dbm(first)
+    figures["base_phase_error_deg"] = abs(phase - 180.0)
     for name in table:
         if name not in STARTUP_COLUMNS:
             try:
@@ -269,6 +335,13 @@ def _startup_record(path):
             except MeasureError as error:
                 raise MeasureError(f"{name}: {error}") from None
             figures[f"{name}_t90_ns"] = (settle - begin) * 1e9
+    if growth:
+        middles, base_swing = measure.envelope(time, table["vb1"] - table["vb2"], fundamental)
+        try:
+            constant = measure.growth_time(middles, base_swing, begin, *GROWTH_SHARES, minimum=MINIMUM_BASE_SWING_V)
+        except MeasureError as error:
+            raise MeasureError(f"vb1 - vb2: {error}") from None
+        figures["growth_ns"] = constant * 1e9
     return figures
 
 
@@ -294,6 +367,36 @@ def startup(directory):
         figures.append((name, measure.worst(values, kind)[0]))
     for label, record in records.items():
         figures.append((f"t90_ns_{label}", record["t90_ns"]))
+    return figures
+
+
+def seed(directory):
+    runs = {}
+    for scale in SEED_SCALES:
+        for label in STARTUP_RUNS:
+            path = directory / f"startup_{label}_{scale}.dat"
+            try:
+                # the seed runs time the growth, and leave the settling of the frequency to the startup bench
+                runs[label, scale] = _startup_record(path, settling=False, growth=scale == "product")
+            except MeasureError as error:
+                raise MeasureError(f"{path.name}: {error}") from None
+    figures = []
+    for scale in SEED_SCALES:
+        figures.append((f"t90_ns_{scale}", measure.worst([runs[label, scale]["t90_ns"] for label in STARTUP_RUNS], "max")[0]))
+    # a tenfold seed starts the exponential growth one factor of ten higher, so t90 should move by at most ln 10 growth time constants
+    shares = []
+    for label in STARTUP_RUNS:
+        product = runs[label, "product"]
+        bound = product["growth_ns"] * math.log(10)
+        figures.append((f"growth_ns_{label}", product["growth_ns"]))
+        for scale in SEED_SCALES:
+            figures.append((f"t90_ns_{label}_{scale}", runs[label, scale]["t90_ns"]))
+        for scale in SEED_SCALES:
+            if scale != "product":
+                move = runs[label, scale]["t90_ns"] - product["t90_ns"]
+                figures.append((f"t90_move_ns_{label}_{scale}", move))
+                shares.append(abs(move) / bound)
+    figures.append(("move_share_max", measure.worst(shares, "max")[0]))
     return figures
 
 
@@ -374,6 +477,9 @@ BENCHES = {
     "band": band,
     "tuning": tuning,
     "startup": startup,
+    "seed": seed,
+    "drift": drift,
+    "pin_levels": pin_levels,
     "pair": pair,
     "spread": spread,
     "tail_table": tail_table,

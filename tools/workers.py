@@ -15,7 +15,7 @@ BENCHES = ROOT / "benches"
 TOP = ROOT / "spice" / "bowsprit_lo.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # the deck that each bench runs, where it is another bench's
-DECKS = {"spur": "tran"}
+DECKS = {"spur": "tran", "seed": "startup", "drift": "band", "pin_levels": "band"}
 # figures that a deck prints itself, beside those of post.py
 DECK_FIGURES = {"tran": ("vce_peak_v", "vbe_reverse_v", "stripe_peak_ma")}
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
@@ -58,22 +58,43 @@ def window(start_ns, stop_ns):
     return {"record_start": nanoseconds(start_ns), "record_stop": nanoseconds(stop_ns)}
 
 
+def fixture(seed="product", pins="rail"):
+    high, low = post.PIN_LEVELS[pins]
+    return {"seed_scale": post.SEED_SCALES[seed], "pin_high": high, "pin_low": low}
+
+
 def points(bench):
     point_window = window(post.POINT_RECORD_START_NS, post.POINT_WINDOW_NS[1])
     if bench == "band":
         return [
-            Point(f"c{code}_v{level}", {"code": code, "tune_mv": level}, point_window)
+            Point(f"c{code}_v{level}", {"code": code, "tune_mv": level, **fixture()}, point_window)
             for code in range(post.BAND_CODES)
             for level in post.BAND_LEVELS_MV
         ]
+    if bench == "pin_levels":
+        return [
+            Point(f"c{code}_{pins}", {"code": code, "tune_mv": post.VTUNE_CENTRE_MV, **fixture(pins=pins)}, point_window)
+            for code in range(post.BAND_CODES)
+            for pins in post.PIN_LEVELS
+        ]
     code = corner_code()
     if bench == "tuning":
-        return [Point(f"v{level}", {"code": code, "tune_mv": level}, point_window) for level in post.TUNING_LEVELS_MV]
+        return [Point(f"v{level}", {"code": code, "tune_mv": level, **fixture()}, point_window) for level in post.TUNING_LEVELS_MV]
     if bench in ("tran", "spur"):
-        return [Point("", {"code": code, "tune_mv": post.VTUNE_CENTRE_MV}, window(*post.TRAN_WINDOW_NS))]
-    if bench == "startup":
+        return [Point("", {"code": code, "tune_mv": post.VTUNE_CENTRE_MV, **fixture()}, window(*post.TRAN_WINDOW_NS))]
+    if bench == "drift":
+        drift_window = window(post.POINT_RECORD_START_NS, post.DRIFT_RECORD_NS)
+        return [Point("drift", {"code": code, "tune_mv": post.VTUNE_CENTRE_MV, **fixture()}, drift_window)]
+    if bench in ("startup", "seed"):
+        # the seed runs repeat every start-up run at each seed scale
+        seeds = post.SEED_SCALES if bench == "seed" else ["product"]
         return [
-            Point(label, {"code": code, "tune_mv": level, "common_kick": kick}, {"record_stop": nanoseconds(post.STARTUP_RECORD_NS)})
+            Point(
+                f"{label}_{seed}" if bench == "seed" else label,
+                {"code": code, "tune_mv": level, "common_kick": kick, **fixture(seed=seed)},
+                {"record_stop": nanoseconds(post.STARTUP_RECORD_NS)},
+            )
+            for seed in seeds
             for label, (level, kick) in post.STARTUP_RUNS.items()
         ]
     raise WorkerError(f"no workers for bench {bench}")
@@ -214,7 +235,7 @@ def run(bench):
 
 def main():
     parser = argparse.ArgumentParser(description="Run a bench as parallel ngspice workers under signoff.")
-    parser.add_argument("bench", choices=["band", "tuning", "tran", "spur", "startup"])
+    parser.add_argument("bench", choices=["band", "tuning", "tran", "spur", "startup", "seed", "drift", "pin_levels"])
     options = parser.parse_args()
     try:
         printed, figures = run(options.bench)

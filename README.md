@@ -72,9 +72,17 @@ make check
 
 `make records` rewrites records/tail_table.csv and records/spread.csv, and `make sweep` runs band at tt, slow_cold and fast_hot and writes the selected code of each corner into records/band_code.spice and its frequencies into records/band_sweep.csv. `python3 tools/records.py sweep --configuration CONFIG --corners NAME ...` runs the named corners of another configuration and adds or renews them, keeping the codes of every other corner in the record.
 
-tran, spur, tuning and startup run the code that records/band_code.spice holds under the name of the corner being run, which signoff passes as $SIGNOFF_CORNER. A corner with no code in the record fails with a message that names it, so a new corner needs a sweep first.
+tran, spur, tuning, startup, seed and drift run the code that records/band_code.spice holds under the name of the corner being run, which signoff passes as $SIGNOFF_CORNER. A corner with no code in the record fails with a message that names it, so a new corner needs a sweep first.
 
-tools/workers.py runs these benches and band as parallel ngspice workers, one thread and one folder each, as many at a time as the machine has cores. On a shared machine, BOWSPRIT_WORKERS bounds the number of ngspice runs at a time, and `signoff sim -j 1` keeps signoff from starting several corners or samples at once, for example `BOWSPRIT_WORKERS=2 signoff sim -j 1 signoff/bowsprit_lo.toml band --corner tt`.
+tools/workers.py runs these benches, band and pin_levels as parallel ngspice workers, one thread and one folder each, as many at a time as the machine has cores. On a shared machine, BOWSPRIT_WORKERS bounds the number of ngspice runs at a time, and `signoff sim -j 1` keeps signoff from starting several corners or samples at once, for example `BOWSPRIT_WORKERS=2 signoff sim -j 1 signoff/bowsprit_lo.toml band --corner tt`.
+
+Two more targets record runs that CI does not make. `make crossings` runs tran, tuning, startup, dcpower, pair and reference once at each of the five crossings of signoff/crossings.toml and writes every figure that they print into records/crossings.csv, one row per bench, corner and figure. A run that fails gets a row with its message, and the command exits non-zero once the record is written. The command stops before any run when a crossing has no code in records/band_code.spice, so the crossing part of `make sweep` comes first. `make recorded` runs the three benches below through signoff/bowsprit_lo.toml and writes their figures into records/recorded_runs.csv, and `python3 tools/records.py recorded --runs drift` renews one of them and keeps the others.
+
+| run | corners | what it runs | main figures |
+|---|---|---|---|
+| seed | slow_cold | the three start-up runs with the seed current at 0.1, 1 and 10 times its size | t90_ns for each size, growth_ns, the time constant of the base swing from 1% to 10% of its final value, and move_share_max, the largest move of t90 as a share of ln 10 growth time constants |
+| drift | fast_hot, slow_cold | a band point at the corner's recorded code and vtune 0.7 V, run for 20 ns | output frequency, second harmonic and tail current over whole periods from 2.5 to 2.75 ns and in the last 0.25 ns, and their changes f_drift_pct, h2_drift_db and tail_drift_pct |
+| pin_levels | slow_cold, fast_hot | every band code at vtune 0.7 V with the pins at vdd and 0 V and at 1.08 and 0.2 V | tail current and frequency at each code and level, tail_error_steps and f_error_steps, the largest difference in units of the smaller step to a neighbouring code, and top_code, the code of the largest current at each level |
 
 ## Blocks
 
@@ -104,7 +112,7 @@ The control law is exponential. The band legs and the fine current are summed at
 
 ## Benches
 
-Benches are plain ngspice decks in benches/ with one thread each. tools/workers.py runs the tran, spur, band, tuning and startup decks one point per worker, and writes into each worker's deck its band code, its vtune level and its reading window. Those values are stated once, in tools/post.py, which reads the same windows. Every whole-circuit bench drives vtune and the band pins through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current from the simulator's fixed seed runs across the bases all the time, sized to the tank's kT/C noise of 0.15 mV rms, so the oscillation grows from the noise floor. All benches but startup start from the operating point. Every deck sets 15 digits before it writes a waveform file, so that the short steps that ngspice takes at the breakpoints of a source print as distinct times, since the reader refuses a time that does not increase. tools/post.py turns the waveform files into figures, tests/test_measure.py tests it, and tests/test_workers.py tests the workers and the code record.
+Benches are plain ngspice decks in benches/ with one thread each. tools/workers.py runs the tran, spur, band, tuning and startup decks one point per worker, and writes into each worker's deck its band code, its vtune level, its reading window, the size of the seed and the levels of the band pins. Those values are stated once, in tools/post.py, which reads the same windows. Every whole-circuit bench drives vtune, and the band pins at vdd and 0 V, through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current from the simulator's fixed seed runs across the bases all the time, sized to the tank's kT/C noise of 0.15 mV rms, so the oscillation grows from the noise floor. All benches but startup start from the operating point. Every deck sets 15 digits before it writes a waveform file, so that the short steps that ngspice takes at the breakpoints of a source print as distinct times, since the reader refuses a time that does not increase. tools/post.py turns the waveform files into figures, tests/test_measure.py tests it, tests/test_workers.py tests the workers and the code record, and tests/test_records.py tests the crossing and recorded-run records.
 
 | bench | what it runs | figures |
 |---|---|---|
