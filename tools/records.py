@@ -42,6 +42,19 @@ ATTEMPT_CURRENTS_UA = (1000, 20000)
 # the crossing that is short of range in the frequency plan
 ATTEMPT_HOT = CROSSINGS[0]
 ATTEMPT_INDUCTANCES_PH = (80, 120, 160, 240, 360)
+CROSSING_CONFIGURATION = "signoff/crossings.toml"
+CROSSING_RECORD = "records/crossings.csv"
+# every bench of the whole circuit but band, which runs at the crossings in CI
+CROSSING_BENCHES = ("tran", "tuning", "startup", "dcpower", "pair", "reference")
+# benches whose workers take the corner's code from records/band_code.spice
+CODED_BENCHES = ("tran", "tuning", "startup")
+RECORDED_RUNS_RECORD = ROOT / "records" / "recorded_runs.csv"
+RECORDED_RUNS_HEADER = ["run", "corner", "figure", "value"]
+# the recorded runs of make recorded and their corners
+RECORDED_RUNS = {"seed": ("slow_cold",), "drift": ("fast_hot", "slow_cold"), "pin_levels": ("slow_cold", "fast_hot")}
+PRINTED_FIGURE = re.compile(r"(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+# a failure message longer than this is cut in the record, and signoff keeps the whole log
+MESSAGE_LENGTH = 400
 
 
 class RecordError(Exception):
@@ -105,19 +118,47 @@ def configuration_name(configuration):
         return tomllib.load(handle).get("name", Path(configuration).stem)
 
 
-def simulate(bench, corner, at=None, configuration=CONFIGURATION, root=None):
-    root = root or ROOT
-    # -j 1 costs nothing for one corner, and keeps signoff to the ngspice runs that BOWSPRIT_WORKERS allows
-    command = ["signoff", "sim", configuration, bench, "--corner", corner, "-j", "1"]
+def configuration_corners(configuration):
+    with open(ROOT / configuration, "rb") as handle:
+        corners = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    if not corners:
+        raise RecordError(f"{configuration} names no corner")
+    return corners
+
+
+def run_signoff(bench, corner, at=None, configuration=CONFIGURATION, root=None):
+    # one corner or temperature at a time, since the workers of a bench already fill the cores
+    command = ["signoff", "sim", "-j", "1", configuration, bench, "--corner", corner]
     if at:
         command += ["--at", at]
+    return subprocess.run(command, cwd=root or ROOT, capture_output=True, text=True)
+
+
+def run_folder(result, bench, corner, at=None, configuration=CONFIGURATION, root=None):
     # signoff sim also exits non-zero when a row is missed, which says nothing about the record
-    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    runs = root / "build" / "signoff" / f"{configuration_name(configuration)}.sim.{bench}" / "spec" / bench
+    runs = (root or ROOT) / "build" / "signoff" / f"{configuration_name(configuration)}.sim.{bench}" / "spec" / bench
     folders = [folder for folder in runs.glob(f"{corner}*") if folder.is_dir()] if runs.is_dir() else []
     if len(folders) != 1:
         raise RecordError(f"signoff sim {bench} at {corner} {at or ''} failed:\n{result.stdout}{result.stderr}")
     return folders[0]
+
+
+def simulate(bench, corner, at=None, configuration=CONFIGURATION, root=None):
+    return run_folder(run_signoff(bench, corner, at, configuration, root), bench, corner, at, configuration, root)
+
+
+def printed_figures(output, bench, corner):
+    # signoff sim prints one line per run, "BENCH CORNER: name=value, ..." or "BENCH CORNER: message" when the run failed
+    lines = [line for line in output.splitlines() if re.match(rf"{re.escape(bench)} {re.escape(corner)}\b[^:]*: ", line)]
+    if len(lines) != 1:
+        raise RecordError(f"signoff sim printed {len(lines)} result lines for {bench} at {corner}: {output.strip()}")
+    text = lines[0].split(": ", 1)[1].strip()
+    if not text:
+        raise RecordError(f"signoff sim printed no figures for {bench} at {corner}")
+    found = [PRINTED_FIGURE.fullmatch(part) for part in text.split(", ")]
+    if not all(found):
+        raise RecordError(text)
+    return [(match[1], match[2]) for match in found]
 
 
 def figures(bench, folder):
@@ -370,14 +411,79 @@ def sweep(configuration=CONFIGURATION, corners=CORNERS):
     write_band_codes(records)
 
 
+def crossings(configuration=CROSSING_CONFIGURATION):
+    corners = configuration_corners(configuration)
+    codes = read_band_codes()
+    missing = [corner for corner in corners if corner not in codes]
+    if missing:
+        raise RecordError(
+            f"{BAND_CODE_RECORD.name} has no band code for {', '.join(missing)}, which {', '.join(CODED_BENCHES)} run; "
+            f"run python3 tools/records.py sweep --configuration {configuration} --corners {' '.join(missing)} first"
+        )
+    rows = []
+    failures = []
+    for bench in CROSSING_BENCHES:
+        for corner in corners:
+            result = run_signoff(bench, corner, configuration=configuration)
+            try:
+                found = printed_figures(result.stdout + result.stderr, bench, corner)
+            except RecordError as error:
+                message = " ".join(str(error).split())[:MESSAGE_LENGTH]
+                rows.append([bench, corner, "", "", message])
+                failures.append(f"{bench} at {corner}")
+                continue
+            rows += [[bench, corner, name, value, ""] for name, value in found]
+    write_csv(CROSSING_RECORD, ["bench", "corner", "figure", "value", "failure"], rows, "crossings")
+    if failures:
+        raise RecordError(f"{len(failures)} runs failed ({', '.join(failures)}); {CROSSING_RECORD} holds their messages")
+
+
+def read_recorded_runs(path=None):
+    path = Path(path or RECORDED_RUNS_RECORD)
+    if not path.exists():
+        return []
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    table = list(csv.reader(lines))
+    if not table or table[0] != RECORDED_RUNS_HEADER:
+        raise RecordError(f"{path} does not start with the columns {','.join(RECORDED_RUNS_HEADER)}")
+    for row in table[1:]:
+        if len(row) != len(RECORDED_RUNS_HEADER) or row[0] not in RECORDED_RUNS:
+            raise RecordError(f"{path}: {','.join(row)} is not a row of a recorded run")
+    return table[1:]
+
+
+def recorded_value(value):
+    # seven digits keep both a frequency to 10 kHz and a difference of a millionth of a code step
+    return str(value) if isinstance(value, int) else f"{value:.7g}"
+
+
+def recorded(runs=tuple(RECORDED_RUNS)):
+    # Each run is written as soon as it ends, and the rows of the runs not named are kept.
+    for run in runs:
+        rows = []
+        for corner in RECORDED_RUNS[run]:
+            result = run_signoff(run, corner)
+            folder = run_folder(result, run, corner)
+            try:
+                found = post.figures(run, folder)
+            except post.MeasureError as error:
+                raise RecordError(f"{run} at {corner}: {error}\n{result.stdout}{result.stderr}") from None
+            rows += [[run, corner, name, recorded_value(value)] for name, value in found]
+        kept = [row for row in read_recorded_runs() if row[0] != run]
+        order = list(RECORDED_RUNS)
+        table = sorted(kept + rows, key=lambda row: order.index(row[0]))
+        write_csv(RECORDED_RUNS_RECORD, RECORDED_RUNS_HEADER, table, "recorded")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Record the characterisation tables and the selected band codes.")
-    parser.add_argument("record", choices=["characterise", "sweep", "drift", "q_attempt"])
+    parser = argparse.ArgumentParser(description="Record the characterisation tables, the selected band codes and the runs outside CI.")
+    parser.add_argument("record", choices=["characterise", "sweep", "drift", "q_attempt", "crossings", "recorded"])
     parser.add_argument("--configuration", default=CONFIGURATION, help="configuration whose corners sweep runs")
     parser.add_argument("--corners", nargs="+", default=CORNERS, help="corners that sweep runs and records")
     parser.add_argument(
         "--inductances", nargs="+", type=float, default=ATTEMPT_INDUCTANCES_PH, help="base inductances in pH that q_attempt runs"
     )
+    parser.add_argument("--runs", nargs="+", choices=list(RECORDED_RUNS), default=list(RECORDED_RUNS), help="runs that recorded renews")
     options = parser.parse_args()
     try:
         if options.record == "sweep":
@@ -386,6 +492,10 @@ def main():
             drift()
         elif options.record == "q_attempt":
             q_attempt(options.inductances)
+        elif options.record == "crossings":
+            crossings()
+        elif options.record == "recorded":
+            recorded(options.runs)
         else:
             characterise()
     except (RecordError, post.MeasureError) as error:
