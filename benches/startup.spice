@@ -14,7 +14,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd out xdut.b1 xdut.b2 xdut.vbias xdut.xbias.pref xdut.unit xdut.scale xdut.xvtoi.gate
-tran 0.1p $record_stop 0 0.1p uic
+* The step is held to 0.05 ps, because with 0.1 ps the low run at fast_hot and -20 C stopped at 0.81 ns with a time step too small in the exponent device of vtoi.
+tran 0.05p $record_stop 0 0.05p uic
 let vout = v(out)
 let vb1 = v(xdut.b1)
 let vb2 = v(xdut.b2)

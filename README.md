@@ -15,49 +15,45 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
 
 ## Results
 
-Every figure below is from the schematic: the leaf blocks as transistors and kit devices, coils lumped, wire loads estimated, no layout extracted. Rows and corner figures come from `signoff run signoff/bowsprit_lo.toml` of this revision, run by .ci/run on a clean clone (SIGNOFF OPEN, with only the model row open). The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs). The startup row also runs each corner at -20 and 85 C.
+The figures below come from one run of .ci/run on a clean clone of this revision's parent (commit 38ce8e3, which differs only in the fault patch, the start-up step and these documents), with colpitts and tuning_pair simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. That run ended SIGNOFF FAIL for bowsprit_lo and crossings and SIGNOFF PASS for colpitts and tuning_pair, so this revision is not signed off. The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| output_typical, h2 at code 4 and vtune 0.7 V | at least -10 dBm | -3.94 dBm | | |
-| output_steady, drift of h2 | at most 0.2 dB | 0.009 dB | 0.007 dB | 0.008 dB |
-| vce_peak | at most 3.8 V | 1.66 V | 1.50 V | 1.81 V |
-| band_cover, margin of the best code | at least 0 MHz | 4260 MHz at code 4 | 2730 MHz at code 7 | 2675 MHz at code 0 |
-| fine_span, smallest over the codes | at least 2.5% | 6.91% | 7.22% | 5.61% |
-| code_step, largest | at most 1.5% | 1.39% | 1.21% | 1.43% |
-| monotonic, smallest rise per 0.1 V | at least 0 MHz | 757 MHz | 632 MHz | 405 MHz |
-| gain_ratio | at most 3 | 1.45 | 1.64 | 2.29 |
-| power_min from 122 to 123 GHz | at least -10 dBm | -3.93 dBm | -5.56 dBm | -2.72 dBm |
-| power_flat from 122 to 123 GHz | at most 2 dB | 0.18 dB | 0.29 dB | 0.05 dB |
-| startup t90, worse of -20 and 85 C | at most 2 ns | 0.70 ns | 1.27 ns | 0.43 ns |
-| fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 30.5 dB | | |
-| dc_power at code 7 and vtune 1.2 V | at most 60 mW | 52.2 mW | | |
-| pair_stable, worse decay | at least 0 dB | 192 dB | 185 dB | 198 dB |
+| output_typical, h2 at the recorded code and vtune 0.7 V | at least -10 dBm | -4.64 dBm | | |
+| output_steady, drift of h2 | at most 0.2 dB | 0.005 dB | 0.002 dB | 0.009 dB |
+| vce_peak | at most 3.8 V | 1.62 V | 1.47 V | 1.68 V |
+| band_cover, margin of the best code | at least 0 MHz | 6560 MHz at code 7 | 1751 MHz at code 7 | 2338 MHz at code 0 |
+| fine_span, smallest over the codes | at least 2.5% | 10.35% | 14.22% | 5.43% |
+| code_step, largest | at most 1.5% | 1.04% | 1.02% | 0.96% |
+| monotonic, smallest rise per 0.1 V | at least 0 MHz | 1036 MHz | 1195 MHz | 249 MHz |
+| gain_ratio | at most 3 | 1.68 | 1.69 | 4.98, missed |
+| power_min from 122 to 123 GHz | at least -10 dBm | -4.52 dBm | -5.62 dBm | -6.48 dBm |
+| power_flat from 122 to 123 GHz | at most 2 dB | 0.35 dB | 0.32 dB | 0.78 dB |
+| startup t90, worse of -20 and 85 C | at most 2 ns | 0.58 ns | 1.92 ns | 3.11 ns at 85 C, missed; no value at -20 C |
+| fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 26.9 dB | | |
+| dc_power at code 7 and vtune 1.2 V | at most 60 mW | 57.7 mW | | |
+| pair_stable, worse decay | at least 0 dB | 189 dB | 178 dB | 204 dB |
 | model_agreement | at most 0.3% | open, the model is not built | | |
 | phase_noise (stretch) | at most -85 dBc/Hz | not built | | |
 
-The project's own rows hold as well: the tail current drifts by at most 0.037% inside a reading window (tail_settled_band and tail_settled_tuning, limit 0.1%), every start-up run ends in antiphase within 0.006 degrees with the fundamental at least 63.2 dB under the second harmonic (startup_mode, startup_antiphase), the peak collector current per emitter stripe is at most 2.91 mA at fast_hot (stripe_peak, limit 3 mA), and no base-emitter junction is reverse biased (vbe_reverse reads -0.41 V at worst, limit 0.9 V). The planted fault, emitter resistors drawn ten times too wide, raises the DC power to 95.5 mW and is caught by dc_power.
+The project's own rows in the same run: tail_settled_band at most 0.071% and tail_settled_tuning at most 0.074% (limit 0.1%), reference_stable at least 57.3 dB (limit 20 dB), stripe_peak at most 2.51 mA (limit 3 mA), vbe_reverse at worst -0.56 V (limit 0.9 V). startup_mode and startup_antiphase have no value at fast_hot and -20 C, where the low start-up run stopped with a time step too small at 0.81 ns in the exponent device of vtoi. At the other five start-up points the fundamental stayed at least 49.8 dB under the second harmonic, and the frequency settled within 0.1% after 5.1 to 9.0 ns (f_settle_ns). The planted fault of that run, the emitter resistors of colpitts drawn ten times too wide, was not caught, because colpitts is now simulated from its layout and the patch only changes its schematic.
+
+At the crossings (signoff/crossings.toml, same run), fine_span is at least 3.89% and code_step at most 1.39%, both met. band_cover misses at slow_hot (-2153 MHz) and at fast_cold (-882 MHz), which signoff/pending lists after three recorded attempts, and tail_settled_band reads 0.160% at fast_hot_low against 0.1%, which is listed too.
+
+Since that run, the planted circuit fault was moved to a block that stays schematic (tests/faults/replica_feed_width.patch, the vbias replica feed drawn ten times too wide), and the start-up bench's time step was halved to 0.05 ps. See the design notes for what these runs showed.
 
 | reported figure | value | run |
 |---|---|---|
-| output frequency at code 4 and vtune 0.7 V | 121.93 GHz at tt, 118.32 at slow_cold, 128.00 at fast_hot | tran in the signoff run |
-| total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 16.9% at tt | make sweep, records/band_sweep.csv |
-| selected band code | 4 at tt, 7 at slow_cold, 0 at fast_hot | make sweep, records/band_code.spice |
-| untrimmed centre spread with the tail fixed at 4 mA | 10.5% between slow_cold and fast_hot, 17.6% with slow_hot and fast_cold | make records with the drawn core, records/spread.csv |
-| frequency against tail current | 111.5 GHz at 1 mA to 131.4 GHz at 20 mA at tt, 100.8 GHz at 0.3 mA to 124.5 GHz at 20 mA at slow_cold | make records with the drawn core, records/tail_table.csv and records/tail_table_slow_cold.csv |
-| tuning pair at slow_cold from 0.3 to 1 mA | conducting, the frequency rising smoothly from 100.8 to 104.9 GHz and the base swing between 1.08 and 1.19 V peak to peak | make records with the drawn core, records/tail_table_slow_cold.csv |
-| tank Q with the pair loaded, ring-down with the core unbiased | 2.1 to 2.4 from 0.3 to 20 mA | make records with the drawn core, records/tail_table.csv |
-| drift at code 4 and vtune 0.7 V from its value at 27 C, -20 to 85 C | -0.62 to +0.38% at tt, -1.23 to +0.94% at slow_cold, -0.40 to +0.43% at fast_hot | make drift with the drawn core, records/drift.csv |
-| supply current of core_bias, vtoi and band_dac, tail excluded | 5.56 mA at code 7 and vtune 1.2 V, against 6 mA in the plan | hand run of the three blocks at tt with the tail held at 0.6 V |
+| selected band code | 7 at tt, 7 at slow_cold, 0 at fast_hot | make sweep, records/band_code.spice |
+| total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 17.5% at tt (110.24 to 129.56 GHz) | make sweep, records/band_sweep.csv |
+| S = d ln f / d ln Itail within a code | 0.019 (fast_cold, code 0) to 0.071 (ff_slow_passives) | make sweep, records/band_sweep.csv |
+| output frequency at the recorded code and vtune 0.7 V | 122.64 GHz at tt | `signoff sim` of tran at tt on the final law, extracted core |
+| frequency against tail current with the tail held | see records/tail_table.csv and records/tail_table_slow_cold.csv, made by make records on an earlier law (these benches hold the tail with an ideal source, so the law does not enter) | make records, extracted core |
+| frequency at code 4 and vtune 0.7 V from -20 to 85 C, change from 27 C | -0.03 to 0.00% at tt, -0.70 to +0.36% at slow_cold, -0.19 to +0.50% at fast_hot, against the plan's 1% | make drift on this law, records/drift.csv, extracted core |
+| tank Q with the pair loaded, ring-down with the core unbiased | 2.1 to 2.4 from 0.3 to 20 mA | make records, records/tail_table.csv, extracted core |
+| base inductor attempt for more Q | 80 pH kept, see records/q_attempt.csv and the design notes | make q_attempt on an earlier law, extracted core |
 
-Simulation time was measured on this 8-core machine, with one ngspice thread per run and a maximum step of 0.1 ps.
-
-| quantity | value | budget | run |
-|---|---|---|---|
-| CPU time per simulated ns, whole circuit | 8.6 s/ns | at most 15 s/ns | `signoff sim` of tran at tt alone, 34.6 s for the operating point and 4 ns |
-| longest single ngspice run | about 130 s, one start-up worker of 15 ns | at most 10 minutes | hand run of the low start-up worker at tt and -20 C, 131 s; `BOWSPRIT_WORKERS=2 signoff sim -j 1` of startup at tt took 518 s wall and 772 s CPU for both temperatures |
-| band at one corner, 24 points on 2 workers at a time | 272 s wall, 534 s CPU | | `BOWSPRIT_WORKERS=2 signoff sim -j 1` of band at tt |
-| whole CI, .ci/run on a clean clone | 9.0 minutes wall, 63 CPU minutes | 30 minutes | .ci/run of this revision with an empty HOME |
+CI took 44.7 minutes of wall time on this 8-core machine in that run, against the 30 minutes that the plan aims at, with other simulations running beside it. The crossing band runs took 873 s and the locked rows 1680 s.
 
 ## Running
 

@@ -111,3 +111,19 @@ A larger base inductor LB gives the pair's emitter impedance a more negative rea
 | 360 pH | 2.73 to 4.40 | 25.38% | 18.04% | 0.191 | -5.82 dBm | 5.29 mA | 117.9 dB |
 
 The pair stays stable at every value and corner, and the Q rises as intended, but LB stays at 80 pH. From 120 to 240 pH the range grows at tt and shrinks at the slow and hot crossing, which is the one that the frequency plan is short of. The larger tank swing that lifts the power also lifts the peak stripe current past the 3 mA limit from 120 pH up. S peaks in the middle of the tail range, so the band step, which is sized from the largest S, would have to shrink. At 240 and 360 pH the gain in range comes from the pair cutting off at low current. The base swing at tt is 3.1 and 3.9 V peak to peak at 1 mA, against 1.1 V at 80 pH, and the frequency jumps by 5.4 and 8.1% between 4 and 6 mA, so no smooth law can be built across it. Every value above 80 pH also lowers the centre, by 2.8 GHz at 4 mA at 120 pH, which a smaller primary would have to restore.
+
+## Code step over the limit at ff_slow_passives
+
+With the follower loops in place the unit sense devices run at 0.4 V of drain voltage instead of the 0.9 V of the old diode, so the band legs, whose drains sit lower, deliver relatively more current, and the exponent step grew. The largest step became 1.72% between codes at ff_slow_passives, where S reaches 0.071 (make sweep, extracted core). The legs are now 0.8 of a cell unit (3.2 um against 4 um), and one centring unit was added to keep the top of code 7 at slow_cold. The largest step is 1.39% there, the margins at the three corners are 6560, 1751 and 2338 MHz, and dc_power reads 57.7 mW at tt.
+
+## Gain ratio and start-up at fast_hot with the widened fine range
+
+The whole CI run of the final law (clean clone, colpitts and tuning_pair extracted) missed two locked rows at fast_hot, where the recorded code is 0. At vtune 0.2 V that code runs the tail at 0.8 mA, where the frequency hardly moves with current (S of 0.037), while at 1.2 V it runs at 3.5 mA with S of 0.055, and the fine exponent itself steepens toward the top. The tuning curve rises by 249 MHz per 0.1 V at the bottom and 1241 MHz at the top, so gain_ratio reads 4.98 against 3. The low start-up run at the same code took 3.11 ns to reach 90% at 85 C against 2 ns, and at -20 C it stopped with a time step too small at 0.81 ns in the exponent device of vtoi, so startup gave no value there. The first law, whose fine range was about two thirds of this one, gave a gain ratio of 2.29 and t90 of 0.43 ns at fast_hot. The cause is the second attempt's choice to spend the larger exponent mostly below the old bottom. The fix still to be made is a smaller fine exponent at the low end, or a fine law that compresses at the top, with the bottom of code 0 at fast_hot kept above about 1.2 mA, and then a new sweep. A 0.05 ps step carried the failing start-up run past 1.2 ns in a hand run.
+
+## Circuit fault no longer reaching the simulation
+
+The planted circuit fault widened the colpitts emitter resistors in spice/colpitts.spice. Once colpitts carried its layout key, every whole-circuit bench simulated the extracted layout, so the patch changed nothing that was simulated and dc_power passed with it (CI run, "no item of spec:dc_power went from pass to fail"). The fault now widens the vbias replica feed in core_bias, a block that stays schematic.
+
+## Tail settling at fast_hot_low
+
+band at fast_hot_low read a tail drift of 0.160% between the halves of a reading window, against 0.1% (CI run, crossings). The other corners and crossings stayed at or under 0.071%. This was not investigated further and is listed in signoff/pending.
