@@ -29,7 +29,7 @@ The figures below come from one run of .ci/run on a clean clone of this revision
 | gain_ratio | at most 3 | 1.68 | 1.69 | 4.98, missed |
 | power_min from 122 to 123 GHz | at least -10 dBm | -4.52 dBm | -5.62 dBm | -6.48 dBm |
 | power_flat from 122 to 123 GHz | at most 2 dB | 0.35 dB | 0.32 dB | 0.78 dB |
-| startup t90, worse of -20 and 85 C | at most 2 ns | 0.58 ns | 1.92 ns | 3.11 ns at 85 C, missed; no value at -20 C |
+| startup t90, worse of -20 and 85 C | at most 2 ns | 0.58 ns | 1.92 ns | 3.11 ns at 85 C in the high run, missed; no value at -20 C |
 | fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 26.9 dB | | |
 | dc_power at code 7 and vtune 1.2 V | at most 60 mW | 57.7 mW | | |
 | pair_stable, worse decay | at least 0 dB | 189 dB | 178 dB | 204 dB |
@@ -40,7 +40,7 @@ The project's own rows in the same run: tail_settled_band at most 0.071% and tai
 
 At the crossings (signoff/crossings.toml, same run), fine_span is at least 3.89% and code_step at most 1.39%, both met. band_cover misses at slow_hot (-2153 MHz) and at fast_cold (-882 MHz), which signoff/pending lists after three recorded attempts, and tail_settled_band reads 0.160% at fast_hot_low against 0.1%, which is listed too.
 
-Since that run, the planted circuit fault was moved to a block that stays schematic (tests/faults/replica_feed_width.patch, the vbias replica feed drawn ten times too wide), and the start-up bench's time step was halved to 0.05 ps. See the design notes for what these runs showed.
+Since that run, the planted circuit fault was moved to a block that stays schematic (tests/faults/replica_feed_width.patch, the vbias replica feed drawn ten times too wide), and the start-up bench's time step was halved to 0.05 ps. With it, startup at fast_hot runs at both temperatures and still misses, at 3.19 ns (-20 C) and 3.12 ns (85 C) in the high run (signoff sim, extracted core). See the design notes.
 
 | reported figure | value | run |
 |---|---|---|
