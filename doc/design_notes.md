@@ -118,7 +118,7 @@ With the follower loops in place the unit sense devices run at 0.4 V of drain vo
 
 ## Gain ratio and start-up at fast_hot with the widened fine range
 
-The whole CI run of the final law (clean clone, colpitts and tuning_pair extracted) missed two locked rows at fast_hot, where the recorded code is 0. At vtune 0.2 V that code runs the tail at 0.8 mA, where the frequency hardly moves with current (S of 0.037), while at 1.2 V it runs at 3.5 mA with S of 0.055, and the fine exponent itself steepens toward the top. The tuning curve rises by 249 MHz per 0.1 V at the bottom and 1241 MHz at the top, so gain_ratio reads 4.98 against 3. The high start-up run at the same code (vtune 1.2 V) took 3.11 ns to reach 90% at 85 C against 2 ns, while the low and kick runs took 0.39 ns, and the unit gate took 2.21 ns to reach 90%. At -20 C the low run stopped with a time step too small at 0.81 ns in the exponent device of vtoi, so startup gave no value there. With the start-up step at 0.05 ps the -20 C run completes, and the high run reads 3.19 ns at -20 C and 3.12 ns at 85 C with the unit gate at 2.05 and 2.18 ns (signoff sim of startup at fast_hot, extracted core), so the slow part is the unit loop at fast_hot, which the high run's larger tail makes visible. A hand run with the unit pull-down at 1 kohm instead of 2 kohm still read 3.00 ns, with the unit gate at 2.06 ns (high run at fast_hot and 85 C, in a scratch copy), so the pull-down is not what limits. The follower base of each new loop sits behind its 42 kohm level resistor with the 100 fF hold capacitor, a pole near 4 ns, where the pref loop has 5.6 kohm; a smaller hold capacitor is the next thing to try, with reference_stable watching the loop. The first law, whose fine range was about two thirds of this one, gave a gain ratio of 2.29 and t90 of 0.43 ns at fast_hot. The cause is the second attempt's choice to spend the larger exponent mostly below the old bottom. The fix still to be made is a smaller fine exponent at the low end, or a fine law that compresses at the top, with the bottom of code 0 at fast_hot kept above about 1.2 mA, and then a new sweep. A 0.05 ps step carried the failing start-up run past 1.2 ns in a hand run. A higher code does not cure the gain ratio on its own: tuning at fast_hot with code 3, whose tail starts at 1.19 mA, read 3.78 (signoff sim, extracted core, record edited by hand for that run and restored).
+The whole CI run of the final law (clean clone, colpitts and tuning_pair extracted) missed two locked rows at fast_hot, where the recorded code is 0. At vtune 0.2 V that code runs the tail at 0.8 mA, where the frequency hardly moves with current (S of 0.037), while at 1.2 V it runs at 3.5 mA with S of 0.055, and the fine exponent itself steepens toward the top. The tuning curve rises by 249 MHz per 0.1 V at the bottom and 1241 MHz at the top, so gain_ratio reads 4.98 against 3. The high start-up run at the same code (vtune 1.2 V) took 3.11 ns to reach 90% at 85 C against 2 ns, while the low and kick runs took 0.39 ns, and the unit gate took 2.21 ns to reach 90%. At -20 C the low run stopped with a time step too small at 0.81 ns in the exponent device of vtoi, so startup gave no value there. With the start-up step at 0.05 ps the -20 C run completes, and the high run reads 3.19 ns at -20 C and 3.12 ns at 85 C with the unit gate at 2.05 and 2.18 ns (signoff sim of startup at fast_hot, extracted core), so the slow part is the unit loop at fast_hot, which the high run's larger tail makes visible. A hand run with the unit pull-down at 1 kohm instead of 2 kohm still read 3.00 ns, with the unit gate at 2.06 ns (high run at fast_hot and 85 C, in a scratch copy), so the pull-down is not what limits. The follower base of each new loop sits behind its 42 kohm level resistor with the 100 fF hold capacitor, a pole near 4 ns, where the pref loop has 5.6 kohm; a hand run with both hold capacitors at about 15 fF (3.2 um square) read 2.87 ns, with the unit gate at 1.89 ns and the tail gate now at 2.46 ns, and reference_stable at 60.9 dB (fast_hot and 85 C, scratch copy). That is not enough either, so the high run's start-up at fast_hot needs the tail gate and the law to settle faster together, which is still open. The first law, whose fine range was about two thirds of this one, gave a gain ratio of 2.29 and t90 of 0.43 ns at fast_hot. The cause is the second attempt's choice to spend the larger exponent mostly below the old bottom. The fix still to be made is a smaller fine exponent at the low end, or a fine law that compresses at the top, with the bottom of code 0 at fast_hot kept above about 1.2 mA, and then a new sweep. A 0.05 ps step carried the failing start-up run past 1.2 ns in a hand run. A higher code does not cure the gain ratio on its own: tuning at fast_hot with code 3, whose tail starts at 1.19 mA, read 3.78 (signoff sim, extracted core, record edited by hand for that run and restored).
 
 ## Circuit fault no longer reaching the simulation
 
