@@ -5,22 +5,24 @@ xupper vtune atten vss rppd w=0.5u l=17.3u
 xlower atten vss vss rppd w=0.5u l=5.77u
 
 * fine pair
-* two sources of 20 cell units and 1.7 kohm between the sources move about 60 uA from one input to the other over the vtune range
+* two sources of 20 cell units and 2.3 kohm between the sources move about 50 uA from one input to the other over the vtune range
 xtaila sourcea unit vdd vdd sg13_hv_pmos w=80u l=0.5u ng=20
 xtailb sourceb unit vdd vdd sg13_hv_pmos w=80u l=0.5u ng=20
-xdegeneration sourcea sourceb vss rppd w=1u l=6.27u
+xdegeneration sourcea sourceb vss rppd w=1u l=8.5u
 * bulks at the sources avoid body effect, and the width keeps the sources low enough for the tail sources at 1.4 V
 xinputa fine atten sourcea sourcea sg13_hv_pmos w=40u l=0.5u ng=8
 xinputb vss vss sourceb sourceb sg13_hv_pmos w=40u l=0.5u ng=8
 
 * fine current
 * the input side falls as vtune rises, so twice its current is sunk from ctl; 0.45 um keeps the node fast
-xfinediode fine fine vss vss sg13_hv_nmos w=20u l=0.45u ng=4
-xfinemirror ctl fine vss vss sg13_hv_nmos w=40u l=0.45u ng=8
+* The diode is four times wider than its current needs, because at 20 um its 0.6 V drain held the input device near the triode edge at low vtune, which made the fine current steepen by 1.5 times over the range.
+xfinediode fine fine vss vss sg13_hv_nmos w=80u l=0.45u ng=16
+xfinemirror ctl fine vss vss sg13_hv_nmos w=160u l=0.45u ng=32
 
 * centring
-* cell units into ctl put the middle of the band codes at vtune 0.7 V near the tail current that gives 122.5 GHz at tt
-xcentre ctl unit vdd vdd sg13_hv_pmos w=52u l=0.5u ng=13
+* 16.5 cell units into ctl put the top of the highest code at tt near 13.4 mA, where DC power meets its limit, and leave the codes below it for the fast corners
+xcentre ctl unit vdd vdd sg13_hv_pmos w=64u l=0.5u ng=16
+xcentrehalf ctl unit vdd vdd sg13_hv_pmos w=2u l=0.5u ; half a unit
 
 * temperature term
 * Seven units of the rppd scale add an exponent of 446 ohm x 7 x 8.3 uA / VT, near 1, that follows rsil over rppd, +2900 ppm/K, and lifts the tail by about 30% more from -20 to 85 C than the VT-proportional anchor alone, which made the frequency fall by about 2% over that range at ss.
@@ -33,6 +35,10 @@ xanchora anchor anchor vss vss npn13G2 Nx=4
 xanchorb anchor anchor vss vss npn13G2 Nx=4
 xspan ctl anchor vss rsil w=1u l=63u ; 446 ohm sets the exponent per unit of ctl current
 xexponent sense ctl vss vss npn13G2 Nx=2
+
+* offset
+* Half a cell unit into sense is taken from the exponent's output, so the tail is the exponential less about 0.45 mA. Its slope against vtune then falls toward low current in proportion to the tail plus that offset, not to the tail alone, which matches the tank, whose frequency moves about linearly with tail current below 2 mA and logarithmically above.
+xoffset sense unit vdd vdd sg13_hv_pmos w=2u l=0.5u
 
 * replica loop
 xreplica replica gate vss vss sg13_hv_nmos w=30u l=0.45u ng=3 ; 1/75 of the tail sink, same 10 um finger

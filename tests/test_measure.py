@@ -339,7 +339,22 @@ def test_post_band(tmp_path, capsys):
     assert figures["step_max_pct"] == pytest.approx(0.7 / 120.6 * 100, abs=1e-3)
     assert figures["cover_mhz"] == pytest.approx(1150.0, abs=0.5)
     assert figures["code"] == 3
+    assert figures["code_margin_mhz"] == pytest.approx(1150.0, abs=0.5)
     assert figures["tail_move_pct"] == pytest.approx(window_drift(0.008, 123.85e9), rel=0.02)
+
+
+@pytest.mark.parametrize(
+    "margins, code",
+    [
+        ([3000, 2500, 1300, 1224, 800, -200, -900, -1500], 2),
+        ([-1500, -900, -200, 800, 1224, 1300, 2500, 3000], 7),
+        ([-800, 200, 1100, 900, 400, -300, -700, -1200], 2),
+        ([-1200, -700, -300, 400, 900, 1100, 200, -800], 5),
+        ([-800, 1225, 1224, 900, 400, -300, -700, -1200], 1),
+    ],
+)
+def test_band_code_is_the_highest_covering_a_drift(margins, code):
+    assert post.select_code(margins) == code
 
 
 def test_post_band_fails_on_missing_code(tmp_path, capsys):

@@ -23,6 +23,8 @@ FIXED_LABEL = f"c{CENTRE_CODE}_v{VTUNE_CENTRE_MV}"
 STARTUP_RUNS = {"low": (VTUNE_LOW_MV, 0), "high": (VTUNE_HIGH_MV, 0), "kick": (VTUNE_LOW_MV, 1)}
 BAND_LOW_HZ = 122.0e9
 BAND_HIGH_HZ = 123.0e9
+# The recorded code is the highest whose margin covers a 1% drift of the output, because the higher codes run the tail where the tank moves most evenly with current. With no such code it is the code of the largest margin.
+DRIFT_MARGIN_MHZ = 1225
 
 # fixture settings
 # Every bench runs the product's seed with the band pins at vdd and 0. The recorded runs of make recorded scale the seed and drive the pins at the specified logic levels.
@@ -153,6 +155,13 @@ def spread(directory):
     return _harmonics(measure.read_table(directory / "tran.dat", TRAN_COLUMNS))[1]
 
 
+def select_code(margins):
+    covering = [code for code, margin in enumerate(margins) if margin >= DRIFT_MARGIN_MHZ]
+    if covering:
+        return max(covering)
+    return measure.worst(margins, "max")[1]
+
+
 def band(directory):
     out = {}
     tails = {}
@@ -174,12 +183,14 @@ def band(directory):
         min(_mhz(BAND_LOW_HZ - out[code, low]), _mhz(out[code, high] - BAND_HIGH_HZ))
         for code in range(BAND_CODES)
     ]
-    cover, best = measure.worst(margins, "max")
+    cover, _ = measure.worst(margins, "max")
+    selected = select_code(margins)
     figures = [
         ("span_min_pct", measure.worst(spans, "min")[0]),
         ("step_max_pct", measure.worst(steps, "max")[0]),
         ("cover_mhz", cover),
-        ("code", best),
+        ("code", selected),
+        ("code_margin_mhz", margins[selected]),
         ("f_mid_ghz", _ghz(out[CENTRE_CODE, middle])),
         ("tail_move_pct", measure.worst(moves, "max")[0]),
     ]

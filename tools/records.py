@@ -390,7 +390,7 @@ def sweep(configuration=CONFIGURATION, corners=CORNERS):
         rows.setdefault(row[0], []).append(row)
     for corner in corners:
         values = figures("band", simulate("band", corner, configuration=configuration))
-        records[corner] = (int(values["code"]), round(values["cover_mhz"]))
+        records[corner] = (int(values["code"]), round(values["code_margin_mhz"]))
         rows[corner] = [
             [corner, code]
             + [f"{values[f'f_c{code}_v{level}_ghz']:.3f}" for level in post.BAND_LEVELS_MV]
