@@ -37,8 +37,12 @@ xspan ctl anchor vss rsil w=1u l=63u ; 446 ohm sets the exponent per unit of ctl
 xexponent sense ctl vss vss npn13G2 Nx=2
 
 * offset
-* Half a cell unit into sense is taken from the exponent's output, so the tail is the exponential less about 0.45 mA. Its slope against vtune then falls toward low current in proportion to the tail plus that offset, not to the tail alone, which matches the tank, whose frequency moves about linearly with tail current below 2 mA and logarithmically above.
-xoffset sense unit vdd vdd sg13_hv_pmos w=2u l=0.5u
+* A cell unit into sense is taken from the exponent's output, and a floor of 38 units at the tail gives half of it back, so above the floor the tail is the exponential less about 0.3 mA at tt. Its slope against vtune then follows the tail plus that offset, not the tail alone, which matches the tank, whose frequency moves about linearly with tail current below 2 mA and logarithmically above.
+xoffset sense unit vdd vdd sg13_hv_pmos w=4u l=0.5u
+* The floor keeps the pair conducting where the exponential falls below the unit, as at ff and -20 C with the lowest codes, because with no tail current the core does not oscillate.
+xfloorfeed floor unit vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; four units
+xfloordiode floor floor vss vss sg13_hv_nmos w=8u l=0.45u ng=2
+xfloorsink tail floor vss vss sg13_hv_nmos w=76u l=0.45u ng=19 ; 9.5 times the diode, 38 units
 
 * replica loop
 xreplica replica gate vss vss sg13_hv_nmos w=30u l=0.45u ng=3 ; 1/75 of the tail sink, same 10 um finger

@@ -68,7 +68,7 @@ make check
 
 `signoff` is a tool that the project needs on the machine, next to ngspice with OSDI and the IHP SG13G2 kit under $PDK_ROOT. It judges every row of the specification over the corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds what is not met or not built yet.
 
-`make records` rewrites records/tail_table.csv at tt, records/tail_table_slow_cold.csv at slow_cold and records/spread.csv. `make sweep` runs band at tt, slow_cold and fast_hot and writes the selected code of each corner into records/band_code.spice and its frequencies into records/band_sweep.csv. `python3 tools/records.py sweep --configuration CONFIG --corners NAME ...` runs the named corners of another configuration and adds or renews them, keeping the codes of every other corner in the record.
+`make records` rewrites records/tail_table.csv at tt, records/tail_table_slow_cold.csv at slow_cold and records/spread.csv. `make sweep` runs band at tt, slow_cold and fast_hot and writes the selected code of each corner into records/band_code.spice and its frequencies into records/band_sweep.csv. The selected code is the highest whose margin over 122.0 to 123.0 GHz is at least 1225 MHz, a 1% drift of the output, because the higher codes run the tail where the frequency moves most evenly with it. Where no code has that margin, it is the code of the largest margin. `python3 tools/records.py sweep --configuration CONFIG --corners NAME ...` runs the named corners of another configuration and adds or renews them, keeping the codes of every other corner in the record.
 
 `make drift` runs the fixed bench at -20, 27 and 85 C at tt, slow_cold and fast_hot, each corner keeping its process, passives and supply, and writes records/drift.csv. `make q_attempt` runs tank_q and tail_table at tt and pair at the three corners with the pair's base inductors at 80 to 360 pH, each value in a copy of the project under build/q_attempt so that spice/coils.spice is left as it is, and writes records/q_attempt.csv.
 
@@ -94,12 +94,12 @@ Each block is one hand-written subcircuit in spice/, built from kit devices only
 | tuning_pair | spice/tuning_pair.spice, layout/tuning_pair.tcl | npn13G2 Nx=10 pair, 100 ohm rppd base resistors, 60 fF base-emitter capacitors, filtered base bias |
 | coils | spice/coils.spice | tank primary and tuning secondary with k = 0.7, emitter chokes, base inductors, collector choke, output line |
 | vtoi | spice/vtoi.spice | rppd attenuator, source-degenerated hv PMOS pair, centring and temperature currents, exponential converter, hv NMOS tail sink held by a replica loop |
-| band_dac | spice/band_dac.spice | two hv inverters per band pin, binary legs of 1, 2 and 4 cell units steered into the control node |
+| band_dac | spice/band_dac.spice | two hv inverters per band pin, binary legs of 0.7, 1.4 and 2.8 cell units steered into the control node |
 | core_bias | spice/core_bias.spice | npn input mirror for iref, the pref reference with its follower loop, npn replica that sets vbias, the VT cell with its start-up, and follower loops that drive the unit and scale gates |
 
-The control law is exponential. The band legs, the centring current, the temperature current and the fine current are summed at the control node ctl, and 446 ohm of rsil between that node and an npn diode turns the sum into a voltage across a base-emitter pair, so the tail current follows exp(R x I / VT). The frequency is close to linear in the logarithm of the tail current (records/tail_table.csv), so equal current steps of the band code give near-equal frequency steps.
+The control law is exponential with an offset. The band legs, the centring current, the temperature current and the fine current are summed at the control node ctl, and 446 ohm of rsil between that node and an npn diode turns the sum into a voltage across a base-emitter pair, so the exponent device's current follows exp(R x I / VT). Half a cell unit is taken from that current before the replica loop multiplies it by 75 into the tail, so the tail is the exponential less about 0.45 mA. Above a few milliamperes the frequency is close to linear in the logarithm of the tail current, and below 2 mA it is close to linear in the current itself (records/tail_table.csv). With the offset, the tail's slope against vtune follows the tail plus 0.45 mA, which keeps the tuning gain within a factor of about 2.3 over a code at every corner, where the plain exponential gave 5 at fast_hot.
 
-Every current into ctl comes from one VT cell in core_bias: two npn13G2 at a current-density ratio of 8 put VT ln 8 across 1.62 kohm of rsil, and the unit gate carries that current, 8.3 uA per unit at tt. A code step is one unit, so it moves the exponent by 446 ohm x ln 8 / (4 x 1.62 kohm), a ratio of resistors, at every corner and temperature. The fine pair's tail sources and the centring current are cell units too, and only the vtune part goes through rppd. A copy of the cell's large device across 1.62 kohm of rppd gives the scale gate, VT ln 8 / rppd, which feeds the anchor of the exponent, so the tail current follows absolute temperature, and seven scale units into ctl add a term that follows rsil over rppd and lifts the tail further at 85 C. The unit and scale gates are driven by npn followers inside loops like the pref loop, because the 34 uA of the cell would slew their 0.5 to 0.6 pF in tens of nanoseconds.
+Every current into ctl comes from one VT cell in core_bias: two npn13G2 at a current-density ratio of 8 put VT ln 8 across 1.62 kohm of rsil, and the unit gate carries that current, 8.3 uA per unit at tt. A code step is 0.7 of a unit, so it moves the exponent by 0.7 x 446 ohm x ln 8 / (4 x 1.62 kohm), a ratio of resistors, at every corner and temperature. The fine pair's tail sources and the centring current are cell units too, and only the vtune part goes through rppd. A copy of the cell's large device across 1.62 kohm of rppd gives the scale gate, VT ln 8 / rppd, which feeds the anchor of the exponent, so the tail current follows absolute temperature, and seven scale units into ctl add a term that follows rsil over rppd and lifts the tail further at 85 C. The unit and scale gates are driven by npn followers inside loops like the pref loop, because the 34 uA of the cell would slew their 0.5 to 0.6 pF in tens of nanoseconds.
 
 ## Layout
 
@@ -130,7 +130,7 @@ Benches are plain ngspice decks in benches/ with one thread each. tools/workers.
 |---|---|---|
 | tran | whole circuit at the corner's recorded band code and vtune 0.7 V, read from 1.5 to 4 ns | h2_dbm, drift_db, vce_peak_v, vbe_reverse_v, stripe_peak_ma, f_out_ghz, base_current_min_ua |
 | spur | the tran deck at tt's recorded code, once for each of ten fixed-seed mismatch samples | h1_rejection_db |
-| band | every band code at vtune 0.2, 0.7 and 1.2 V, read from 2.5 to 2.75 ns, 24 points as parallel workers, each from its own operating point | cover_mhz, span_min_pct, step_max_pct, f_mid_ghz, code, tail_move_pct |
+| band | every band code at vtune 0.2, 0.7 and 1.2 V, read from 2.5 to 2.75 ns, 24 points as parallel workers, each from its own operating point | cover_mhz, span_min_pct, step_max_pct, f_mid_ghz, code, code_margin_mhz, tail_move_pct |
 | tuning | the corner's recorded code at vtune 0.2 to 1.2 V in 0.1 V steps, read as band, eleven points as parallel workers | rise_min_mhz, kv_ratio, p_min_dbm, p_var_db, tail_move_pct |
 | startup | vdd and iref stepped from 0 with 50 ps edges at the corner's recorded code and both ends of vtune, and once more with a common-mode kick at 0.6 ns, at -20 and 85 C, three parallel workers of 15 ns each, rows read in the first 3.5 ns | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns, f_settle_ns |
 | dcpower | band code 7 and vtune 1.2 V, average supply power from 2 to 4 ns | pdc_mw |
