@@ -122,3 +122,13 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
      - medium
      - signoff/colpitts.toml holds the base capacitances of the two sides within 1% of each other (colpitts_balance), and signoff/tuning_pair.toml does the same for the emitters (emitter_balance).
      - In place: the planted fault tests/faults/colpitts_base_lead.patch is caught by colpitts_balance.
+   * - CR-6
+     - At fast_hot the recorded code ran the tail from 0.8 to 3.5 mA, where the tank's frequency is close to linear in the tail current, so the exponential law's tuning gain rose five times over the code.
+     - high
+     - Half a cell unit is taken from the exponent's output, so the tail's slope follows the tail plus about 0.3 mA. The fine diode is four times wider, which stops the fine current steepening. The recorded code is the highest whose margin covers a 1% drift.
+     - In place: gain_ratio at the three corners (tuning), and code_step at the five crossings (band in signoff/crossings.toml).
+   * - CR-7
+     - With the offset, the tail is cut off at the lowest codes and vtune at ff and -20 C, and with no pair current the core does not oscillate.
+     - high
+     - A floor of 38 cell units at the tail keeps the pair conducting, and the offset grew to one unit so that the law above the floor is unchanged.
+     - In place: band at every code of the five crossings in CI, which fails on a point that does not oscillate.
