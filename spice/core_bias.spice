@@ -33,7 +33,8 @@ xcell cell vss vss rsil w=0.5u l=115u ; 1.62 kohm carries about 34 uA with VT ln
 * With no current in the cell, kick sits at vdd and xstart pulls the cell gate down, which feeds vb through xcella; once the cell runs, xwatch holds kick near 0.2 V and xstart is off.
 xwatch kick vb vss vss npn13G2 Nx=1 ; carries the cell current
 xkick vdd kick vss rppd w=0.5u l=69u ; 36 kohm drops more than 1.1 V at the cell current
-xstart cellgate kick vss vss sg13_hv_nmos w=4u l=0.5u ; pulls the cell gate down at power-up
+xkickboot vdd kick cap_cmim w=6u l=6u ; 55 fF lifts kick with the supply edge, where the 36 kohm alone took about 0.4 ns
+xstart cellgate kick vss vss sg13_hv_nmos w=8u l=0.5u ; pulls the cell gate down at power-up, twice the old width to start the cell at ss and -20 C within about 1 ns
 * The cell has a second state with no current, in which the operating point can settle; 1 Mohm from vdd trickles 0.7 uA into vb, which removes that state and moves the cell current by about 1%.
 xbleed vdd vb vss rppd w=0.5u l=1900u
 
@@ -47,7 +48,7 @@ xunitshift unitfollower unit vdd vdd sg13_hv_pmos w=4u l=0.5u ; fourth unit, its
 xunitlevel unitfollower unitsense vss rppd w=0.5u l=80.5u ; 42 kohm drops about 0.35 V, which leaves the sense units 0.4 V of drain voltage at both supply ends
 xunitfollower vdd unitfollower unit vss npn13G2 Nx=1
 xunitpulldown unit vss vss rppd w=1u l=7.2u ; 2 kohm discharges the unit gates within about 1 ns and biases the follower
-xunithold vdd unitfollower cap_cmim w=8u l=8u ; 100 fF dominant pole
+xunithold vdd unitfollower cap_cmim w=3.2u l=3.2u ; 16 fF dominant pole, small enough that the 42 kohm level settles with the cell
 
 * scale loop
 * A copy of the large device across rppd gives VT ln 8 / rppd, so the anchor of the exponent, and with it the tail current, follows absolute temperature; a follower drives the 0.5 pF of scale gates as in the unit loop.
@@ -60,7 +61,7 @@ xscaleshift scalefollower scale vdd vdd sg13_hv_pmos w=4u l=0.5u ; fourth unit t
 xscalelevel scalefollower scalesense vss rppd w=0.5u l=80.5u ; 42 kohm
 xscalefollower vdd scalefollower scale vss npn13G2 Nx=1
 xscalepulldown scale vss vss rppd w=1u l=7.2u ; 2 kohm
-xscalehold vdd scalefollower cap_cmim w=8u l=8u ; 100 fF dominant pole
+xscalehold vdd scalefollower cap_cmim w=3.2u l=3.2u ; 16 fF, as in the unit loop
 
 * wire loads
 * vbias runs about 100 um to the core centre tap, unit and scale about 300 um to the gates in vtoi and band_dac, all at 0.1 fF/um

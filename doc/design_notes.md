@@ -127,3 +127,16 @@ The planted circuit fault widened the colpitts emitter resistors in spice/colpit
 ## Tail settling at fast_hot_low
 
 band at fast_hot_low read a tail drift of 0.160% between the halves of a reading window, against 0.1% (CI run, crossings). The other corners and crossings stayed at or under 0.071%. This was not investigated further and is listed in signoff/pending.
+
+## Law loops slow after the supply step
+
+The unit gate, the scale gate and the tail current took 2.2 to 10.3 ns to come within 2% of their final values after the supply step, against about 1 ns wanted for the start-up row. These figures come from a scratch bench of core_bias, band_dac and vtoi alone, with the tail held at 0.45 V, at the recorded code and vtune 1.2 V (schematic), and the worst was the tail at slow_cold and 85 C. Three causes add up. The VT cell started late, because kick rose through its 36 kohm in about 0.4 ns before xstart could pull the cell gate down, and at ss and -20 C the cell reached its current only after 1.5 ns. The cell then overshoots, with vb up to 60 mV above its final value at fast_hot, so the unit and scale sinks saturate and both loops wind up, and the cell gate itself settles with a time constant of about 0.6 ns, which a kick into vb shows at every corner. The 100 fF hold capacitors behind the 42 kohm level resistors then slew slowly back. A 55 fF capacitor from vdd now lifts kick with the supply edge, xstart is twice as wide, and the hold capacitors are 16 fF. The DC law moves by less than 0.01% at tt, slow_cold and fast_hot (operating point at code 4 and vtune 0.7 V), and reference_stable reads 65.2, 72.4 and 61.7 dB at tt, slow_cold and fast_hot (signoff sim, schematic).
+
+| point | unit before | unit after | scale before | scale after | tail before | tail after |
+|---|---|---|---|---|---|---|
+| fast_hot, 85 C | 3.39 ns | 2.45 ns | 2.44 ns | 1.92 ns | 5.13 ns | 4.28 ns |
+| fast_hot, -20 C | 3.07 ns | 1.98 ns | 2.19 ns | 1.19 ns | 4.62 ns | 3.57 ns |
+| slow_cold, 85 C | 5.44 ns | 4.48 ns | 6.01 ns | 3.96 ns | 10.29 ns | 7.67 ns |
+| slow_cold, -20 C | 4.91 ns | 4.10 ns | 2.98 ns | 3.51 ns | 9.38 ns | 6.96 ns |
+
+This is short of the 1 ns aim, and the cell is what limits. Three trials did not help. Scaling the unit and scale loops up by two or four (sense units, sinks and a level resistor of 21 or 10.5 kohm) left the settling as it was, because the shift drains scale with the resistor, and it moved the unit current by 0.6 to 0.8% through the unscaled follower base current. Halving the level resistor alone moved the unit current by 3 to 6% and the tail by up to 19%, because the sense units then sit near the edge of saturation. Clamping the start-up pull to pref instead of vss held the cell back while pref settled and doubled the settling at slow_cold. A smaller cell mirror moved the tail by 1.2%. At slow_cold the tail also creeps by about 8% from 5 to 19 ns after the loops have settled, which follows the heating of vtoi's devices and not the loops. The remaining work is a cell gate with a smaller time constant and a start-up that stops short of the final current.
