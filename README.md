@@ -40,7 +40,7 @@ The project's own rows in the same run: tail_settled_band at most 0.071% and tai
 
 At the crossings (signoff/crossings.toml, same run), fine_span is at least 3.89% and code_step at most 1.39%, both met. band_cover misses at slow_hot (-2153 MHz) and at fast_cold (-882 MHz), which signoff/pending lists after three recorded attempts, and tail_settled_band reads 0.160% at fast_hot_low against 0.1%, which is listed too.
 
-Since that run, the planted circuit fault was moved to a block that stays schematic (tests/faults/replica_feed_width.patch, the vbias replica feed drawn ten times too wide), and the start-up bench's time step was halved to 0.05 ps. With it, startup at fast_hot runs at both temperatures and still misses, at 3.19 ns (-20 C) and 3.12 ns (85 C) in the high run (signoff sim, extracted core). See the design notes.
+Since that run, the planted circuit fault was moved to a block that stays schematic (tests/faults/replica_feed_width.patch, the vbias replica feed drawn ten times too wide), and the start-up bench's time step was halved to 0.05 ps. With it, startup at fast_hot ran at both temperatures and missed, at 3.19 ns (-20 C) and 3.12 ns (85 C) in the high run. After the faster VT cell start-up and the smaller hold capacitors in core_bias, the high run reads 0.40 ns (-20 C) and 0.41 ns (85 C) there (signoff sim, extracted core). startup at slow_cold has not been rerun since. See the design notes.
 
 | reported figure | value | run |
 |---|---|---|

@@ -139,4 +139,4 @@ The unit gate, the scale gate and the tail current took 2.2 to 10.3 ns to come w
 | slow_cold, 85 C | 5.44 ns | 4.48 ns | 6.01 ns | 3.96 ns | 10.29 ns | 7.67 ns |
 | slow_cold, -20 C | 4.91 ns | 4.10 ns | 2.98 ns | 3.51 ns | 9.38 ns | 6.96 ns |
 
-This is short of the 1 ns aim, and the cell is what limits. Three trials did not help. Scaling the unit and scale loops up by two or four (sense units, sinks and a level resistor of 21 or 10.5 kohm) left the settling as it was, because the shift drains scale with the resistor, and it moved the unit current by 0.6 to 0.8% through the unscaled follower base current. Halving the level resistor alone moved the unit current by 3 to 6% and the tail by up to 19%, because the sense units then sit near the edge of saturation. Clamping the start-up pull to pref instead of vss held the cell back while pref settled and doubled the settling at slow_cold. A smaller cell mirror moved the tail by 1.2%. At slow_cold the tail also creeps by about 8% from 5 to 19 ns after the loops have settled, which follows the heating of vtoi's devices and not the loops. The remaining work is a cell gate with a smaller time constant and a start-up that stops short of the final current.
+In the whole circuit this is enough at fast_hot. The high run's t90 falls from 3.12 to 0.41 ns at 85 C and from 3.19 to 0.40 ns at -20 C, with the unit gate at 90% after 1.42 and 1.31 ns, and the low and kick runs read 0.38 to 0.40 ns (signoff sim of startup at fast_hot, extracted core). startup at slow_cold was not rerun. The settling above is still short of the 1 ns aim, and the cell is what limits. Three trials did not help. Scaling the unit and scale loops up by two or four (sense units, sinks and a level resistor of 21 or 10.5 kohm) left the settling as it was, because the shift drains scale with the resistor, and it moved the unit current by 0.6 to 0.8% through the unscaled follower base current. Halving the level resistor alone moved the unit current by 3 to 6% and the tail by up to 19%, because the sense units then sit near the edge of saturation. Clamping the start-up pull to pref instead of vss held the cell back while pref settled and doubled the settling at slow_cold. A smaller cell mirror moved the tail by 1.2%. At slow_cold the tail also creeps by about 8% from 5 to 19 ns after the loops have settled, which follows the heating of vtoi's devices and not the loops. The remaining work is a cell gate with a smaller time constant and a start-up that stops short of the final current.
