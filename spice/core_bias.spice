@@ -39,8 +39,9 @@ xstart cellgate kick vss vss sg13_hv_nmos w=8u l=0.5u ; pulls the cell gate down
 xbleed vdd vb vss rppd w=0.5u l=1900u
 
 * unit loop
-* The unit gates of vtoi and band_dac hold about 0.6 pF, which the 34 uA of the cell would slew in tens of nanoseconds, so an npn follower drives them and a copy of xsmall sets their current, as the pref loop does for iref.
-xunitsink unitsense vb vss vss npn13G2 Nx=1 ; sinks the cell current
+* The unit gates of vtoi and band_dac hold about 0.6 pF, which the 34 uA of the cell would slew in tens of nanoseconds, so an npn follower drives them and a copy of xlarge with its emitter resistor sets their current, as the pref loop does for iref.
+xunitsink unitsense vb unitcopy vss npn13G2 Nx=8 ; a copy of xlarge, so its emitter resistor holds the unit target near the cell current while vb overshoots at power-up
+xunitcopy unitcopy vss vss rsil w=0.5u l=109u ; 1.54 kohm, 5% under the cell's 1.62 kohm, makes up for the copy's collector sitting 0.55 V higher than that of xlarge
 xunitsense1 unitsense unit vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
 xunitsense2 unitsense unit vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
 xunitsense3 unitsense unit vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
