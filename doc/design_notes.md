@@ -149,3 +149,7 @@ gain_ratio at fast_hot (4.98 in the clean-clone CI run of commit 38ce8e3) had tw
 
 The first sweep with the offset stopped at the fast_cold crossing with no oscillation at code 0 and vtune 0.2 V (make sweep, crossings, extracted core). There the exponential fell below the offset at codes 0 and 1, the tail read 0.000 mA and the bases swung 26 mV, against about 1 V with 0.47 mA at vtune 0.7 V. With no current in the tuning pair the core does not oscillate. The offset is now a whole unit, and a floor of 38 units at the tail, from an NMOS mirror fed by four units, gives half of it back, so above the floor the law is as before, and below it the pair keeps about 0.3 mA.
 
+
+## Start-up at fast_hot with the higher recorded code
+
+With the offset law, fast_hot records code 5, whose high start-up run (vtune 1.2 V) ends at 8.1 mA of tail. startup read 2.38 ns there at 85 C against 2 ns, and 0.86 ns at -20 C (signoff sim at fast_hot, extracted core, before the tail floor). The base swing first overshot to 3.4 V and then sagged to 84% of its final 2.0 V between 2.0 and 2.4 ns, because the tail sat 16 to 22% low from 2 to 3 ns. The tail followed ctl, which sat 5 to 7 mV low, and ctl followed the unit current, which was still 4 to 6% high at 2 ns. A common error of the unit current moves ctl by about 20 units times that error, because the fine pair's tails (twice 20 units) reach ctl in full through the mirror while the centring and band currents (20 units) push the other way. The unit current was high because the unit loop copied xsmall, with no emitter resistor, so the 57 mV overshoot of vb at 0.75 ns asked for six times the final current, and the loop took until 3 ns to come back. Hand runs of the high start-up deck at fast_hot and 85 C (6 ns, extracted core, scratch copies) ruled out the other suspects. Self-heating switched off in vtoi and core_bias, a smaller or slower cell start-up, the hold capacitors at 8 or 100 fF instead of 16 fF, a weaker sink pull-up, narrower cell mirrors and a clamp from ctl to the fine node each left t90 between 2.35 and 3.5 ns. An emitter resistor on both xsmall and the unit sink found a second operating point of the cell at a lower current and was dropped. The unit loop now copies xlarge with its own rsil emitter resistor, as the scale loop copies it with rppd, so a vb overshoot of 57 mV raises the unit target by about 70% instead of six times. The resistor is 1.54 kohm, 5% under the cell's, because the copy's collector sits 0.55 V higher than that of xlarge. It holds the tail of the law within 2% of the previous law at the three corners (DC sweep of the law blocks). The same hand runs then read t90 of 0.40 ns at fast_hot at both temperatures, with the tail within 5% of its final value from 2 ns on.
