@@ -83,7 +83,7 @@ def test_record_round_trip(record, tmp_path):
 
 
 def band_values(code, offset):
-    values = {"code": code, "cover_mhz": 1000.0 + offset}
+    values = {"code": code, "cover_mhz": 1000.0 + offset, "code_margin_mhz": 900.0 + offset}
     for each in range(post.BAND_CODES):
         for level in post.BAND_LEVELS_MV:
             values[f"f_c{each}_v{level}_ghz"] = 115.0 + each + level / 1000 + offset / 1000
@@ -123,9 +123,9 @@ def test_sweep_keeps_the_corners_it_does_not_run(record, tmp_path, monkeypatch):
     assert ran == [("band", "tt", "signoff/other.toml"), ("band", "fast_cold", "signoff/other.toml")]
     found = records.read_band_codes()
     assert list(found) == ["tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold"]
-    assert found["tt"] == (3, 1007)
+    assert found["tt"] == (3, 907)
     assert found["slow_hot"] == (6, -120)
-    assert found["fast_cold"] == (2, 1007)
+    assert found["fast_cold"] == (2, 907)
     table = records.read_sweep()
     assert [row[0] for row in table] == ["tt"] * 8 + ["slow_cold"] * 8 + ["fast_hot"] * 8 + ["slow_hot"] * 8 + ["fast_cold"] * 8
     assert table[5][:8] == ["tt", "5", "120.207", "120.707", "121.207", "1.000", "2.500", "4.000"]
