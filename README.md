@@ -15,6 +15,8 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
 
 ## Results
 
+The last whole run of .ci/run on a clean clone with an empty HOME (commit a little before this one, the offset law with the tail floor and the degenerated unit copy, colpitts and tuning_pair extracted) ended SIGNOFF OPEN for bowsprit_lo, with only model_agreement failing and listed, SIGNOFF PASS for colpitts and tuning_pair, and SIGNOFF FAIL for crossings only because tail_settled_band, listed as pending, was met there, so its row is now removed from signoff/pending. band_cover at the crossings read -1729 MHz at slow_hot. The table below is from the earlier run of commit 38ce8e3 and has not been redone for this law.
+
 The figures below come from one run of .ci/run on a clean clone of commit 38ce8e3 (which differs from this revision only in the fault patch, the start-up step, the drift record, the pending list and the documents), with colpitts and tuning_pair simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. That run ended SIGNOFF FAIL for bowsprit_lo and crossings and SIGNOFF PASS for colpitts and tuning_pair, so this revision is not signed off. The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs).
 
 | row | limit | tt | slow_cold | fast_hot |
