@@ -463,7 +463,9 @@ def startup_time(stop=post.STARTUP_RECORD_NS * NS):
 
 
 def startup_record(path, base=0.25, out=0.12, growth_ns=1.0, name="startup_low.dat", pull=0.0, settle_ns=0.2, stop=None):
-    time = startup_time() if stop is None else startup_time(stop)
+    if stop is None:
+        stop = post.STARTUP_RECORD_NS * NS if name in ("startup_low.dat", "startup_high.dat") else post.STARTUP_ROWS_NS * NS
+    time = startup_time(stop)
     ramp = np.clip((time - 0.1 * NS) / (0.1 * NS), 0, 1)
     growth = 1 / (1 + np.exp(-(time - growth_ns * NS) / (0.1 * NS)))
     phase = settling_phase(time, pull, settle_ns * NS)
@@ -509,12 +511,38 @@ def test_post_startup_takes_the_slower_frequency_settling(tmp_path, capsys, firs
     begin = 0.101 * NS
     time, phase = startup_record(tmp_path, name="startup_low.dat", pull=0.05, settle_ns=first)
     low = settled_at(time, phase, begin) - begin
-    time, phase = startup_record(tmp_path, name="startup_kick.dat", pull=-0.05, settle_ns=second)
-    kick = settled_at(time, phase, begin) - begin
+    time, phase = startup_record(tmp_path, name="startup_high.dat", pull=-0.05, settle_ns=second)
+    high = settled_at(time, phase, begin) - begin
     code, figures, _ = run_post(capsys, "startup", tmp_path)
     assert code == 0
-    assert figures["f_settle_ns"] == pytest.approx(max(low, kick) / NS, abs=5e-4)
+    assert figures["f_settle_ns"] == pytest.approx(max(low, high) / NS, abs=5e-4)
     assert figures["f_settle_ns"] == pytest.approx(0.1 + 0.25 * math.log(50) - 0.101, abs=0.017)
+
+
+def test_post_startup_reads_the_kick_run_for_the_rows_alone(tmp_path, capsys):
+    startup_record(tmp_path, name="startup_low.dat", pull=0.05, settle_ns=0.15)
+    startup_record(tmp_path, name="startup_kick.dat", growth_ns=1.4, pull=0.5, settle_ns=6)
+    code, figures, _ = run_post(capsys, "startup", tmp_path)
+    assert code == 0
+    assert figures["t90_ns"] == pytest.approx(1.4 + 0.1 * math.log(9) - 0.101, abs=0.015)
+    assert figures["t90_ns_kick"] == figures["t90_ns"]
+    assert figures["f_settle_ns"] == pytest.approx(0.1 + 0.15 * math.log(50) - 0.101, abs=0.017)
+
+
+def test_post_startup_fails_on_a_kick_run_of_the_settling_length(tmp_path, capsys):
+    startup_record(tmp_path, name="startup_low.dat")
+    startup_record(tmp_path, name="startup_kick.dat", stop=post.STARTUP_RECORD_NS * NS)
+    code, figures, error = run_post(capsys, "startup", tmp_path)
+    assert code == 1 and not figures
+    assert "startup_kick.dat: record ends at 15 ns, not at 3.5 ns" in error
+
+
+def test_post_startup_fails_on_an_unknown_run(tmp_path, capsys):
+    startup_record(tmp_path, name="startup_low.dat")
+    startup_record(tmp_path, name="startup_middle.dat")
+    code, figures, error = run_post(capsys, "startup", tmp_path)
+    assert code == 1 and not figures
+    assert "middle is not a start-up run" in error
 
 
 def test_post_startup_fails_while_the_frequency_moves(tmp_path, capsys):

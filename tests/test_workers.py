@@ -177,7 +177,8 @@ def test_points_at_the_recorded_code(record, monkeypatch):
         "high": {"code": 7, "tune_mv": 1200, "common_kick": 0, **PRODUCT_FIXTURE},
         "kick": {"code": 7, "tune_mv": 200, "common_kick": 1, **PRODUCT_FIXTURE},
     }
-    assert {point.variables["record_stop"] for point in workers.points("startup")} == {"15n"}
+    stops = {point.label: point.variables["record_stop"] for point in workers.points("startup")}
+    assert stops == {"low": "15n", "high": "15n", "kick": "3.5n"}
     (drift,) = workers.points("drift")
     assert drift.label == "drift"
     assert drift.parameters == {"code": 7, "tune_mv": 700, **PRODUCT_FIXTURE}
@@ -191,7 +192,7 @@ def test_points_of_the_seed_runs(record, monkeypatch):
     assert seeds["kick_tenth"].parameters == {"code": 0, "tune_mv": 200, "common_kick": 1, **PRODUCT_FIXTURE, "seed_scale": 0.1}
     assert seeds["high_tenfold"].parameters["seed_scale"] == 10
     assert seeds["low_product"].parameters == {point.label: point for point in workers.points("startup")}["low"].parameters
-    assert {point.variables["record_stop"] for point in seeds.values()} == {"15n"}
+    assert {point.variables["record_stop"] for point in seeds.values()} == {"3.5n"}
 
 
 def test_deck_writes_the_point():

@@ -94,7 +94,7 @@ def points(bench):
             Point(
                 f"{label}_{seed}" if bench == "seed" else label,
                 {"code": code, "tune_mv": level, "common_kick": kick, **fixture(seed=seed)},
-                {"record_stop": nanoseconds(post.STARTUP_RECORD_NS)},
+                {"record_stop": nanoseconds(post.STARTUP_ROWS_NS if bench == "seed" else post.startup_record_ns(label))},
             )
             for seed in seeds
             for label, (level, kick) in post.STARTUP_RUNS.items()
