@@ -132,3 +132,8 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
      - high
      - A floor of 38 cell units at the tail keeps the pair conducting, and the offset grew to one unit so that the law above the floor is unchanged.
      - In place: band at every code of the five crossings in CI, which fails on a point that does not oscillate.
+   * - CR-8
+     - The whole CI took 41 minutes against the 30 minutes aimed at. The 18 start-up runs, 15 ns each with the step held to 0.05 ps, took a third of the CPU, and a seed breakpoint every 1 ps made each band point a fifth slower.
+     - medium
+     - The kick run ends with the start-up rows at 3.5 ns, and the seed holds each value for 4 ps at the same density near 61 GHz. A coarser step, a shorter optran, a looser reltol and a kicked band start were tried and dropped (design notes).
+     - The CI time in the README, from the last clean-clone run.

@@ -82,7 +82,7 @@ Two more targets record runs that CI does not make. `make crossings` runs tran, 
 
 | run | corners | what it runs | main figures |
 |---|---|---|---|
-| seed | slow_cold | the three start-up runs with the seed current at 0.1, 1 and 10 times its size | t90_ns for each size, growth_ns, the time constant of the base swing from 1% to 10% of its final value, and move_share_max, the largest move of t90 as a share of ln 10 growth time constants |
+| seed | slow_cold | the three start-up runs with the seed current at 0.1, 1 and 10 times its size, each ending at 3.5 ns | t90_ns for each size, growth_ns, the time constant of the base swing from 1% to 10% of its final value, and move_share_max, the largest move of t90 as a share of ln 10 growth time constants |
 | drift | fast_hot, slow_cold | a band point at the corner's recorded code and vtune 0.7 V, run for 20 ns | output frequency, second harmonic and tail current over whole periods from 2.5 to 2.75 ns and in the last 0.25 ns, and their changes f_drift_pct, h2_drift_db and tail_drift_pct |
 | pin_levels | slow_cold, fast_hot | every band code at vtune 0.7 V with the pins at vdd and 0 V and at 1.08 and 0.2 V | tail current and frequency at each code and level, tail_error_steps and f_error_steps, the largest difference in units of the smaller step to a neighbouring code, and top_code, the code of the largest current at each level |
 
@@ -134,7 +134,7 @@ Benches are plain ngspice decks in benches/ with one thread each. tools/workers.
 | spur | the tran deck at tt's recorded code, once for each of ten fixed-seed mismatch samples | h1_rejection_db |
 | band | every band code at vtune 0.2, 0.7 and 1.2 V, read from 2.5 to 2.75 ns, 24 points as parallel workers, each from its own operating point | cover_mhz, span_min_pct, step_max_pct, f_mid_ghz, code, code_margin_mhz, tail_move_pct |
 | tuning | the corner's recorded code at vtune 0.2 to 1.2 V in 0.1 V steps, read as band, eleven points as parallel workers | rise_min_mhz, kv_ratio, p_min_dbm, p_var_db, tail_move_pct |
-| startup | vdd and iref stepped from 0 with 50 ps edges at the corner's recorded code and both ends of vtune, and once more with a common-mode kick at 0.6 ns, at -20 and 85 C, three parallel workers of 15 ns each, rows read in the first 3.5 ns | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns, f_settle_ns |
+| startup | vdd and iref stepped from 0 with 50 ps edges at the corner's recorded code and both ends of vtune, and once more with a common-mode kick at 0.6 ns, at -20 and 85 C, three parallel workers, rows read in the first 3.5 ns, the low and high runs going on to 15 ns for the frequency settling and the kick run ending at 3.5 ns | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns, f_settle_ns |
 | dcpower | band code 7 and vtune 1.2 V, average supply power from 2 to 4 ns | pdc_mw |
 | pair | differential and common-mode kicks into the unbiased core with the pair on its real tail, at code 0 and 0.2 V and at code 7 and 1.2 V | decay_db |
 | fixed | the band deck at code 4 and vtune 0.7 V at any corner, one worker, for make drift only | f_out_ghz, h2_dbm, itail_ma, tail_move_pct |
@@ -142,4 +142,4 @@ Benches are plain ngspice decks in benches/ with one thread each. tools/workers.
 
 The lowest collector current of the tuning pair in tail_table includes the displacement current of the base-collector junction, so it reads a little below zero where a device turns off at the trough of each period.
 
-Two figures are reported without a row. f_settle_ns is the time from the supply step until the output frequency, taken period by period from the rising crossings of the differential base voltage, comes within 0.1% of its final value and stays there, the latest of the three runs. The final value is the mean over the last tenth of the 15 ns run, since the devices keep heating long after the rows' 3.5 ns. base_current_min_ua is the smallest mean base current of the four core devices over whole periods of the tran reading window, counted positive into the base, so a negative value means that avalanche drives the base bias.
+Two figures are reported without a row. f_settle_ns is the time from the supply step until the output frequency, taken period by period from the rising crossings of the differential base voltage, comes within 0.1% of its final value and stays there, the later of the low and high runs. The final value is the mean over the last tenth of the 15 ns run, since the devices keep heating long after the rows' 3.5 ns. base_current_min_ua is the smallest mean base current of the four core devices over whole periods of the tran reading window, counted positive into the base, so a negative value means that avalanche drives the base bias.

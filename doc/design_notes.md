@@ -44,7 +44,7 @@ Stepping vtune within one run per code needed 4 ns per step for the tail to sett
 
 ## Start-up seed lost before the core had gain
 
-The first start-up bench applied the 0.15 mV seed as one current pulse at 0.1 ns, while vbias was still rising. The unbiased tank damped the pulse to 1e-10 V before the core reached gain, so the oscillation had to grow through nine more decades, and t90 read 2.29 ns at slow_cold and 85 C (signoff run, schematic). Thermal noise is present all the time, so the seed is now a gaussian current of 2.2 uA per 1 ps from the simulator's fixed seed, sized to give 0.15 mV rms across the unbiased tank (a calibration run at tt). Growth then starts from the noise floor whenever the core has gain.
+The first start-up bench applied the 0.15 mV seed as one current pulse at 0.1 ns, while vbias was still rising. The unbiased tank damped the pulse to 1e-10 V before the core reached gain, so the oscillation had to grow through nine more decades, and t90 read 2.29 ns at slow_cold and 85 C (signoff run, schematic). Thermal noise is present all the time, so the seed is now a gaussian current of 2.2 uA per 1 ps from the simulator's fixed seed, sized to give 0.15 mV rms across the unbiased tank (a calibration run at tt). Growth then starts from the noise floor whenever the core has gain. Each value is now held for 4 ps at 1.21 uA, with the same density at 61 GHz, for the CPU time (see the entry on the CI time).
 
 ## Sink gate slow at power-up with the highest code
 
@@ -153,3 +153,19 @@ The first sweep with the offset stopped at the fast_cold crossing with no oscill
 ## Start-up at fast_hot with the higher recorded code
 
 With the offset law, fast_hot records code 5, whose high start-up run (vtune 1.2 V) ends at 8.1 mA of tail. startup read 2.38 ns there at 85 C against 2 ns, and 0.86 ns at -20 C (signoff sim at fast_hot, extracted core, before the tail floor). The base swing first overshot to 3.4 V and then sagged to 84% of its final 2.0 V between 2.0 and 2.4 ns, because the tail sat 16 to 22% low from 2 to 3 ns. The tail followed ctl, which sat 5 to 7 mV low, and ctl followed the unit current, which was still 4 to 6% high at 2 ns. A common error of the unit current moves ctl by about 20 units times that error, because the fine pair's tails (twice 20 units) reach ctl in full through the mirror while the centring and band currents (20 units) push the other way. The unit current was high because the unit loop copied xsmall, with no emitter resistor, so the 57 mV overshoot of vb at 0.75 ns asked for six times the final current, and the loop took until 3 ns to come back. Hand runs of the high start-up deck at fast_hot and 85 C (6 ns, extracted core, scratch copies) ruled out the other suspects. Self-heating switched off in vtoi and core_bias, a smaller or slower cell start-up, the hold capacitors at 8 or 100 fF instead of 16 fF, a weaker sink pull-up, narrower cell mirrors and a clamp from ctl to the fine node each left t90 between 2.35 and 3.5 ns. An emitter resistor on both xsmall and the unit sink found a second operating point of the cell at a lower current and was dropped. The unit loop now copies xlarge with its own rsil emitter resistor, as the scale loop copies it with rppd, so a vb overshoot of 57 mV raises the unit target by about 70% instead of six times. The resistor is 1.54 kohm, 5% under the cell's, because the copy's collector sits 0.55 V higher than that of xlarge. It holds the tail of the law within 2% of the previous law at the three corners (DC sweep of the law blocks). The same hand runs then read t90 of 0.40 ns at fast_hot at both temperatures, with the tail within 5% of its final value from 2 ns on.
+
+## CI over its time aim
+
+The whole of .ci/run took 41 minutes on a clean clone, 18,500 s of CPU on 8 cores, against the 30 minutes that the specification aims at (clean-clone CI run of commit a4464ed). The 18 start-up runs, each 15 ns long with the step held to 0.05 ps, took a third of the CPU, and the 225 band and tuning points took another half. Each band point took 48.6 s of CPU, and 32.9 s without the seed current, because the seed set a breakpoint every 1 ps, after which ngspice restarts with short steps (hand runs of the tt band point at code 4 and vtune 0.7 V, decks taken from that run's build folder, extracted core).
+
+The kick run now ends with the start-up rows at 3.5 ns, because after the kick its frequency settles as the low run's does. In that CI run the two agreed within 0.05 ns at all six points. The seed runs of make recorded end there too, since they read no settling. The seed holds each value for 4 ps at 1.21 uA, which keeps its density at 61 GHz, and a band point then takes 39.2 s with the frequency 16 MHz lower, about the 15 MHz by which the seed itself moves it.
+
+Five other savings were tried on the same hand runs and dropped.
+
+| trial | saving | why dropped |
+|---|---|---|
+| startup step held to 0.1 ps | about half of startup | every run at fast_hot and -20 C stopped near 0.6 ns with a time step too small in the VT cell's npn13G2, also with 2 to 5 fF of wire load on the cell's nodes |
+| band step held to 0.2 ps | 35% of band | output frequency 0.1% low against a 0.05 ps step |
+| optran of 20 ns instead of 50 ns | none | the tail at slow_cold, code 0 and vtune 0.2 V moved by 0.3% |
+| reltol of 1e-3 | 7% of band | output frequency 30 MHz lower |
+| differential kick at the start of each band point | window 0.5 ns earlier | the tail at fast_cold still moved by 0.14% in the earlier window |
