@@ -135,5 +135,5 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
    * - CR-8
      - The whole CI took 41 minutes against the 30 minutes aimed at. The 18 start-up runs, 15 ns each with the step held to 0.05 ps, took a third of the CPU, and a seed breakpoint every 1 ps made each band point a fifth slower.
      - medium
-     - The kick run ends with the start-up rows at 3.5 ns, and the seed holds each value for 4 ps at the same density near 61 GHz. A coarser step, a shorter optran, a looser reltol and a kicked band start were tried and dropped (design notes).
-     - The CI time in the README, from the last clean-clone run.
+     - The kick run ends with the start-up rows at 3.5 ns. A 4 ps seed hold, a coarser step, a shorter optran, a looser reltol and a kicked band start were tried and dropped (design notes).
+     - Not closed. The CI time in the README, from the last clean-clone run, and a row in signoff/pending.

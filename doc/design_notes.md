@@ -44,7 +44,7 @@ Stepping vtune within one run per code needed 4 ns per step for the tail to sett
 
 ## Start-up seed lost before the core had gain
 
-The first start-up bench applied the 0.15 mV seed as one current pulse at 0.1 ns, while vbias was still rising. The unbiased tank damped the pulse to 1e-10 V before the core reached gain, so the oscillation had to grow through nine more decades, and t90 read 2.29 ns at slow_cold and 85 C (signoff run, schematic). Thermal noise is present all the time, so the seed is now a gaussian current of 2.2 uA per 1 ps from the simulator's fixed seed, sized to give 0.15 mV rms across the unbiased tank (a calibration run at tt). Growth then starts from the noise floor whenever the core has gain. Each value is now held for 4 ps at 1.21 uA, with the same density at 61 GHz, for the CPU time (see the entry on the CI time).
+The first start-up bench applied the 0.15 mV seed as one current pulse at 0.1 ns, while vbias was still rising. The unbiased tank damped the pulse to 1e-10 V before the core reached gain, so the oscillation had to grow through nine more decades, and t90 read 2.29 ns at slow_cold and 85 C (signoff run, schematic). Thermal noise is present all the time, so the seed is now a gaussian current of 2.2 uA per 1 ps from the simulator's fixed seed, sized to give 0.15 mV rms across the unbiased tank (a calibration run at tt). Growth then starts from the noise floor whenever the core has gain. Holding each value for 4 ps, to save CPU time, was tried and dropped (see the entry on the CI time).
 
 ## Sink gate slow at power-up with the highest code
 
@@ -126,7 +126,7 @@ The planted circuit fault widened the colpitts emitter resistors in spice/colpit
 
 ## Tail settling at fast_hot_low
 
-band at fast_hot_low read a tail drift of 0.160% between the halves of a reading window, against 0.1% (CI run, crossings). The other corners and crossings stayed at or under 0.071%. This was not investigated further and is listed in signoff/pending.
+band at fast_hot_low read a tail drift of 0.160% between the halves of a reading window, against 0.1% (CI run, crossings). The other corners and crossings stayed at or under 0.071%. This was not investigated further. After the tail floor and the degenerated unit copy it read 0.0931% there, and at most 0.0787% at the other crossings (clean-clone CI run of commit a4464ed), so the row is no longer listed.
 
 ## Law loops slow after the supply step
 
@@ -158,7 +158,9 @@ With the offset law, fast_hot records code 5, whose high start-up run (vtune 1.2
 
 The whole of .ci/run took 41 minutes on a clean clone, 18,500 s of CPU on 8 cores, against the 30 minutes that the specification aims at (clean-clone CI run of commit a4464ed). The 18 start-up runs, each 15 ns long with the step held to 0.05 ps, took a third of the CPU, and the 225 band and tuning points took another half. Each band point took 48.6 s of CPU, and 32.9 s without the seed current, because the seed set a breakpoint every 1 ps, after which ngspice restarts with short steps (hand runs of the tt band point at code 4 and vtune 0.7 V, decks taken from that run's build folder, extracted core).
 
-The kick run now ends with the start-up rows at 3.5 ns, because after the kick its frequency settles as the low run's does. In that CI run the two agreed within 0.05 ns at all six points. The seed runs of make recorded end there too, since they read no settling. The seed holds each value for 4 ps at 1.21 uA, which keeps its density at 61 GHz, and a band point then takes 39.2 s with the frequency 16 MHz lower, about the 15 MHz by which the seed itself moves it.
+The kick run now ends with the start-up rows at 3.5 ns, because after the kick its frequency settles as the low run's does. In that CI run the two agreed within 0.05 ns at all six points. The seed runs of make recorded end there too, since they read no settling.
+
+The seed was also held for 4 ps at 1.21 uA, which keeps its density at 61 GHz. A band point then took 39.2 s with the frequency 16 MHz lower, about the 15 MHz by which the seed itself moves it. The next clean-clone CI run (commit 6c32454) failed, because tail_settled_band read 0.1156% at ff_slow_passives against 0.1%, where the 1 ps seed had given 0.0717%. The three points at the tail floor (codes 0 to 2 at vtune 0.2 V, 0.49 mA) read 0.097 to 0.116%. A 4.5 ns run of code 0 there shows why. After 1.5 ns the tail creeps up by about 0.07% per 0.25 ns (0.4908 to 0.4942 mA from 1.75 to 4.25 ns), and the drift between the halves of successive windows jumps between 0.006 and 0.116%, so at the floor the figure is set by the seed as much as by that creep. The seed went back to 2.2 uA held for 1 ps. The CPU time of that run (18,488 s, 43 minutes of wall time with other simulations beside it) was no lower than before, so the savings measured on single points did not show in CI.
 
 Five other savings were tried on the same hand runs and dropped.
 
@@ -169,3 +171,18 @@ Five other savings were tried on the same hand runs and dropped.
 | optran of 20 ns instead of 50 ns | none | the tail at slow_cold, code 0 and vtune 0.2 V moved by 0.3% |
 | reltol of 1e-3 | 7% of band | output frequency 30 MHz lower |
 | differential kick at the start of each band point | window 0.5 ns earlier | the tail at fast_cold still moved by 0.14% in the earlier window |
+
+## Misses at the crossings outside CI
+
+make crossings ran tran, tuning, startup, dcpower, pair and reference once at each of the five crossings on the final law, with the 4 ps seed of the previous entry (records/crossings.csv, commit 490e2f0, extracted core). tran and reference ran everywhere, and four runs failed.
+
+| bench | crossing | what happened |
+|---|---|---|
+| tuning | slow_hot, fast_cold | the recorded code covers 108.39 to 121.27 GHz and 123.11 to 133.59 GHz, so the bench stops, as band_cover misses there |
+| startup | ss_fast_passives | in the low and kick runs the output grows to 0.59 V peak to peak at 1 ns and then falls to 0.18 V by 3.5 ns, still falling, so t90 has no value inside the rows' 3.5 ns; it settles near 0.17 V from 3.8 ns, and the high run reads 1.64 ns |
+| pair | fast_cold | every transient stops at its first time point with a time step too small in xwatch, the saturated npn13G2 that holds the cell's start-up off |
+
+Neither of the last two was mended here. The fall of the output at ss_fast_passives follows the tail, whose gate settles after 2.07 ns there (tail_gate_t90_ns of the high run), so the law overshoots at power-up before it settles at the low end of vtune. The pair failure is the same kind of stop that a 0.1 ps step gave in startup at fast_hot and -20 C, in the VT cell's npn13G2 at ff and -20 C. Both are listed in signoff/pending.
+
+dcpower, whose row holds only at tt, read 65.9, 68.1 and 65.8 mW at slow_hot, fast_cold and fast_hot_low, 119.3 mW at ss_fast_passives and 57.5 mW at ff_slow_passives, all at code 7 and vtune 1.2 V. At ss_fast_passives that point runs 62.1 mA of tail against 13.05 mA at tt and 22.96 mA at slow_cold (records/band_sweep.csv). The cause was not traced here. A user who sets code 7 and vtune 1.2 V on such a part draws twice the power of tt, so the datasheet must state it.
+
