@@ -15,47 +15,56 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
 
 ## Results
 
-The last whole run of .ci/run on a clean clone with an empty HOME (commit a little before this one, the offset law with the tail floor and the degenerated unit copy, colpitts and tuning_pair extracted) ended SIGNOFF OPEN for bowsprit_lo, with only model_agreement failing and listed, SIGNOFF PASS for colpitts and tuning_pair, and SIGNOFF FAIL for crossings only because tail_settled_band, listed as pending, was met there, so its row is now removed from signoff/pending. band_cover at the crossings read -1729 MHz at slow_hot. The table below is from the earlier run of commit 38ce8e3 and has not been redone for this law.
-
-The figures below come from one run of .ci/run on a clean clone of commit 38ce8e3 (which differs from this revision only in the fault patch, the start-up step, the drift record, the pending list and the documents), with colpitts and tuning_pair simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. That run ended SIGNOFF FAIL for bowsprit_lo and crossings and SIGNOFF PASS for colpitts and tuning_pair, so this revision is not signed off. The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs).
+The figures below come from one run of .ci/run on a clean clone of commit 00a1c23 with an empty HOME. colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF OPEN for bowsprit_lo, with only model_agreement failing, SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold, both listed in signoff/pending, and SIGNOFF PASS for colpitts and tuning_pair. This revision is therefore not signed off. The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| output_typical, h2 at the recorded code and vtune 0.7 V | at least -10 dBm | -4.64 dBm | | |
-| output_steady, drift of h2 | at most 0.2 dB | 0.005 dB | 0.002 dB | 0.009 dB |
-| vce_peak | at most 3.8 V | 1.62 V | 1.47 V | 1.68 V |
-| band_cover, margin of the best code | at least 0 MHz | 6560 MHz at code 7 | 1751 MHz at code 7 | 2338 MHz at code 0 |
-| fine_span, smallest over the codes | at least 2.5% | 10.35% | 14.22% | 5.43% |
-| code_step, largest | at most 1.5% | 1.04% | 1.02% | 0.96% |
-| monotonic, smallest rise per 0.1 V | at least 0 MHz | 1036 MHz | 1195 MHz | 249 MHz |
-| gain_ratio | at most 3 | 1.68 | 1.69 | 4.98, missed |
-| power_min from 122 to 123 GHz | at least -10 dBm | -4.52 dBm | -5.62 dBm | -6.48 dBm |
-| power_flat from 122 to 123 GHz | at most 2 dB | 0.35 dB | 0.32 dB | 0.78 dB |
-| startup t90, worse of -20 and 85 C | at most 2 ns | 0.58 ns | 1.92 ns | 3.11 ns at 85 C in the high run, missed; no value at -20 C |
-| fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 26.9 dB | | |
-| dc_power at code 7 and vtune 1.2 V | at most 60 mW | 57.7 mW | | |
-| pair_stable, worse decay | at least 0 dB | 189 dB | 178 dB | 204 dB |
+| output_typical, h2 at the recorded code and vtune 0.7 V | at least -10 dBm | -4.80 dBm | | |
+| output_steady, drift of h2 | at most 0.2 dB | 0.007 dB | 0.004 dB | 0.005 dB |
+| vce_peak | at most 3.8 V | 1.62 V | 1.47 V | 1.73 V |
+| band_cover, margin of the best code | at least 0 MHz | 6376 MHz | 2002 MHz | 3031 MHz |
+| fine_span, smallest over the codes | at least 2.5% | 11.97% | 15.78% | 6.30% |
+| code_step, largest | at most 1.5% | 1.01% | 1.04% | 0.93% |
+| monotonic, smallest rise per 0.1 V | at least 0 MHz | 1291 MHz | 1276 MHz | 671 MHz |
+| gain_ratio | at most 3 | 1.43 | 1.77 | 2.33 |
+| power_min from 122 to 123 GHz | at least -10 dBm | -4.52 dBm | -5.62 dBm | -6.47 dBm |
+| power_flat from 122 to 123 GHz | at most 2 dB | 0.34 dB | 0.32 dB | 0.77 dB |
+| startup t90, worse of -20 and 85 C | at most 2 ns | 0.89 ns | 1.95 ns | 0.86 ns |
+| fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 31.6 dB | | |
+| dc_power at code 7 and vtune 1.2 V | at most 60 mW | 57.0 mW | | |
+| pair_stable, worse decay | at least 0 dB | 190 dB | 177 dB | 205 dB |
 | model_agreement | at most 0.3% | open, the model is not built | | |
 | phase_noise (stretch) | at most -85 dBc/Hz | not built | | |
 
-The project's own rows in the same run: tail_settled_band at most 0.071% and tail_settled_tuning at most 0.074% (limit 0.1%), reference_stable at least 57.3 dB (limit 20 dB), stripe_peak at most 2.51 mA (limit 3 mA), vbe_reverse at worst -0.56 V (limit 0.9 V). startup_mode and startup_antiphase have no value at fast_hot and -20 C, where the low start-up run stopped with a time step too small at 0.81 ns in the exponent device of vtoi. At the other five start-up points the fundamental stayed at least 49.8 dB under the second harmonic, and the frequency settled within 0.1% after 5.1 to 9.0 ns (f_settle_ns). The planted fault of that run, the emitter resistors of colpitts drawn ten times too wide, was not caught, because colpitts is now simulated from its layout and the patch only changes its schematic.
+The project's own rows in the same run, worst over the three corners: tail_settled_band 0.058% and tail_settled_tuning 0.045% (limit 0.1%), startup_mode 58.0 dB (limit 20 dB), startup_antiphase 0.025 degrees (limit 10 degrees), reference_stable 59.1 dB (limit 20 dB), stripe_peak 2.72 mA (limit 3 mA) and vbe_reverse -0.50 V (limit 0.9 V). The planted circuit fault, the vbias replica feed drawn ten times too wide, was caught by dc_power at 92.9 mW.
 
-At the crossings (signoff/crossings.toml, same run), fine_span is at least 3.89% and code_step at most 1.39%, both met. band_cover misses at slow_hot (-2153 MHz) and at fast_cold (-882 MHz), which signoff/pending lists after three recorded attempts, and tail_settled_band reads 0.160% at fast_hot_low against 0.1%, which is listed too.
+At the crossings the same run gives the band rows below (signoff/crossings.toml).
 
-Since that run, the planted circuit fault was moved to a block that stays schematic (tests/faults/replica_feed_width.patch, the vbias replica feed drawn ten times too wide), and the start-up bench's time step was halved to 0.05 ps. With it, startup at fast_hot ran at both temperatures and missed, at 3.19 ns (-20 C) and 3.12 ns (85 C) in the high run. After the faster VT cell start-up and the smaller hold capacitors in core_bias, the high run reads 0.40 ns (-20 C) and 0.41 ns (85 C) there (signoff sim, extracted core). startup at slow_cold has not been rerun since. See the design notes.
+| crossing | band_cover | fine_span | code_step | tail_settled_band |
+|---|---|---|---|---|
+| slow_hot (ss, 1.4 V, 85 C, wcs) | -1729 MHz, missed | 11.18% | 0.81% | 0.025% |
+| fast_cold (ff, 1.6 V, -20 C, bcs) | -1129 MHz, missed | 3.38% | 0.78% | 0.079% |
+| fast_hot_low (ff, 1.4 V, 85 C, bcs) | 3270 MHz | 9.74% | 0.90% | 0.093% |
+| ss_fast_passives (ss, 1.4 V, -20 C, hbt wcs, res and cap bcs) | 6887 MHz | 12.88% | 0.77% | 0.049% |
+| ff_slow_passives (ff, 1.6 V, 85 C, hbt bcs, res and cap wcs) | 2296 MHz | 8.45% | 1.34% | 0.072% |
+
+The two band_cover misses stay listed after three recorded attempts (see the design notes). make crossings ran the other benches once at the crossings (records/crossings.csv). tran and reference ran at all five, with vce_peak at most 1.80 V, stripe_peak at most 2.79 mA and reference decay at least 50.4 dB. startup read t90 of 0.50 to 1.85 ns at four crossings and gave no t90 at ss_fast_passives, where the output falls back to 0.18 V peak to peak by 3.5 ns at the low end of vtune. pair failed to run at fast_cold with a time step too small in the VT cell. dcpower, held only at tt, read 57.5 to 68.1 mW at four crossings and 119.3 mW at ss_fast_passives. These runs used a seed current held for 4 ps, which the benches no longer use (see the design notes), and the misses are listed in signoff/pending.
 
 | reported figure | value | run |
 |---|---|---|
-| selected band code | 7 at tt, 7 at slow_cold, 0 at fast_hot | make sweep, records/band_code.spice |
-| total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 17.5% at tt (110.24 to 129.56 GHz) | make sweep, records/band_sweep.csv |
-| S = d ln f / d ln Itail within a code | 0.019 (fast_cold, code 0) to 0.071 (ff_slow_passives) | make sweep, records/band_sweep.csv |
-| output frequency at the recorded code and vtune 0.7 V | 122.64 GHz at tt | `signoff sim` of tran at tt on the final law, extracted core |
-| frequency against tail current with the tail held | see records/tail_table.csv and records/tail_table_slow_cold.csv, made by make records on an earlier law (these benches hold the tail with an ideal source, so the law does not enter) | make records, extracted core |
-| frequency at code 4 and vtune 0.7 V from -20 to 85 C, change from 27 C | -0.03 to 0.00% at tt, -0.70 to +0.36% at slow_cold, -0.19 to +0.50% at fast_hot, against the plan's 1% | make drift on this law, records/drift.csv, extracted core |
+| selected band code | 7 at tt, 7 at slow_cold, 5 at fast_hot | band in the CI run above |
+| total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 18.9% at tt (108.82 to 129.38 GHz) | band in the CI run above |
+| output frequency at the recorded code and vtune 0.7 V | 121.18 GHz at tt, 117.00 GHz at slow_cold, 125.27 GHz at fast_hot | tran in the CI run above |
+| f_settle_ns, frequency within 0.1% of its final value after power-up | 4.97 to 7.02 ns, the latest at slow_cold and 85 C | startup in the CI run above |
+| base_current_min_ua, smallest mean base current of a core device | 6.6 uA at fast_hot, into the base at every corner | tran in the CI run above |
+| S = d ln f / d ln Itail within a code | 0.023 (fast_cold, code 0) to 0.068 (ff_slow_passives, code 7) | make sweep with the 4 ps seed, records/band_sweep.csv |
+| frequency at code 4 and vtune 0.7 V from -20 to 85 C, change from 27 C | -0.35 to +0.12% at tt, -0.74 to +0.16% at slow_cold, -0.10 to +0.38% at fast_hot, against the plan's 1% | make drift with the 4 ps seed, records/drift.csv |
+| frequency against tail current with the tail held | records/tail_table.csv and records/tail_table_slow_cold.csv, from an earlier law (these benches hold the tail with an ideal source, so the law does not enter) | make records, extracted core |
 | tank Q with the pair loaded, ring-down with the core unbiased | 2.1 to 2.4 from 0.3 to 20 mA | make records, records/tail_table.csv, extracted core |
 | base inductor attempt for more Q | 80 pH kept, see records/q_attempt.csv and the design notes | make q_attempt on an earlier law, extracted core |
+| seed at 0.1 and 10 times its size, slow_cold | t90 moves by at most 0.079 ns, 0.78 of ln 10 growth time constants | make recorded with the 4 ps seed, records/recorded_runs.csv |
 
-CI took 44.7 minutes of wall time on this 8-core machine in that run, against the 30 minutes that the plan aims at, with other simulations running beside it. The crossing band runs took 873 s and the locked rows 1680 s.
+CI took 43 minutes of wall time on this 8-core machine in that run (19,348 s of CPU), against the 30 minutes that the specification aims at. The miss is listed in signoff/pending, and what was tried is in the design notes.
 
 ## Running
 

@@ -160,7 +160,7 @@ The whole of .ci/run took 41 minutes on a clean clone, 18,500 s of CPU on 8 core
 
 The kick run now ends with the start-up rows at 3.5 ns, because after the kick its frequency settles as the low run's does. In that CI run the two agreed within 0.05 ns at all six points. The seed runs of make recorded end there too, since they read no settling.
 
-The seed was also held for 4 ps at 1.21 uA, which keeps its density at 61 GHz. A band point then took 39.2 s with the frequency 16 MHz lower, about the 15 MHz by which the seed itself moves it. The next clean-clone CI run (commit 6c32454) failed, because tail_settled_band read 0.1156% at ff_slow_passives against 0.1%, where the 1 ps seed had given 0.0717%. The three points at the tail floor (codes 0 to 2 at vtune 0.2 V, 0.49 mA) read 0.097 to 0.116%. A 4.5 ns run of code 0 there shows why. After 1.5 ns the tail creeps up by about 0.07% per 0.25 ns (0.4908 to 0.4942 mA from 1.75 to 4.25 ns), and the drift between the halves of successive windows jumps between 0.006 and 0.116%, so at the floor the figure is set by the seed as much as by that creep. The seed went back to 2.2 uA held for 1 ps. The CPU time of that run (18,488 s, 43 minutes of wall time with other simulations beside it) was no lower than before, so the savings measured on single points did not show in CI.
+The seed was also held for 4 ps at 1.21 uA, which keeps its density at 61 GHz. A band point then took 39.2 s with the frequency 16 MHz lower, about the 15 MHz by which the seed itself moves it. The next clean-clone CI run (commit 6c32454) failed, because tail_settled_band read 0.1156% at ff_slow_passives against 0.1%, where the 1 ps seed had given 0.0717%. The three points at the tail floor (codes 0 to 2 at vtune 0.2 V, 0.49 mA) read 0.097 to 0.116%. A 4.5 ns run of code 0 there shows why. After 1.5 ns the tail creeps up by about 0.07% per 0.25 ns (0.4908 to 0.4942 mA from 1.75 to 4.25 ns), and the drift between the halves of successive windows jumps between 0.006 and 0.116%, so at the floor the figure is set by the seed as much as by that creep. The seed went back to 2.2 uA held for 1 ps. The CPU time of that run (18,488 s, 43 minutes of wall time with other simulations beside it) was no lower than before, so the savings measured on single points did not show in CI. With the 1 ps seed back and the shorter kick run kept, the next clean-clone run (commit 00a1c23) passed in 43 minutes with 19,348 s of CPU, so the CI time stays listed in signoff/pending.
 
 Five other savings were tried on the same hand runs and dropped.
 
