@@ -182,7 +182,7 @@ make crossings ran tran, tuning, startup, dcpower, pair and reference once at ea
 | startup | ss_fast_passives | in the low and kick runs the output grows to 0.59 V peak to peak at 1 ns and then falls to 0.18 V by 3.5 ns, still falling, so t90 has no value inside the rows' 3.5 ns; it settles near 0.17 V from 3.8 ns, and the high run reads 1.64 ns |
 | pair | fast_cold | every transient stops at its first time point with a time step too small in xwatch, the saturated npn13G2 that holds the cell's start-up off |
 
-Neither of the last two was mended here. The fall of the output at ss_fast_passives follows the tail, whose gate settles after 2.07 ns there (tail_gate_t90_ns of the high run), so the law overshoots at power-up before it settles at the low end of vtune. The pair failure is the same kind of stop that a 0.1 ps step gave in startup at fast_hot and -20 C, in the VT cell's npn13G2 at ff and -20 C. Both are listed in signoff/pending.
+Neither of the last two was mended here, and the cause of the fall at ss_fast_passives was not traced. The tail gate of the high run there settles after 2.07 ns (tail_gate_t90_ns), and the tail of the low run was not recorded, so whether the law overshoots at the low end of vtune is not known. The pair failure is the same kind of stop that a 0.1 ps step gave in startup at fast_hot and -20 C, in the VT cell's npn13G2 at ff and -20 C. Both are listed in signoff/pending.
 
 dcpower, whose row holds only at tt, read 65.9, 68.1 and 65.8 mW at slow_hot, fast_cold and fast_hot_low, 119.3 mW at ss_fast_passives and 57.5 mW at ff_slow_passives, all at code 7 and vtune 1.2 V. At ss_fast_passives that point runs 62.1 mA of tail against 13.05 mA at tt and 22.96 mA at slow_cold (records/band_sweep.csv). The cause was not traced here. A user who sets code 7 and vtune 1.2 V on such a part draws twice the power of tt, so the datasheet must state it.
 
