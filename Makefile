@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check test signoff main records drift q_attempt sweep crossings recorded clean
+.PHONY: all check test signoff main records drift q_attempt sweep crossings recorded seed clean
 
 all: check
 
@@ -42,6 +42,9 @@ crossings: layout
 
 recorded: layout
 	$(PYTHON) tools/records.py recorded
+
+seed:
+	$(PYTHON) tools/seed_burst.py
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@ bowsprit-lo dcpower: supply power at band code 7 and vtune 1.2 V
 .include ../spice/bowsprit_lo.spice
 .param code=7 supply_start=1 seed_scale=1 pin_high={vdd} pin_low=0
 .include fixture.spice
+.include seed_burst.spice
 vtune_source vtune_drive 0 1.2
 
 .control

@@ -12,12 +12,6 @@ rload out 0 50
 iref_source vdd iref pwl(0 {100u*supply_start} 10p {100u*supply_start} 60p 100u)
 rref_source vdd iref 200k
 
-* start-up seed
-* A gaussian current of 2.2 uA per 1 ps step, drawn from the simulator's fixed seed, gives 0.15 mV rms across the bases of the unbiased tank, its kT/C noise.
-* It runs all the time, so growth starts from the noise floor whenever the core reaches gain.
-* seed_scale is 1 in every bench, and the recorded seed runs set 0.1 and 10.
-iseed xdut.b2 xdut.b1 trrandom(2 1p 0 {2.2u*seed_scale} 0)
-
 .options method=gear reltol=1e-4
 
 * operating point

@@ -46,7 +46,8 @@ foreach setting 0 1
     alterparam differential = $mode
     reset
     * operating point from power-up, set again after reset
-    optran 0 0 0 10p 50n 0
+    * The power-up starts with a 1 ps step, because from the 10 ps step of the other benches the lowest tail at fast_cold reached an operating point from which tran stopped at its first time point.
+    optran 0 0 0 1p 50n 0
     tran 0.1p 0.51n 0.011n 0.1p
     if $mode = 1
       let vkick = v(b1) - v(b2)

@@ -17,12 +17,8 @@ xoutput2p high2 low2 vdd vdd sg13_hv_pmos w=2u l=0.45u
 * legs
 * each leg is 0.7 of an 8.3 uA cell unit, so one code step moves the exponent by 0.7 x 446 ohm x ln 8 / (4 x 1.62 kohm), 0.10 at every corner and temperature, which holds the steps under 1.5% where S is largest (ff_slow_passives)
 xleg0 leg0 unit vdd vdd sg13_hv_pmos w=2.8u l=0.5u
-xleg1a leg1 unit vdd vdd sg13_hv_pmos w=2.8u l=0.5u
-xleg1b leg1 unit vdd vdd sg13_hv_pmos w=2.8u l=0.5u
-xleg2a leg2 unit vdd vdd sg13_hv_pmos w=2.8u l=0.5u
-xleg2b leg2 unit vdd vdd sg13_hv_pmos w=2.8u l=0.5u
-xleg2c leg2 unit vdd vdd sg13_hv_pmos w=2.8u l=0.5u
-xleg2d leg2 unit vdd vdd sg13_hv_pmos w=2.8u l=0.5u
+xleg1 leg1 unit vdd vdd sg13_hv_pmos w=5.6u l=0.5u ng=2 ; two legs of leg0
+xleg2 leg2 unit vdd vdd sg13_hv_pmos w=11.2u l=0.5u ng=4 ; four legs of leg0
 
 * steering
 * each leg runs all the time and is steered into ctl or to ground, so a code change moves no source node

@@ -6,9 +6,7 @@ xinput iref iref vss vss npn13G2 Nx=1 ; pin sits near 0.8 V and sees a few fF
 xsink sense iref vss vss npn13G2 Nx=2 ; twice iref for four sense units, 189 V Early voltage holds the ratio over corners
 
 * pref loop
-xsense1 sense pref vdd vdd sg13_hv_pmos w=12u l=0.5u ng=3 ; same geometry as the 50 uA load unit on pref, wide enough that pref stays 0.25 V above vss at ss, 1.4 V and -20 C
-xsense2 sense pref vdd vdd sg13_hv_pmos w=12u l=0.5u ng=3 ; sense unit
-xsense3 sense pref vdd vdd sg13_hv_pmos w=12u l=0.5u ng=3 ; sense unit
+xsense sense pref vdd vdd sg13_hv_pmos w=36u l=0.5u ng=9 ; three sense units of the 50 uA load unit on pref, wide enough that pref stays 0.25 V above vss at ss, 1.4 V and -20 C
 xshift follower pref vdd vdd sg13_hv_pmos w=12u l=0.5u ng=3 ; fourth sense unit, its current through xlevel lifts the follower base
 xlevel follower sense vss rppd w=1u l=21.6u ; 5.6 kohm drops 0.27 V, so the sense drains sit near the 0.8 V drains of the loads
 xfollower vdd follower pref vss npn13G2 Nx=4 ; pulls pref up, Nx 4 keeps its base current near 2 uA at 1.7 mA
@@ -42,9 +40,7 @@ xbleed vdd vb vss rppd w=0.5u l=1900u
 * The unit gates of vtoi and band_dac hold about 0.6 pF, which the 34 uA of the cell would slew in tens of nanoseconds, so an npn follower drives them and a copy of xlarge with its emitter resistor sets their current, as the pref loop does for iref.
 xunitsink unitsense vb unitcopy vss npn13G2 Nx=8 ; a copy of xlarge, so its emitter resistor holds the unit target near the cell current while vb overshoots at power-up
 xunitcopy unitcopy vss vss rsil w=0.5u l=109u ; 1.54 kohm, 5% under the cell's 1.62 kohm, makes up for the copy's collector sitting 0.55 V higher than that of xlarge
-xunitsense1 unitsense unit vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
-xunitsense2 unitsense unit vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
-xunitsense3 unitsense unit vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
+xunitsense unitsense unit vdd vdd sg13_hv_pmos w=12u l=0.5u ng=3 ; three sense units
 xunitshift unitfollower unit vdd vdd sg13_hv_pmos w=4u l=0.5u ; fourth unit, its current through xunitlevel lifts the follower base
 xunitlevel unitfollower unitsense vss rppd w=0.5u l=80.5u ; 42 kohm drops about 0.35 V, which leaves the sense units 0.4 V of drain voltage at both supply ends
 xunitfollower vdd unitfollower unit vss npn13G2 Nx=1
@@ -55,9 +51,7 @@ xunithold vdd unitfollower cap_cmim w=3.2u l=3.2u ; 16 fF dominant pole, small e
 * A copy of the large device across rppd gives VT ln 8 / rppd, so the anchor of the exponent, and with it the tail current, follows absolute temperature; a follower drives the 0.5 pF of scale gates as in the unit loop.
 xcopy scalesense vb copy vss npn13G2 Nx=8 ; same density as xlarge at tt
 xscaled copy vss vss rppd w=1u l=5.97u ; 1.62 kohm of rppd
-xscalesense1 scalesense scale vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
-xscalesense2 scalesense scale vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
-xscalesense3 scalesense scale vdd vdd sg13_hv_pmos w=4u l=0.5u ; sense unit
+xscalesense scalesense scale vdd vdd sg13_hv_pmos w=12u l=0.5u ng=3 ; three sense units
 xscaleshift scalefollower scale vdd vdd sg13_hv_pmos w=4u l=0.5u ; fourth unit through xscalelevel
 xscalelevel scalefollower scalesense vss rppd w=0.5u l=80.5u ; 42 kohm
 xscalefollower vdd scalefollower scale vss npn13G2 Nx=1
