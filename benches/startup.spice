@@ -7,8 +7,7 @@ bowsprit-lo startup: supply and reference stepped from 0 at the corner's recorde
 * A gaussian current of 2.2 uA per 1 ps step, drawn from the simulator's fixed seed, gives 0.15 mV rms across the bases of the unbiased tank, its kT/C noise.
 * It runs all the time, so growth starts from the noise floor whenever the core reaches gain.
 * seed_scale is 1 here, and the recorded seed runs set 0.1 and 10.
-* The seed steps start 0.37 ps late, because on whole picoseconds the low run at fast_hot and -20 C stopped at 0.597 ns with a time step too small at the 0.1 ps step below, and the 0.05 ps step that avoided it doubled the run time.
-iseed xdut.b2 xdut.b1 trrandom(2 1p 0.37p {2.2u*seed_scale} 0)
+iseed xdut.b2 xdut.b1 trrandom(2 1p 0 {2.2u*seed_scale} 0)
 vtune_source vtune_drive 0 {tune_mv/1000}
 
 * common-mode kick
@@ -21,7 +20,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd out xdut.b1 xdut.b2 xdut.vbias xdut.xbias.pref xdut.unit xdut.scale xdut.xvtoi.gate
-tran 0.1p $record_stop 0 0.1p uic
+* The step is held to 0.05 ps, because with 0.1 ps the start-up runs at fast_hot stopped near 0.6 ns with a time step too small in the VT cell's npn13G2, with the seed stepping at 1, 0.97, 1.013 or 1.03 ps.
+tran 0.05p $record_stop 0 0.05p uic
 let vout = v(out)
 let vb1 = v(xdut.b1)
 let vb2 = v(xdut.b2)
