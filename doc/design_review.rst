@@ -135,5 +135,10 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
    * - CR-8
      - The whole CI took 41 minutes against the 30 minutes aimed at. The 18 start-up runs, 15 ns each with the step held to 0.05 ps, took a third of the CPU, and a seed breakpoint every 1 ps made each band point a fifth slower.
      - medium
-     - The kick run ends with the start-up rows at 3.5 ns. A 4 ps seed hold, a coarser step, a shorter optran, a looser reltol and a kicked band start were tried and dropped (design notes).
-     - Not closed. The CI time in the README, from the last clean-clone run, and a row in signoff/pending.
+     - The kick run ends with the start-up rows at 3.5 ns. The benches that start from their operating point take a 0.5 ns seed burst from a fixed record, and the repeated MOS units of band_dac and core_bias are one device each. A 4 ps seed hold, a 0.1 ps start-up step, shorter settling runs, a coarser band step, a shorter optran, a looser reltol and a kicked band start were tried and dropped (design notes).
+     - Not closed. CI took 38 minutes on commit 6d938b8, against 43 before. The CI time in the README and a row in signoff/pending.
+   * - CR-9
+     - The pair bench stopped at fast_cold at its first time point, and startup at ss_fast_passives gave no t90 (make crossings).
+     - medium
+     - The pair's power-up transient starts with a 1 ps step. The start-up miss comes from the law's loops settling after power-up and was traced but not mended.
+     - pair runs at all five crossings (records/crossings.csv). The start-up miss is listed in signoff/pending.

@@ -15,56 +15,56 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of commit 00a1c23 with an empty HOME. colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF OPEN for bowsprit_lo, with only model_agreement failing, SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold, both listed in signoff/pending, and SIGNOFF PASS for colpitts and tuning_pair. This revision is therefore not signed off. The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs).
+The figures below come from one run of .ci/run on a clean clone of commit 6d938b8 with an empty HOME. colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF OPEN for bowsprit_lo, with only model_agreement failing, SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold, both listed in signoff/pending, and SIGNOFF PASS for colpitts and tuning_pair. This revision is therefore not signed off. The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| output_typical, h2 at the recorded code and vtune 0.7 V | at least -10 dBm | -4.80 dBm | | |
-| output_steady, drift of h2 | at most 0.2 dB | 0.007 dB | 0.004 dB | 0.005 dB |
+| output_typical, h2 at the recorded code and vtune 0.7 V | at least -10 dBm | -4.79 dBm | | |
+| output_steady, drift of h2 | at most 0.2 dB | 0.005 dB | 0.004 dB | 0.005 dB |
 | vce_peak | at most 3.8 V | 1.62 V | 1.47 V | 1.73 V |
-| band_cover, margin of the best code | at least 0 MHz | 6376 MHz | 2002 MHz | 3031 MHz |
-| fine_span, smallest over the codes | at least 2.5% | 11.97% | 15.78% | 6.30% |
-| code_step, largest | at most 1.5% | 1.01% | 1.04% | 0.93% |
-| monotonic, smallest rise per 0.1 V | at least 0 MHz | 1291 MHz | 1276 MHz | 671 MHz |
-| gain_ratio | at most 3 | 1.43 | 1.77 | 2.33 |
-| power_min from 122 to 123 GHz | at least -10 dBm | -4.52 dBm | -5.62 dBm | -6.47 dBm |
-| power_flat from 122 to 123 GHz | at most 2 dB | 0.34 dB | 0.32 dB | 0.77 dB |
+| band_cover, margin of the best code | at least 0 MHz | 6362 MHz | 1989 MHz | 3057 MHz |
+| fine_span, smallest over the codes | at least 2.5% | 11.98% | 15.79% | 6.31% |
+| code_step, largest | at most 1.5% | 1.01% | 1.04% | 0.92% |
+| monotonic, smallest rise per 0.1 V | at least 0 MHz | 1291 MHz | 1279 MHz | 672 MHz |
+| gain_ratio | at most 3 | 1.43 | 1.77 | 2.32 |
+| power_min from 122 to 123 GHz | at least -10 dBm | -4.50 dBm | -5.61 dBm | -6.45 dBm |
+| power_flat from 122 to 123 GHz | at most 2 dB | 0.34 dB | 0.32 dB | 0.76 dB |
 | startup t90, worse of -20 and 85 C | at most 2 ns | 0.89 ns | 1.95 ns | 0.86 ns |
-| fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 31.6 dB | | |
-| dc_power at code 7 and vtune 1.2 V | at most 60 mW | 57.0 mW | | |
+| fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 28.5 dB | | |
+| dc_power at code 7 and vtune 1.2 V | at most 60 mW | 57.1 mW | | |
 | pair_stable, worse decay | at least 0 dB | 190 dB | 177 dB | 205 dB |
 | model_agreement | at most 0.3% | open, the model is not built | | |
 | phase_noise (stretch) | at most -85 dBc/Hz | not built | | |
 
-The project's own rows in the same run, worst over the three corners: tail_settled_band 0.058% and tail_settled_tuning 0.045% (limit 0.1%), startup_mode 58.0 dB (limit 20 dB), startup_antiphase 0.025 degrees (limit 10 degrees), reference_stable 59.1 dB (limit 20 dB), stripe_peak 2.72 mA (limit 3 mA) and vbe_reverse -0.50 V (limit 0.9 V). The planted circuit fault, the vbias replica feed drawn ten times too wide, was caught by dc_power at 92.9 mW.
+The project's own rows in the same run, worst over the three corners: tail_settled_band 0.030% and tail_settled_tuning 0.023% (limit 0.1%), startup_mode 59.9 dB (limit 20 dB), startup_antiphase 0.026 degrees (limit 10 degrees), reference_stable 59.3 dB (limit 20 dB), stripe_peak 2.72 mA (limit 3 mA) and vbe_reverse -0.50 V (limit 0.9 V). The planted circuit fault, the vbias replica feed drawn ten times too wide, was caught by dc_power at 92.9 mW.
 
 At the crossings the same run gives the band rows below (signoff/crossings.toml).
 
 | crossing | band_cover | fine_span | code_step | tail_settled_band |
 |---|---|---|---|---|
-| slow_hot (ss, 1.4 V, 85 C, wcs) | -1729 MHz, missed | 11.18% | 0.81% | 0.025% |
-| fast_cold (ff, 1.6 V, -20 C, bcs) | -1129 MHz, missed | 3.38% | 0.78% | 0.079% |
-| fast_hot_low (ff, 1.4 V, 85 C, bcs) | 3270 MHz | 9.74% | 0.90% | 0.093% |
-| ss_fast_passives (ss, 1.4 V, -20 C, hbt wcs, res and cap bcs) | 6887 MHz | 12.88% | 0.77% | 0.049% |
-| ff_slow_passives (ff, 1.6 V, 85 C, hbt bcs, res and cap wcs) | 2296 MHz | 8.45% | 1.34% | 0.072% |
+| slow_hot (ss, 1.4 V, 85 C, wcs) | -1735 MHz, missed | 11.18% | 0.81% | 0.022% |
+| fast_cold (ff, 1.6 V, -20 C, bcs) | -1099 MHz, missed | 3.38% | 0.78% | 0.034% |
+| fast_hot_low (ff, 1.4 V, 85 C, bcs) | 3298 MHz | 9.75% | 0.90% | 0.056% |
+| ss_fast_passives (ss, 1.4 V, -20 C, hbt wcs, res and cap bcs) | 6914 MHz | 12.89% | 0.77% | 0.034% |
+| ff_slow_passives (ff, 1.6 V, 85 C, hbt bcs, res and cap wcs) | 2279 MHz | 8.45% | 1.34% | 0.041% |
 
-The two band_cover misses stay listed after three recorded attempts (see the design notes). make crossings ran the other benches once at the crossings (records/crossings.csv). tran and reference ran at all five, with vce_peak at most 1.80 V, stripe_peak at most 2.79 mA and reference decay at least 50.4 dB. startup read t90 of 0.50 to 1.85 ns at four crossings and gave no t90 at ss_fast_passives, where the output falls back to 0.18 V peak to peak by 3.5 ns at the low end of vtune. pair failed to run at fast_cold with a time step too small in the VT cell. dcpower, held only at tt, read 57.5 to 68.1 mW at four crossings and 119.3 mW at ss_fast_passives. These runs used a seed current held for 4 ps, which the benches no longer use (see the design notes), and the misses are listed in signoff/pending.
+The two band_cover misses stay listed after three recorded attempts (see the design notes). make crossings ran the other benches once at the crossings on commit 6d938b8 (records/crossings.csv, extracted core). tran, pair and reference ran at all five, with vce_peak at most 1.80 V, stripe_peak at most 2.79 mA, the smallest mean base current 3.0 uA at fast_cold, pair decay at least 142 dB and reference decay at least 50.5 dB. startup read t90 of 0.52 to 1.89 ns at four crossings and gave no t90 at ss_fast_passives, where the output at the low end of vtune overshoots while the law settles and reaches its final 0.18 V peak to peak only after the rows' 3.5 ns (see the design notes). tuning stops at slow_hot and fast_cold, where the band is not covered. dcpower, held only at tt, read 57.5 to 68.1 mW at four crossings and 119.3 mW at ss_fast_passives. The misses are listed in signoff/pending.
 
 | reported figure | value | run |
 |---|---|---|
 | selected band code | 7 at tt, 7 at slow_cold, 5 at fast_hot | band in the CI run above |
-| total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 18.9% at tt (108.82 to 129.38 GHz) | band in the CI run above |
-| output frequency at the recorded code and vtune 0.7 V | 121.18 GHz at tt, 117.00 GHz at slow_cold, 125.27 GHz at fast_hot | tran in the CI run above |
-| f_settle_ns, frequency within 0.1% of its final value after power-up | 4.97 to 7.02 ns, the latest at slow_cold and 85 C | startup in the CI run above |
+| total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 18.9% at tt (108.80 to 129.36 GHz) | band in the CI run above |
+| output frequency at the recorded code and vtune 0.7 V | 121.17 GHz at tt, 116.98 GHz at slow_cold, 125.24 GHz at fast_hot | tran in the CI run above |
+| f_settle_ns, frequency within 0.1% of its final value after power-up | 4.97 to 6.99 ns, the latest at slow_cold and 85 C | startup in the CI run above |
 | base_current_min_ua, smallest mean base current of a core device | 6.6 uA at fast_hot, into the base at every corner | tran in the CI run above |
-| S = d ln f / d ln Itail within a code | 0.023 (fast_cold, code 0) to 0.068 (ff_slow_passives, code 7) | make sweep with the 4 ps seed, records/band_sweep.csv |
-| frequency at code 4 and vtune 0.7 V from -20 to 85 C, change from 27 C | -0.35 to +0.12% at tt, -0.74 to +0.16% at slow_cold, -0.10 to +0.38% at fast_hot, against the plan's 1% | make drift with the 4 ps seed, records/drift.csv |
+| S = d ln f / d ln Itail within a code | 0.023 (fast_cold, code 0) to 0.068 (ff_slow_passives, code 7) | make sweep on commit 04a16aa, records/band_sweep.csv, extracted core |
+| frequency at code 4 and vtune 0.7 V from -20 to 85 C, change from 27 C | -0.35 to +0.12% at tt, -0.73 to +0.16% at slow_cold, -0.11 to +0.38% at fast_hot, against the plan's 1% | make drift on commit 04a16aa, records/drift.csv, extracted core |
 | frequency against tail current with the tail held | records/tail_table.csv and records/tail_table_slow_cold.csv, from an earlier law (these benches hold the tail with an ideal source, so the law does not enter) | make records, extracted core |
 | tank Q with the pair loaded, ring-down with the core unbiased | 2.1 to 2.4 from 0.3 to 20 mA | make records, records/tail_table.csv, extracted core |
 | base inductor attempt for more Q | 80 pH kept, see records/q_attempt.csv and the design notes | make q_attempt on an earlier law, extracted core |
-| seed at 0.1 and 10 times its size, slow_cold | t90 moves by at most 0.079 ns, 0.78 of ln 10 growth time constants | make recorded with the 4 ps seed, records/recorded_runs.csv |
+| seed at 0.1 and 10 times its size, slow_cold | t90 moves by at most 0.080 ns, 0.79 of ln 10 growth time constants | make recorded on commit 51da7f1, records/recorded_runs.csv, extracted core |
 
-CI took 43 minutes of wall time on this 8-core machine in that run (19,348 s of CPU), against the 30 minutes that the specification aims at. The miss is listed in signoff/pending, and what was tried is in the design notes.
+CI took 38 minutes of wall time on this 8-core machine in that run, with make crossings running one ngspice beside it, against the 30 minutes that the specification aims at. The run before this round of savings took 43 minutes (commit 00a1c23, 19,348 s of CPU). The miss is listed in signoff/pending, and what was tried is in the design notes.
 
 ## Running
 
@@ -135,7 +135,7 @@ Both cells are signed off on their own by configurations of kind analog, signoff
 
 ## Benches
 
-Benches are plain ngspice decks in benches/ with one thread each. tools/workers.py runs the tran, spur, band, fixed, tuning and startup decks one point per worker, and writes into each worker's deck its band code, its vtune level, its reading window, the size of the seed and the levels of the band pins. Those values are stated once, in tools/post.py, which reads the same windows. Every whole-circuit bench drives vtune, and the band pins at vdd and 0 V, through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current from the simulator's fixed seed runs across the bases all the time, sized to the tank's kT/C noise of 0.15 mV rms, so the oscillation grows from the noise floor. All benches but startup start from the operating point. Every deck sets 15 digits before it writes a waveform file, so that the short steps that ngspice takes at the breakpoints of a source print as distinct times, since the reader refuses a time that does not increase. tools/post.py turns the waveform files into figures, tests/test_measure.py tests it, tests/test_workers.py tests the workers and the code record, and tests/test_records.py tests the crossing and recorded-run records.
+Benches are plain ngspice decks in benches/ with one thread each. tools/workers.py runs the tran, spur, band, fixed, tuning and startup decks one point per worker, and writes into each worker's deck its band code, its vtune level, its reading window, the size of the seed and the levels of the band pins. Those values are stated once, in tools/post.py, which reads the same windows. Every whole-circuit bench drives vtune, and the band pins at vdd and 0 V, through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current across the bases, sized to the tank's kT/C noise of 0.15 mV rms, lets the oscillation grow from the noise floor. In startup it comes from the simulator's fixed seed and runs all the time. All other benches start from the operating point, where the core has its gain at once, and take the first 0.5 ns of it from a fixed record (benches/seed_burst.spice, written by tools/seed_burst.py), so no seed step lies in a reading window. Every deck sets 15 digits before it writes a waveform file, so that the short steps that ngspice takes at the breakpoints of a source print as distinct times, since the reader refuses a time that does not increase. tools/post.py turns the waveform files into figures, tests/test_measure.py tests it, tests/test_workers.py tests the workers and the code record, and tests/test_records.py tests the crossing and recorded-run records.
 
 | bench | what it runs | figures |
 |---|---|---|

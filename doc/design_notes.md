@@ -162,27 +162,34 @@ The kick run now ends with the start-up rows at 3.5 ns, because after the kick i
 
 The seed was also held for 4 ps at 1.21 uA, which keeps its density at 61 GHz. A band point then took 39.2 s with the frequency 16 MHz lower, about the 15 MHz by which the seed itself moves it. The next clean-clone CI run (commit 6c32454) failed, because tail_settled_band read 0.1156% at ff_slow_passives against 0.1%, where the 1 ps seed had given 0.0717%. The three points at the tail floor (codes 0 to 2 at vtune 0.2 V, 0.49 mA) read 0.097 to 0.116%. A 4.5 ns run of code 0 there shows why. After 1.5 ns the tail creeps up by about 0.07% per 0.25 ns (0.4908 to 0.4942 mA from 1.75 to 4.25 ns), and the drift between the halves of successive windows jumps between 0.006 and 0.116%, so at the floor the figure is set by the seed as much as by that creep. The seed went back to 2.2 uA held for 1 ps. The CPU time of that run (18,488 s, 43 minutes of wall time with other simulations beside it) was no lower than before, so the savings measured on single points did not show in CI. With the 1 ps seed back and the shorter kick run kept, the next clean-clone run (commit 00a1c23) passed in 43 minutes with 19,348 s of CPU, so the CI time stays listed in signoff/pending.
 
-Five other savings were tried on the same hand runs and dropped.
+Four other savings were tried on the same hand runs and dropped.
 
 | trial | saving | why dropped |
 |---|---|---|
-| startup step held to 0.1 ps | about half of startup | every run at fast_hot and -20 C stopped near 0.6 ns with a time step too small in the VT cell's npn13G2, also with 2 to 5 fF of wire load on the cell's nodes |
 | band step held to 0.2 ps | 35% of band | output frequency 0.1% low against a 0.05 ps step |
 | optran of 20 ns instead of 50 ns | none | the tail at slow_cold, code 0 and vtune 0.2 V moved by 0.3% |
 | reltol of 1e-3 | 7% of band | output frequency 30 MHz lower |
 | differential kick at the start of each band point | window 0.5 ns earlier | the tail at fast_cold still moved by 0.14% in the earlier window |
 
+The next round tried the 0.1 ps start-up step again. The low start-up run at fast_hot and -20 C stopped at 0.597 ns with a time step too small whatever was changed in the options (maxord, chgtol and abstol, gmin, trtol, minbreak, delmin) and with 10 or 30 kohm in series with xstart, which only moved the stop into vtoi's exponent device. It ran through with the seed removed, and also with the seed's steps given a delay of 0.37 ps, and all six start-up runs at fast_hot then passed at 0.1 ps (signoff sim startup at fast_hot). A printout of a trrandom source with a delay then showed that ngspice holds such a source at zero for the whole run, so those runs had no seed at all, and make recorded read the same t90 for the seed at 0.1, 1 and 10 times its size. With the seed stepping every 0.97, 1.013 or 1.03 ps and no delay, the low run at fast_hot stopped again between 0.60 and 0.83 ns, at 85 C as well as at -20 C, in xlarge or xwatch of the VT cell (hand runs of decks from the build folder of the 00a1c23 run). startup is back at a 0.05 ps step with the seed stepping on whole picoseconds, and ending the settling runs at 10 or 12 ns instead of 15 ns was dropped too, since f_settle_ns then moved by up to 2.6 ns (fast_hot, -20 C, high run) and the frequency at 10 ns lay up to 0.039% from that at 15 ns (records of the 00a1c23 run, cut short).
+
+A band point starts from its operating point, where the core has its gain from the first step, so it needs the seed only while the swing grows from the noise. The band, tuning, tran and dcpower decks now take the first 0.5 ns of a fixed gaussian record (benches/seed_burst.spice, written by tools/seed_burst.py) in place of the seed that ran all the time. At the four points with the largest tail drift in the 00a1c23 run (fast_hot_low codes 4 and 5 at vtune 0.2 V, ff_slow_passives code 0 at 0.2 V and fast_cold code 0 at 0.7 V) the drift fell from 0.072 to 0.093% to 0.001 to 0.056%, the frequency moved by 14 to 28 MHz, and the CPU time of a point fell from 37 to 42 s to 33 to 35 s (hand runs, extracted core). The continuing seed was thus a large part of the drift that tail_settled_band reads. The band bench at tt then took 850 s of CPU for its 24 points, 35.4 s a point (signoff sim band at tt).
+
+The repeated MOS units of band_dac's legs and of core_bias's three sense mirrors are now one device each with the same finger width, which takes 10 of the 59 PSP instances out of every run without changing the circuit. dc_power at tt read 57.0467 mW before and after (signoff sim dcpower at tt).
+
+With the seed burst and the merged units, the clean-clone CI run of commit 6d938b8 passed in 38 minutes, with make crossings running one ngspice beside it for most of the run, against 43 minutes before. bowsprit_lo's rows took 1522 s and the crossings' band 642 s, against 1623 s and 829 s. The start-up runs at 0.05 ps are now the largest share, and no saving on them was found that keeps the seed, so the CI time stays listed in signoff/pending.
+
 ## Misses at the crossings outside CI
 
-make crossings ran tran, tuning, startup, dcpower, pair and reference once at each of the five crossings on the final law, with the 4 ps seed of the previous entry (records/crossings.csv, commit 490e2f0, extracted core). tran and reference ran everywhere, and four runs failed.
+make crossings ran tran, tuning, startup, dcpower, pair and reference once at each of the five crossings (records/crossings.csv, commit 51da7f1 for the benches, extracted core). tran, pair and reference ran everywhere.
 
 | bench | crossing | what happened |
 |---|---|---|
-| tuning | slow_hot, fast_cold | the recorded code covers 108.39 to 121.27 GHz and 123.11 to 133.59 GHz, so the bench stops, as band_cover misses there |
-| startup | ss_fast_passives | in the low and kick runs the output grows to 0.59 V peak to peak at 1 ns and then falls to 0.18 V by 3.5 ns, still falling, so t90 has no value inside the rows' 3.5 ns; it settles near 0.17 V from 3.8 ns, and the high run reads 1.64 ns |
-| pair | fast_cold | every transient stops at its first time point with a time step too small in xwatch, the saturated npn13G2 that holds the cell's start-up off |
+| tuning | slow_hot, fast_cold | the recorded code covers 108.39 to 121.26 GHz and 123.10 to 133.58 GHz, so the bench stops, as band_cover misses there |
+| startup | ss_fast_passives | the kick run gives no t90 inside the rows' 3.5 ns, because the output is still falling toward its final swing |
 
-Neither of the last two was mended here, and the cause of the fall at ss_fast_passives was not traced. The tail gate of the high run there settles after 2.07 ns (tail_gate_t90_ns), and the tail of the low run was not recorded, so whether the law overshoots at the low end of vtune is not known. The pair failure is the same kind of stop that a 0.1 ps step gave in startup at fast_hot and -20 C, in the VT cell's npn13G2 at ff and -20 C. Both are listed in signoff/pending.
+The pair bench had stopped at fast_cold at its first time point, with a time step too small in xwatch of the VT cell, in the lowest-tail runs. Its operating point came from a power-up transient with a 10 ps first step, and tran could not leave that point at any step size (0.01 to 0.1 ps). With a 1 ps first step in optran the same deck runs, and pair reads 178.1 dB at fast_cold (hand runs of that corner's deck, then signoff sim pair at fast_cold and make crossings).
+
+At ss_fast_passives the recorded code is 7, and at vtune 0.2 V its tail settles at 1.79 mA, where the output swing is only 0.18 V peak to peak. The waveforms of the low run there in the earlier make crossings (commit 490e2f0, 4 ps seed) show why t90 has no value. After power-up the unit and scale gates of core_bias undershoot their final levels by about 0.1 V between 1.0 and 1.5 ns while their loops settle, so the law's currents run high. The tail gate then rises to 1.07 V at 1.75 ns against its final 0.75 V, and the output grows to 0.58 V peak to peak at 1.25 ns. It falls back as the tail gate comes down, and reaches its final swing near 3.7 ns, after the 3.5 ns that the rows read. The oscillation itself starts within 0.75 ns. This is the law's settling after power-up, the same that sets t90 of the high runs at slow_cold, and it was not mended here. The miss stays listed in signoff/pending.
 
 dcpower, whose row holds only at tt, read 65.9, 68.1 and 65.8 mW at slow_hot, fast_cold and fast_hot_low, 119.3 mW at ss_fast_passives and 57.5 mW at ff_slow_passives, all at code 7 and vtune 1.2 V. At ss_fast_passives that point runs 62.1 mA of tail against 13.05 mA at tt and 22.96 mA at slow_cold (records/band_sweep.csv). The cause was not traced here. A user who sets code 7 and vtune 1.2 V on such a part draws twice the power of tt, so the datasheet must state it.
-
