@@ -64,7 +64,7 @@ The two band_cover misses stay listed after three recorded attempts (see the des
 | base inductor attempt for more Q | 80 pH kept, see records/q_attempt.csv and the design notes | make q_attempt on an earlier law, extracted core |
 | seed at 0.1 and 10 times its size, slow_cold | t90 moves by at most 0.080 ns, 0.79 of ln 10 growth time constants | make recorded on commit 51da7f1, records/recorded_runs.csv, extracted core |
 
-CI took 38 minutes of wall time on this 8-core machine in that run, with make crossings running one ngspice beside it, against the 30 minutes that the specification aims at. The run before this round of savings took 43 minutes (commit 00a1c23, 19,348 s of CPU). The miss is listed in signoff/pending, and what was tried is in the design notes.
+CI took 38 minutes of wall time on this 8-core machine in that run, with make crossings running one ngspice beside it, and 37 minutes alone on the machine for commit ce01115, which changes only documents and records, against the 30 minutes that the specification aims at. The run before this round of savings took 43 minutes (commit 00a1c23, 19,348 s of CPU). The miss is listed in signoff/pending, and what was tried is in the design notes.
 
 ## Running
 

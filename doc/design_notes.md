@@ -177,7 +177,7 @@ A band point starts from its operating point, where the core has its gain from t
 
 The repeated MOS units of band_dac's legs and of core_bias's three sense mirrors are now one device each with the same finger width, which takes 10 of the 59 PSP instances out of every run without changing the circuit. dc_power at tt read 57.0467 mW before and after (signoff sim dcpower at tt).
 
-With the seed burst and the merged units, the clean-clone CI run of commit 6d938b8 passed in 38 minutes, with make crossings running one ngspice beside it for most of the run, against 43 minutes before. bowsprit_lo's rows took 1522 s and the crossings' band 642 s, against 1623 s and 829 s. The start-up runs at 0.05 ps are now the largest share, and no saving on them was found that keeps the seed, so the CI time stays listed in signoff/pending.
+With the seed burst and the merged units, the clean-clone CI run of commit 6d938b8 passed in 38 minutes, with make crossings running one ngspice beside it for most of the run, against 43 minutes before. bowsprit_lo's rows took 1522 s and the crossings' band 642 s, against 1623 s and 829 s. A clean-clone run of commit ce01115, which changes only documents and records, took 37 minutes alone on the machine (bowsprit_lo's rows 1292 s, the crossings' band 659 s). The start-up runs at 0.05 ps are now the largest share, and no saving on them was found that keeps the seed, so the CI time stays listed in signoff/pending.
 
 ## Misses at the crossings outside CI
 
