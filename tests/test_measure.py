@@ -455,7 +455,7 @@ def test_frequency_settle_time_fails():
         measure.frequency_settle_time(time, np.sin(chirp), -1 * NS, 1e-3)
 
 
-def startup_time(stop=post.STARTUP_RECORD_NS * NS):
+def startup_time(stop=post.STARTUP_ROWS_NS * NS):
     # the fine grid of the rows' part, then coarser steps to the end of the run
     rows = grid(post.STARTUP_ROWS_NS * NS, seed=4)
     rest = np.arange(rows[-1] + 0.3 * PS, stop, 0.3 * PS)
@@ -463,9 +463,7 @@ def startup_time(stop=post.STARTUP_RECORD_NS * NS):
 
 
 def startup_record(path, base=0.25, out=0.12, growth_ns=1.0, name="startup_low.dat", pull=0.0, settle_ns=0.2, stop=None):
-    if stop is None:
-        stop = post.STARTUP_RECORD_NS * NS if name in ("startup_low.dat", "startup_high.dat") else post.STARTUP_ROWS_NS * NS
-    time = startup_time(stop)
+    time = startup_time(stop or post.STARTUP_ROWS_NS * NS)
     ramp = np.clip((time - 0.1 * NS) / (0.1 * NS), 0, 1)
     growth = 1 / (1 + np.exp(-(time - growth_ns * NS) / (0.1 * NS)))
     phase = settling_phase(time, pull, settle_ns * NS)
@@ -506,35 +504,64 @@ def test_post_startup_takes_the_slower_run(tmp_path, capsys, first, second):
     assert figures["t90_ns_low"] == pytest.approx(first + 0.1 * math.log(9) - 0.101, abs=0.015)
 
 
+SETTLE_STOP = post.SETTLE_RECORD_NS * NS
+
+
 @pytest.mark.parametrize("first, second", [(0.15, 0.25), (0.25, 0.15)])
-def test_post_startup_takes_the_slower_frequency_settling(tmp_path, capsys, first, second):
+def test_post_settle_takes_the_slower_frequency_settling(tmp_path, capsys, first, second):
     begin = 0.101 * NS
-    time, phase = startup_record(tmp_path, name="startup_low.dat", pull=0.05, settle_ns=first)
+    time, phase = startup_record(tmp_path, name="startup_low.dat", pull=0.05, settle_ns=first, stop=SETTLE_STOP)
     low = settled_at(time, phase, begin) - begin
-    time, phase = startup_record(tmp_path, name="startup_high.dat", pull=-0.05, settle_ns=second)
+    time, phase = startup_record(tmp_path, name="startup_high.dat", pull=-0.05, settle_ns=second, stop=SETTLE_STOP)
     high = settled_at(time, phase, begin) - begin
-    code, figures, _ = run_post(capsys, "startup", tmp_path)
+    code, figures, _ = run_post(capsys, "settle", tmp_path)
     assert code == 0
     assert figures["f_settle_ns"] == pytest.approx(max(low, high) / NS, abs=5e-4)
     assert figures["f_settle_ns"] == pytest.approx(0.1 + 0.25 * math.log(50) - 0.101, abs=0.017)
+    assert figures["f_settle_ns_low"] == pytest.approx(low / NS, abs=5e-4)
+    assert figures["f_settle_ns_high"] == pytest.approx(high / NS, abs=5e-4)
 
 
-def test_post_startup_reads_the_kick_run_for_the_rows_alone(tmp_path, capsys):
+def test_post_settle_fails_while_the_frequency_moves(tmp_path, capsys):
+    startup_record(tmp_path, name="startup_low.dat", stop=SETTLE_STOP)
+    startup_record(tmp_path, name="startup_high.dat", pull=0.5, settle_ns=60, stop=SETTLE_STOP)
+    code, figures, error = run_post(capsys, "settle", tmp_path)
+    assert code == 1 and not figures
+    assert "startup_high.dat: frequency of vb1 - vb2: the last period lies outside" in error
+
+
+def test_post_settle_fails_on_a_short_run(tmp_path, capsys):
+    startup_record(tmp_path, name="startup_low.dat", stop=SETTLE_STOP)
+    startup_record(tmp_path, name="startup_high.dat")
+    code, figures, error = run_post(capsys, "settle", tmp_path)
+    assert code == 1 and not figures
+    assert "startup_high.dat: record ends at 3.5 ns, not at 15 ns" in error
+
+
+def test_post_settle_fails_without_a_run(tmp_path, capsys):
+    startup_record(tmp_path, name="startup_low.dat", stop=SETTLE_STOP)
+    code, figures, error = run_post(capsys, "settle", tmp_path)
+    assert code == 1 and not figures
+    assert "startup_high.dat" in error
+
+
+def test_post_startup_reads_the_rows_alone(tmp_path, capsys):
     startup_record(tmp_path, name="startup_low.dat", pull=0.05, settle_ns=0.15)
     startup_record(tmp_path, name="startup_kick.dat", growth_ns=1.4, pull=0.5, settle_ns=6)
     code, figures, _ = run_post(capsys, "startup", tmp_path)
     assert code == 0
     assert figures["t90_ns"] == pytest.approx(1.4 + 0.1 * math.log(9) - 0.101, abs=0.015)
     assert figures["t90_ns_kick"] == figures["t90_ns"]
-    assert figures["f_settle_ns"] == pytest.approx(0.1 + 0.15 * math.log(50) - 0.101, abs=0.017)
+    assert "f_settle_ns" not in figures
 
 
-def test_post_startup_fails_on_a_kick_run_of_the_settling_length(tmp_path, capsys):
-    startup_record(tmp_path, name="startup_low.dat")
-    startup_record(tmp_path, name="startup_kick.dat", stop=post.STARTUP_RECORD_NS * NS)
+@pytest.mark.parametrize("name", ["startup_low.dat", "startup_kick.dat"])
+def test_post_startup_fails_on_a_run_of_the_settling_length(tmp_path, capsys, name):
+    startup_record(tmp_path, name="startup_high.dat")
+    startup_record(tmp_path, name=name, stop=SETTLE_STOP)
     code, figures, error = run_post(capsys, "startup", tmp_path)
     assert code == 1 and not figures
-    assert "startup_kick.dat: record ends at 15 ns, not at 3.5 ns" in error
+    assert f"{name}: record ends at 15 ns, not at 3.5 ns" in error
 
 
 def test_post_startup_fails_on_an_unknown_run(tmp_path, capsys):
@@ -543,20 +570,6 @@ def test_post_startup_fails_on_an_unknown_run(tmp_path, capsys):
     code, figures, error = run_post(capsys, "startup", tmp_path)
     assert code == 1 and not figures
     assert "middle is not a start-up run" in error
-
-
-def test_post_startup_fails_while_the_frequency_moves(tmp_path, capsys):
-    startup_record(tmp_path, pull=0.5, settle_ns=6)
-    code, figures, error = run_post(capsys, "startup", tmp_path)
-    assert code == 1 and not figures
-    assert "frequency of vb1 - vb2: the last period lies outside" in error
-
-
-def test_post_startup_fails_on_a_short_run(tmp_path, capsys):
-    startup_record(tmp_path, stop=post.STARTUP_ROWS_NS * NS)
-    code, figures, error = run_post(capsys, "startup", tmp_path)
-    assert code == 1 and not figures
-    assert "record ends at 3.5 ns, not at 15 ns" in error
 
 
 def test_post_startup_in_phase_bases(tmp_path, capsys):

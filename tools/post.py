@@ -21,8 +21,8 @@ TUNING_LEVELS_MV = tuple(range(VTUNE_LOW_MV, VTUNE_HIGH_MV + 1, TUNING_STEP_MV))
 FIXED_LABEL = f"c{CENTRE_CODE}_v{VTUNE_CENTRE_MV}"
 # start-up runs at both ends of vtune, and once more at the low end with a common-mode kick
 STARTUP_RUNS = {"low": (VTUNE_LOW_MV, 0), "high": (VTUNE_HIGH_MV, 0), "kick": (VTUNE_LOW_MV, 1)}
-# The kick run carries only the rows, and its record ends with their window, because after the kick its frequency settles as the low run's does.
-SETTLING_RUNS = ("low", "high")
+# the settle runs of make recorded repeat the low and high runs for the settling of the frequency
+SETTLE_RUNS = ("low", "high")
 BAND_LOW_HZ = 122.0e9
 BAND_HIGH_HZ = 123.0e9
 # The recorded code is the highest whose margin covers a 1% drift of the output, because the higher codes run the tail where the tank moves most evenly with current. With no such code it is the code of the largest margin.
@@ -40,9 +40,9 @@ POINT_WINDOW_NS = (2.5, 2.75)
 TRAN_WINDOW_NS = (1.5, 4.0)
 # Band and tuning records start 0.3 ns before their window, so that the window lies inside the record.
 POINT_RECORD_START_NS = 2.2
-# Start-up rows read the first 3.5 ns. The frequency keeps drifting by about 0.1% at 5 ns as the devices heat, so the low and high runs go on to 15 ns for its settling.
+# Start-up runs end with their rows at 3.5 ns. The frequency keeps drifting by about 0.1% at 5 ns as the devices heat, so the settle runs go on to 15 ns.
 STARTUP_ROWS_NS = 3.5
-STARTUP_RECORD_NS = 15.0
+SETTLE_RECORD_NS = 15.0
 # The drift run reads the band window and the same width at the end of its record.
 DRIFT_RECORD_NS = 20.0
 # growth of the base swing is timed between these shares of its final value, where it is still exponential
@@ -311,12 +311,6 @@ def pin_levels(directory):
     return figures
 
 
-def startup_record_ns(label):
-    if label not in STARTUP_RUNS:
-        raise MeasureError(f"{label} is not a start-up run")
-    return STARTUP_RECORD_NS if label in SETTLING_RUNS else STARTUP_ROWS_NS
-
-
 def _startup_record(path, stop_ns, settling=True, growth=False):
     record = measure.read_table(path, STARTUP_COLUMNS)
     _ends_at(path, record["time"], stop_ns)
@@ -384,25 +378,35 @@ def startup(directory):
     records = {}
     for path in paths:
         label = path.stem[len("startup_"):]
+        if label not in STARTUP_RUNS:
+            raise MeasureError(f"{path.name}: {label} is not a start-up run")
         try:
-            records[label] = _startup_record(path, startup_record_ns(label), settling=label in SETTLING_RUNS)
+            records[label] = _startup_record(path, STARTUP_ROWS_NS, settling=False)
         except MeasureError as error:
             raise MeasureError(f"{path.name}: {error}") from None
     names = list(dict.fromkeys(name for record in records.values() for name in record))
     figures = []
     for name in names:
         kind = "min" if name == "h1_rejection_db" else "max"
-        values = []
-        for label, record in records.items():
-            if name not in record:
-                if name == "f_settle_ns" and label not in SETTLING_RUNS:
-                    continue
-                raise MeasureError(f"startup_{label}.dat has no {name}")
-            values.append(record[name])
-        figures.append((name, measure.worst(values, kind)[0]))
+        missing = [label for label, record in records.items() if name not in record]
+        if missing:
+            raise MeasureError(f"startup_{missing[0]}.dat has no {name}")
+        figures.append((name, measure.worst([record[name] for record in records.values()], kind)[0]))
     for label, record in records.items():
         figures.append((f"t90_ns_{label}", record["t90_ns"]))
     return figures
+
+
+def settle(directory):
+    settles = []
+    for label in SETTLE_RUNS:
+        path = directory / f"startup_{label}.dat"
+        try:
+            settles.append(_startup_record(path, SETTLE_RECORD_NS)["f_settle_ns"])
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}: {error}") from None
+    figures = [("f_settle_ns", measure.worst(settles, "max")[0])]
+    return figures + [(f"f_settle_ns_{label}", value) for label, value in zip(SETTLE_RUNS, settles)]
 
 
 def seed(directory):
@@ -411,7 +415,6 @@ def seed(directory):
         for label in STARTUP_RUNS:
             path = directory / f"startup_{label}_{scale}.dat"
             try:
-                # the seed runs time the growth and end with the rows, leaving the settling of the frequency to the startup bench
                 runs[label, scale] = _startup_record(path, STARTUP_ROWS_NS, settling=False, growth=scale == "product")
             except MeasureError as error:
                 raise MeasureError(f"{path.name}: {error}") from None
@@ -515,11 +518,13 @@ def reference(directory):
 BENCHES = {
     "tran": tran,
     "spur": tran,
+    "aim": tran,
     "reference": reference,
     "band": band,
     "fixed": fixed,
     "tuning": tuning,
     "startup": startup,
+    "settle": settle,
     "seed": seed,
     "drift": drift,
     "pin_levels": pin_levels,

@@ -1,8 +1,12 @@
 import argparse
+import contextlib
+import fcntl
+import math
 import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,9 +19,12 @@ BENCHES = ROOT / "benches"
 TOP = ROOT / "spice" / "bowsprit_lo.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # the deck that each bench runs, where it is another bench's
-DECKS = {"spur": "tran", "fixed": "band", "seed": "startup", "drift": "band", "pin_levels": "band"}
+DECKS = {"spur": "tran", "aim": "tran", "fixed": "band", "seed": "startup", "settle": "startup", "drift": "band", "pin_levels": "band"}
 # figures that a deck prints itself, beside those of post.py
 DECK_FIGURES = {"tran": ("vce_peak_v", "vbe_reverse_v", "stripe_peak_ma")}
+# Every ngspice run of the workers holds one of as many slot files as this process may use cores, so that the corners that signoff runs at once and their workers together never queue on the cores.
+SLOTS = ROOT / "build" / "slots"
+SLOT_POLL_S = 0.2
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 ERROR = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|undefined parameter|no such command|failed!",
@@ -50,6 +57,25 @@ def corner_code():
         raise WorkerError(str(error)) from None
 
 
+def corner_tune():
+    try:
+        return records.recorded_tune(environment("SIGNOFF_CORNER"))
+    except records.RecordError as error:
+        raise WorkerError(str(error)) from None
+
+
+def aim_setting(name, limit):
+    # The aim runs of make sweep set the code and vtune with signoff sim --at, which passes them on as numbers such as 7.0.
+    value = environment(f"SIGNOFF_{name.upper()}")
+    try:
+        number = float(value)
+    except ValueError:
+        number = math.nan
+    if not (number.is_integer() and 0 <= number <= limit):
+        raise WorkerError(f"{name} is {value}, not a whole number from 0 to {limit}")
+    return int(number)
+
+
 def nanoseconds(value):
     return f"{value:g}n"
 
@@ -79,11 +105,14 @@ def points(bench):
             for code in range(post.BAND_CODES)
             for pins in post.PIN_LEVELS
         ]
+    if bench == "aim":
+        code, level = aim_setting("aim_code", post.BAND_CODES - 1), aim_setting("aim_tune_mv", post.VTUNE_HIGH_MV)
+        return [Point("", {"code": code, "tune_mv": level, **fixture()}, window(*post.TRAN_WINDOW_NS))]
     code = corner_code()
     if bench == "tuning":
         return [Point(f"v{level}", {"code": code, "tune_mv": level, **fixture()}, point_window) for level in post.TUNING_LEVELS_MV]
     if bench in ("tran", "spur"):
-        return [Point("", {"code": code, "tune_mv": post.VTUNE_CENTRE_MV, **fixture()}, window(*post.TRAN_WINDOW_NS))]
+        return [Point("", {"code": code, "tune_mv": corner_tune(), **fixture()}, window(*post.TRAN_WINDOW_NS))]
     if bench == "drift":
         drift_window = window(post.POINT_RECORD_START_NS, post.DRIFT_RECORD_NS)
         return [Point("drift", {"code": code, "tune_mv": post.VTUNE_CENTRE_MV, **fixture()}, drift_window)]
@@ -94,10 +123,16 @@ def points(bench):
             Point(
                 f"{label}_{seed}" if bench == "seed" else label,
                 {"code": code, "tune_mv": level, "common_kick": kick, **fixture(seed=seed)},
-                {"record_stop": nanoseconds(post.STARTUP_ROWS_NS if bench == "seed" else post.startup_record_ns(label))},
+                {"record_stop": nanoseconds(post.STARTUP_ROWS_NS)},
             )
             for seed in seeds
             for label, (level, kick) in post.STARTUP_RUNS.items()
+        ]
+    if bench == "settle":
+        return [
+            Point(label, {"code": code, "tune_mv": post.STARTUP_RUNS[label][0], "common_kick": post.STARTUP_RUNS[label][1], **fixture()},
+                  {"record_stop": nanoseconds(post.SETTLE_RECORD_NS)})
+            for label in post.SETTLE_RUNS
         ]
     raise WorkerError(f"no workers for bench {bench}")
 
@@ -183,8 +218,33 @@ def initialisation():
     return "\n".join(lines) + "\n"
 
 
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+@contextlib.contextmanager
+def slot(folder=SLOTS, count=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    count = count or cores()
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S)
+
+
 def simulate(folder):
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    with slot():
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
@@ -204,7 +264,7 @@ def worker_count(count):
     # BOWSPRIT_WORKERS bounds the ngspice runs at a time on a shared machine
     limit = os.environ.get("BOWSPRIT_WORKERS", "")
     if not limit:
-        return min(count, os.cpu_count() or 1)
+        return min(count, cores())
     if not limit.isdigit() or int(limit) < 1:
         raise WorkerError(f"BOWSPRIT_WORKERS is {limit}, not a positive whole number")
     return min(count, int(limit))
@@ -237,7 +297,7 @@ def run(bench):
 
 def main():
     parser = argparse.ArgumentParser(description="Run a bench as parallel ngspice workers under signoff.")
-    parser.add_argument("bench", choices=["band", "fixed", "tuning", "tran", "spur", "startup", "seed", "drift", "pin_levels"])
+    parser.add_argument("bench", choices=["band", "fixed", "tuning", "tran", "spur", "aim", "startup", "seed", "settle", "drift", "pin_levels"])
     options = parser.parse_args()
     try:
         printed, figures = run(options.bench)
