@@ -3,11 +3,12 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check test signoff main records drift q_attempt sweep crossings recorded seed clean
+.PHONY: all check test signoff main records drift q_attempt sweep aim crossings recorded seed clean
 
 all: check
 
 CONFIGURATIONS = bowsprit_lo crossings colpitts tuning_pair
+CROSSING_CORNERS = slow_hot fast_cold fast_hot_low ss_fast_passives ff_slow_passives
 
 # every configuration runs, and a failure in any of them fails the target
 check: test layout
@@ -35,7 +36,12 @@ q_attempt: layout
 
 sweep: layout
 	$(PYTHON) tools/records.py sweep
-	$(PYTHON) tools/records.py sweep --configuration signoff/crossings.toml --corners slow_hot fast_cold fast_hot_low ss_fast_passives ff_slow_passives
+	$(PYTHON) tools/records.py sweep --configuration signoff/crossings.toml --corners $(CROSSING_CORNERS)
+
+# the aim runs alone, from the codes and band frequencies that make sweep recorded
+aim: layout
+	$(PYTHON) tools/records.py aim
+	$(PYTHON) tools/records.py aim --configuration signoff/crossings.toml --corners $(CROSSING_CORNERS)
 
 crossings: layout
 	$(PYTHON) tools/records.py crossings

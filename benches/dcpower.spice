@@ -8,7 +8,7 @@ vtune_source vtune_drive 0 1.2
 .control
 set num_threads=1
 * operating point from power-up
-optran 0 0 0 10p 50n 0
+optran 0 0 0 50p 50n 0
 save vdd vsupply#branch out
 tran 0.1p 4n 2n 0.1p
 * the 100 uA reference is drawn from the same supply, so count it as well

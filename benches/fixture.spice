@@ -15,4 +15,4 @@ rref_source vdd iref 200k
 .options method=gear reltol=1e-4
 
 * operating point
-* Every bench finds its operating point with optran 0 0 0 10p 50n 0, a 50 ns power-up transient from zero, because gmin and source stepping fail on the self-biased cell in core_bias at some corners and codes. pair starts it with a 1 ps step.
+* Every bench finds its operating point with optran, a 50 ns power-up transient from zero, because gmin and source stepping fail on the self-biased cell in core_bias at some corners and codes. The whole-circuit benches step it by 50 ps, reference by 10 ps and pair by 1 ps.

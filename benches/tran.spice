@@ -8,7 +8,7 @@ vtune_source vtune_drive 0 {tune_mv/1000}
 .control
 set num_threads=1
 * operating point from power-up
-optran 0 0 0 10p 50n 0
+optran 0 0 0 50p 50n 0
 save xdut.b1 xdut.b2 xdut.e1 xdut.e2 xdut.coll out xdut.s1 xdut.s2 xdut.xpair.base3 xdut.xpair.base4 @q.xdut.xcore.xq1a.qnpn13g2[ic]
 * base currents of the core devices, saved by name so that they are recorded at every step
 save @q.xdut.xcore.xq1a.qnpn13g2[ib] @q.xdut.xcore.xq1b.qnpn13g2[ib] @q.xdut.xcore.xq2a.qnpn13g2[ib] @q.xdut.xcore.xq2b.qnpn13g2[ib]

@@ -13,7 +13,7 @@ def test_committed_burst_is_the_generator_output():
 
 def test_burst_steps_once_per_picosecond_and_ends_at_zero():
     text = seed_burst.deck()
-    points = re.findall(r"(\d+)p (-?\d+(?:\.\d+)?)", text)
+    points = re.findall(r"(\d+)e-12, (-?\d+(?:\.\d+)?)", text)
     times = [int(time) for time, _ in points]
     assert times == list(range(1, seed_burst.STEPS + 2))
     assert float(points[-1][1]) == 0.0

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 import sys
@@ -686,6 +687,44 @@ def test_characterise_writes_both_tail_tables(tmp_path, monkeypatch):
         "0.3,100.300,-6.97,1.197,0.149,0.151,-0.125",
         "1,101.000,-6.90,1.190,0.499,0.501,0.050",
     ]
+
+
+FAKE_NGSPICE = """#!/bin/sh
+test -f run.sp || exit 3
+echo "$FAKE_TEXT"
+exit $FAKE_CODE
+"""
+
+
+@pytest.mark.parametrize(
+    "text, code, message",
+    [
+        ("No. of Data Rows : 5501", 0, None),
+        ("Error: no such vector itail", 0, "Error: no such vector itail"),
+        ("doAnalyses: TRAN:  Timestep too small; time = 6e-10", 0, "Timestep too small"),
+        ("No. of Data Rows : 5501", 1, "failed in .*: 1"),
+    ],
+)
+def test_simulate_keeps_the_log_and_the_cpu_time(tmp_path, monkeypatch, text, code, message):
+    (tmp_path / "bin").mkdir()
+    fake = tmp_path / "bin" / "ngspice"
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_TEXT", text)
+    monkeypatch.setenv("FAKE_CODE", str(code))
+    monkeypatch.setattr(workers, "SLOTS", tmp_path / "slots")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.sp").write_text("* deck\n")
+    if message is None:
+        workers.simulate(folder)
+    else:
+        with pytest.raises(workers.WorkerError, match=message):
+            workers.simulate(folder)
+    assert (folder / "run.log").read_text() == text + "\n"
+    assert float((folder / "cpu_s").read_text()) >= 0
+    assert [path.name for path in (tmp_path / "slots").iterdir()]
 
 
 def test_simulate_runs_one_corner_at_a_time(tmp_path, monkeypatch):

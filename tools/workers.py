@@ -223,7 +223,8 @@ def cores():
 
 
 @contextlib.contextmanager
-def slot(folder=SLOTS, count=None):
+def slot(folder=None, count=None):
+    folder = folder or SLOTS
     folder.mkdir(parents=True, exist_ok=True)
     count = count or cores()
     while True:
@@ -243,13 +244,16 @@ def slot(folder=SLOTS, count=None):
 
 
 def simulate(folder):
-    with slot():
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        raise WorkerError(f"ngspice failed in {folder}: {errors[:3] or result.returncode}")
+    # The run is reaped with wait4, so that its CPU time can be kept beside its log for the CI budget.
+    with slot(), open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    (folder / "cpu_s").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
+    text = (folder / "run.log").read_text()
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if process.returncode != 0 or errors:
+        raise WorkerError(f"ngspice failed in {folder}: {errors[:3] or process.returncode}")
 
 
 def deck_figures(name, log):
