@@ -363,7 +363,7 @@ def test_deck_writes_the_point():
     assert ".param supply_start=1" in lines
     control = lines.index(".control")
     assert lines[control + 1 : control + 3] == ["set record_start = 2.2n", "set record_stop = 2.75n"]
-    assert "tran 0.1p $record_stop $record_start 0.1p" in lines
+    assert "tran 0.2p $record_stop $record_start 0.2p" in lines
     assert lines.index("set numdgt=15") < lines.index("wrdata band.dat vbase vout itail")
     assert not any(line.startswith(".include ../") for line in lines)
     assert any(line.endswith("benches/fixture.spice") for line in lines)
