@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-DR-1 to DR-10 come from a review of the plan before design work began, worked on paper against the specification and the kit's model files. SR-1 to SR-3 come from a second reading of the plan, also without simulation. DR-11 to DR-14 come from a review of the revised frequency plan against the first cut's records. CR-1 to CR-5 are faults that the corner, crossing and layout runs of the revised law found. The table keeps each failing case, its severity, the fix, and the run that covers it. "In place" means the run exists in this revision and is part of ``signoff run``. "With the corners" means it arrives when corners and mismatch are closed on the schematic.
+DR-1 to DR-10 come from a review of the plan before design work began, worked on paper against the specification and the kit's model files. SR-1 to SR-3 come from a second reading of the plan, also without simulation. DR-11 to DR-14 come from a review of the revised frequency plan against the first cut's records. CR-1 to CR-11 are faults that the corner, crossing and layout runs of the revised law and the CI runs found. The table keeps each failing case, its severity, the fix, and the run that covers it. "In place" means the run exists in this revision and is part of ``signoff run``. "With the corners" means it arrives when corners and mismatch are closed on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -136,9 +136,19 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
      - The whole CI took 41 minutes against the 30 minutes aimed at. The 18 start-up runs, 15 ns each with the step held to 0.05 ps, took a third of the CPU, and a seed breakpoint every 1 ps made each band point a fifth slower.
      - medium
      - The kick run ends with the start-up rows at 3.5 ns. The benches that start from their operating point take a 0.5 ns seed burst from a fixed record, and the repeated MOS units of band_dac and core_bias are one device each. A 4 ps seed hold, a 0.1 ps start-up step, shorter settling runs, a coarser band step, a shorter optran, a looser reltol and a kicked band start were tried and dropped (design notes).
-     - Not closed. CI took 38 minutes on commit 6d938b8, against 43 before. The CI time in the README and a row in signoff/pending.
+     - CI took 38 minutes on commit 6d938b8, against 43 before. Continued in CR-11.
    * - CR-9
      - The pair bench stopped at fast_cold at its first time point, and startup at ss_fast_passives gave no t90 (make crossings).
      - medium
      - The pair's power-up transient starts with a 1 ps step. The start-up miss comes from the law's loops settling after power-up and was traced but not mended.
      - pair runs at all five crossings (records/crossings.csv). The start-up miss is listed in signoff/pending.
+   * - CR-10
+     - tran ran at the recorded code with vtune at 0.7 V, which the code's fine range can put anywhere near the band, so the main transient read 121.17, 116.98 and 125.24 GHz at tt, slow_cold and fast_hot, and every transistor row and the mismatch run were read outside 122 to 123 GHz.
+     - high
+     - make sweep finds, from runs of the tran deck, the vtune at which the recorded code puts the output at 122.5 GHz, and records it beside the code. tran and spur run there. A code that cannot reach 122.5 GHz stops at the end of vtune.
+     - In place: the row output_in_band holds tran's f_out_ghz within 122.0 to 123.0 GHz at tt, slow_cold and fast_hot, and make main prints it. The aim's search is tested in tests/test_workers.py.
+   * - CR-11
+     - CI took 16,100 s of CPU, so a two-core machine needed 125 minutes, past the 120 minutes after which a run does not land, and signoff's corners and the workers together ran three simulations per core.
+     - high
+     - The 15 ns start-up runs moved to make recorded, every ngspice run of the workers holds one of as many slot files as the CPU affinity allows, and band and tuning run at a 0.2 ps step with a 50 ps power-up step and a seed burst that sets no breakpoints (design notes, CI on a two-core machine).
+     - The CPU and wall time of the final clean-clone run are in the README. Where they miss 8,000 s and 30 minutes, ci_time in signoff/pending keeps the best figure.

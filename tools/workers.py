@@ -130,9 +130,9 @@ def points(bench):
         ]
     if bench == "settle":
         return [
-            Point(label, {"code": code, "tune_mv": post.STARTUP_RUNS[label][0], "common_kick": post.STARTUP_RUNS[label][1], **fixture()},
-                  {"record_stop": nanoseconds(post.SETTLE_RECORD_NS)})
-            for label in post.SETTLE_RUNS
+            Point(label, {"code": code, "tune_mv": level, "common_kick": kick, **fixture()}, {"record_stop": nanoseconds(post.SETTLE_RECORD_NS)})
+            for label, (level, kick) in post.STARTUP_RUNS.items()
+            if label in post.SETTLE_RUNS
         ]
     raise WorkerError(f"no workers for bench {bench}")
 
@@ -248,12 +248,12 @@ def simulate(folder):
     with slot(), open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
     (folder / "cpu_s").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
+    code = os.waitstatus_to_exitcode(status)
     text = (folder / "run.log").read_text()
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if process.returncode != 0 or errors:
-        raise WorkerError(f"ngspice failed in {folder}: {errors[:3] or process.returncode}")
+    if code != 0 or errors:
+        raise WorkerError(f"ngspice failed in {folder}: {errors[:3] or code}")
 
 
 def deck_figures(name, log):

@@ -79,21 +79,24 @@ make check
 
 `signoff` is a tool that the project needs on the machine, next to ngspice with OSDI and the IHP SG13G2 kit under $PDK_ROOT. It judges every row of the specification over the corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds what is not met or not built yet.
 
-`make records` rewrites records/tail_table.csv at tt, records/tail_table_slow_cold.csv at slow_cold and records/spread.csv. `make sweep` runs band at tt, slow_cold and fast_hot and writes the selected code of each corner into records/band_code.spice and its frequencies into records/band_sweep.csv. The selected code is the highest whose margin over 122.0 to 123.0 GHz is at least 1225 MHz, a 1% drift of the output, because the higher codes run the tail where the frequency moves most evenly with it. Where no code has that margin, it is the code of the largest margin. `python3 tools/records.py sweep --configuration CONFIG --corners NAME ...` runs the named corners of another configuration and adds or renews them, keeping the codes of every other corner in the record.
+`make records` rewrites records/tail_table.csv at tt, records/tail_table_slow_cold.csv at slow_cold and records/spread.csv. `make sweep` runs band at tt, slow_cold and fast_hot and at the five crossings, and writes the selected code of each corner into records/band_code.spice and its frequencies into records/band_sweep.csv. The selected code is the highest whose margin over 122.0 to 123.0 GHz is at least 1225 MHz, a 1% drift of the output, because the higher codes run the tail where the frequency moves most evenly with it. Where no code has that margin, it is the code of the largest margin. `python3 tools/records.py sweep --configuration CONFIG --corners NAME ...` runs the named corners of another configuration and adds or renews them, keeping the codes of every other corner in the record.
+
+After the band runs, `make sweep` finds for each corner the vtune at which the recorded code puts tran's output at 122.5 GHz, and records it in millivolts beside the code, with the frequency that tran read there. The aim runs are the tran deck itself at that code and vtune (the aim bench, given both by `signoff sim --at aim_code=N --at aim_tune_mv=MV`). The first level is interpolated between the band's frequencies at 0.2, 0.7 and 1.2 V, and each next one steps from the run nearest 122.5 GHz, until a run lies within 100 MHz of it. Where the code cannot reach 122.5 GHz, as at slow_hot and fast_cold, the vtune stops at 0.2 or 1.2 V. The corners run side by side, one ngspice each. `make aim` repeats only this part from the recorded codes and band frequencies.
 
 `make drift` runs the fixed bench at -20, 27 and 85 C at tt, slow_cold and fast_hot, each corner keeping its process, passives and supply, and writes records/drift.csv. `make q_attempt` runs tank_q and tail_table at tt and pair at the three corners with the pair's base inductors at 80 to 360 pH, each value in a copy of the project under build/q_attempt so that spice/coils.spice is left as it is, and writes records/q_attempt.csv.
 
-tran, spur, tuning, startup, seed and drift run the code that records/band_code.spice holds under the name of the corner being run, which signoff passes as $SIGNOFF_CORNER. A corner with no code in the record fails with a message that names it, so a new corner needs a sweep first.
+tran, spur, tuning, startup, seed, settle and drift run the code that records/band_code.spice holds under the name of the corner being run, which signoff passes as $SIGNOFF_CORNER, and tran and spur run at its recorded vtune. A corner with no code or vtune in the record fails with a message that names it, so a new corner needs a sweep first.
 
-tools/workers.py runs these benches, band and pin_levels as parallel ngspice workers, one thread and one folder each, as many at a time as the machine has cores. On a shared machine, BOWSPRIT_WORKERS bounds the number of ngspice runs at a time, and `signoff sim -j 1` keeps signoff from starting several corners or samples at once, for example `BOWSPRIT_WORKERS=2 signoff sim -j 1 signoff/bowsprit_lo.toml band --corner tt`.
+tools/workers.py runs these benches, band and pin_levels as parallel ngspice workers, one thread and one folder each, as many at a time as the CPU affinity allows. Each run holds one of that many slot files under build/slots while it runs, so the corners that signoff starts at once and their workers together never run more ngspice than there are cores. Each worker's folder keeps the run's CPU time in cpu_s beside run.log. On a shared machine, BOWSPRIT_WORKERS bounds the number of workers of one bench, for example `BOWSPRIT_WORKERS=2 signoff sim -j 1 signoff/bowsprit_lo.toml band --corner tt`.
 
-Two more targets record runs that CI does not make. `make crossings` runs tran, tuning, startup, dcpower, pair and reference once at each of the five crossings of signoff/crossings.toml and writes every figure that they print into records/crossings.csv, one row per bench, corner and figure. A run that fails gets a row with its message, and the command exits non-zero once the record is written. The command stops before any run when a crossing has no code in records/band_code.spice, so the crossing part of `make sweep` comes first. `make recorded` runs the three benches below through signoff/bowsprit_lo.toml and writes their figures into records/recorded_runs.csv, and `python3 tools/records.py recorded --runs drift` renews one of them and keeps the others.
+Two more targets record runs that CI does not make. `make crossings` runs tran, tuning, startup, dcpower, pair and reference once at each of the five crossings of signoff/crossings.toml and writes every figure that they print into records/crossings.csv, one row per bench, corner and figure. A run that fails gets a row with its message, and the command exits non-zero once the record is written. The command stops before any run when a crossing has no code in records/band_code.spice, so the crossing part of `make sweep` comes first. `make recorded` runs the four benches below through signoff/bowsprit_lo.toml, the corners of each side by side, and writes their figures into records/recorded_runs.csv, and `python3 tools/records.py recorded --runs drift` renews one of them and keeps the others.
 
 | run | corners | what it runs | main figures |
 |---|---|---|---|
 | seed | slow_cold | the three start-up runs with the seed current at 0.1, 1 and 10 times its size, each ending at 3.5 ns | t90_ns for each size, growth_ns, the time constant of the base swing from 1% to 10% of its final value, and move_share_max, the largest move of t90 as a share of ln 10 growth time constants |
 | drift | fast_hot, slow_cold | a band point at the corner's recorded code and vtune 0.7 V, run for 20 ns | output frequency, second harmonic and tail current over whole periods from 2.5 to 2.75 ns and in the last 0.25 ns, and their changes f_drift_pct, h2_drift_db and tail_drift_pct |
 | pin_levels | slow_cold, fast_hot | every band code at vtune 0.7 V with the pins at vdd and 0 V and at 1.08 and 0.2 V | tail current and frequency at each code and level, tail_error_steps and f_error_steps, the largest difference in units of the smaller step to a neighbouring code, and top_code, the code of the largest current at each level |
+| settle | tt, slow_cold and fast_hot, each at -20 and 85 C | the low and high start-up runs, run on to 15 ns | f_settle_ns, the later of the two runs, and f_settle_ns_low and f_settle_ns_high |
 
 ## Blocks
 
@@ -139,16 +142,18 @@ Benches are plain ngspice decks in benches/ with one thread each. tools/workers.
 
 | bench | what it runs | figures |
 |---|---|---|
-| tran | whole circuit at the corner's recorded band code and vtune 0.7 V, read from 1.5 to 4 ns | h2_dbm, drift_db, vce_peak_v, vbe_reverse_v, stripe_peak_ma, f_out_ghz, base_current_min_ua |
-| spur | the tran deck at tt's recorded code, once for each of ten fixed-seed mismatch samples | h1_rejection_db |
-| band | every band code at vtune 0.2, 0.7 and 1.2 V, read from 2.5 to 2.75 ns, 24 points as parallel workers, each from its own operating point | cover_mhz, span_min_pct, step_max_pct, f_mid_ghz, code, code_margin_mhz, tail_move_pct |
+| tran | whole circuit at the corner's recorded band code and the vtune recorded for 122.5 GHz, with a 0.1 ps step, read from 1.5 to 4 ns | h2_dbm, drift_db, vce_peak_v, vbe_reverse_v, stripe_peak_ma, f_out_ghz, base_current_min_ua |
+| spur | the tran deck at tt's recorded code and vtune, once for each of ten fixed-seed mismatch samples | h1_rejection_db |
+| band | every band code at vtune 0.2, 0.7 and 1.2 V, with a 0.2 ps step, read from 2.5 to 2.75 ns, 24 points as parallel workers, each from its own operating point | cover_mhz, span_min_pct, step_max_pct, f_mid_ghz, code, code_margin_mhz, tail_move_pct |
 | tuning | the corner's recorded code at vtune 0.2 to 1.2 V in 0.1 V steps, read as band, eleven points as parallel workers | rise_min_mhz, kv_ratio, p_min_dbm, p_var_db, tail_move_pct |
-| startup | vdd and iref stepped from 0 with 50 ps edges at the corner's recorded code and both ends of vtune, and once more with a common-mode kick at 0.6 ns, at -20 and 85 C, three parallel workers, rows read in the first 3.5 ns, the low and high runs going on to 15 ns for the frequency settling and the kick run ending at 3.5 ns | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns, f_settle_ns |
+| startup | vdd and iref stepped from 0 with 50 ps edges at the corner's recorded code and both ends of vtune, and once more with a common-mode kick at 0.6 ns, at -20 and 85 C, three parallel workers, each run ending with the rows at 3.5 ns | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns |
 | dcpower | band code 7 and vtune 1.2 V, average supply power from 2 to 4 ns | pdc_mw |
 | pair | differential and common-mode kicks into the unbiased core with the pair on its real tail, at code 0 and 0.2 V and at code 7 and 1.2 V | decay_db |
 | fixed | the band deck at code 4 and vtune 0.7 V at any corner, one worker, for make drift only | f_out_ghz, h2_dbm, itail_ma, tail_move_pct |
+| aim | the tran deck at the code and vtune given by `--at`, for make sweep only | as tran |
+| settle | the low and high start-up runs on to 15 ns, for make recorded only | f_settle_ns |
 | tail_table, tank_q, spread | core, pair and coils on an ideal fixed tail current from 0.3 to 20 mA, for make records only | f, power, swing, mean emitter current and lowest collector current of each pair device, and ring-down Q against tail current |
 
 The lowest collector current of the tuning pair in tail_table includes the displacement current of the base-collector junction, so it reads a little below zero where a device turns off at the trough of each period.
 
-Two figures are reported without a row. f_settle_ns is the time from the supply step until the output frequency, taken period by period from the rising crossings of the differential base voltage, comes within 0.1% of its final value and stays there, the later of the low and high runs. The final value is the mean over the last tenth of the 15 ns run, since the devices keep heating long after the rows' 3.5 ns. base_current_min_ua is the smallest mean base current of the four core devices over whole periods of the tran reading window, counted positive into the base, so a negative value means that avalanche drives the base bias.
+Two figures are reported without a row. f_settle_ns, from the settle runs of make recorded, is the time from the supply step until the output frequency, taken period by period from the rising crossings of the differential base voltage, comes within 0.1% of its final value and stays there, the later of the low and high runs. The final value is the mean over the last tenth of the 15 ns run, since the devices keep heating long after the rows' 3.5 ns. base_current_min_ua is the smallest mean base current of the four core devices over whole periods of the tran reading window, counted positive into the base, so a negative value means that avalanche drives the base bias.

@@ -72,7 +72,7 @@ The base current of each core device swings by about 2.5 mA at the fundamental a
 
 ## Frequency still moving at the end of the start-up run
 
-After the supply step the output frequency overshoots and then creeps back as the devices heat. In the low run at tt and -20 C it sits 14% above its final value from 1.0 to 1.5 ns, 0.26% above at 3.5 ns, where the start-up run used to end, 0.10% above at 5 ns and under 0.03% after 10 ns (a 15 ns hand run of that worker, schematic). Read against the mean of the last tenth of the record, the settling to 0.1% came out at 3.59, 4.00 and 5.17 ns for records of 5, 10 and 15 ns, because the heating tail runs close to the 0.1% line for several nanoseconds. The start-up runs now last 15 ns, and the rows still read the first 3.5 ns, which leaves their figures as they were.
+After the supply step the output frequency overshoots and then creeps back as the devices heat. In the low run at tt and -20 C it sits 14% above its final value from 1.0 to 1.5 ns, 0.26% above at 3.5 ns, where the start-up run used to end, 0.10% above at 5 ns and under 0.03% after 10 ns (a 15 ns hand run of that worker, schematic). Read against the mean of the last tenth of the record, the settling to 0.1% came out at 3.59, 4.00 and 5.17 ns for records of 5, 10 and 15 ns, because the heating tail runs close to the 0.1% line for several nanoseconds. The start-up runs now last 15 ns, and the rows still read the first 3.5 ns, which leaves their figures as they were. The settling is now read by the settle runs of make recorded, and the start-up runs of CI end with the rows at 3.5 ns (see CI on a two-core machine).
 
 ## Operating point lost with the VT cell
 
@@ -178,6 +178,29 @@ A band point starts from its operating point, where the core has its gain from t
 The repeated MOS units of band_dac's legs and of core_bias's three sense mirrors are now one device each with the same finger width, which takes 10 of the 59 PSP instances out of every run without changing the circuit. dc_power at tt read 57.0467 mW before and after (signoff sim dcpower at tt).
 
 With the seed burst and the merged units, the clean-clone CI run of commit 6d938b8 passed in 38 minutes, with make crossings running one ngspice beside it for most of the run, against 43 minutes before. bowsprit_lo's rows took 1522 s and the crossings' band 642 s, against 1623 s and 829 s. A clean-clone run of commit ce01115, which changes only documents and records, took 37 minutes alone on the machine (bowsprit_lo's rows 1292 s, the crossings' band 659 s). The start-up runs at 0.05 ps are now the largest share, and no saving on them was found that keeps the seed, so the CI time stays listed in signoff/pending.
+
+## Main transient outside the band
+
+tran ran at the recorded code with vtune at 0.7 V, and read 121.17 GHz at tt, 116.98 GHz at slow_cold and 125.24 GHz at fast_hot (clean-clone CI run of commit cc63281), so output_typical, output_steady, vce_peak, stripe_peak and the mismatch run were all read outside 122 to 123 GHz. The recorded code is the highest whose margin covers a 1% drift, so 122.5 GHz lies anywhere inside its fine range, not at its middle. make sweep now finds, after the band runs, the vtune at which the recorded code puts tran's own output at 122.5 GHz, from runs of the tran deck, and records it beside the code. Two or three runs per corner came within 100 MHz, and tran and spur run there. The row output_in_band holds tran's f_out_ghz within 122.0 to 123.0 GHz at the three corners. slow_hot and fast_cold cannot reach 122.5 GHz with their codes, so their vtune stops at 1.2 and 0.2 V, where tran reads 121.27 and 123.10 GHz (make sweep, extracted core, records/band_code.spice).
+
+## CI on a two-core machine
+
+The clean-clone CI run of commit cc63281 took 16,100 s of CPU and 36.9 minutes on 8 cores, and 125 minutes on two, past the 120 minutes after which a run does not land. Measured one bench at one corner on an idle machine (signoff sim at tt, extracted core, before the changes below), a band point took 50.5 s of CPU, a 3.5 ns start-up run 98.5 s, a 15 ns one about four times that, pair 228 s, dcpower 82 s and tran 76 s. The 225 band and tuning points were thus two thirds of the budget.
+
+The 15 ns start-up runs moved to the settle runs of make recorded, and every start-up run of CI ends with the rows at 3.5 ns. Each ngspice run of the workers also holds one of as many slot files as the CPU affinity allows, so the three corners that signoff starts at once no longer run 24 simulations on 8 cores. signoff run of bowsprit_lo alone then took 24.6 minutes and 10,220 s of CPU on 8 cores, which was still too much for the 8,000 s aimed at for the whole of CI.
+
+A band point was then cut down on hand runs of the tt point at code 4 and vtune 0.7 V (deck from the build folder, extracted core, one ngspice each).
+
+| change | CPU time of the point | effect on the point |
+|---|---|---|
+| none | 48.3 s | 117.592 GHz, h2 -5.863 dBm, tail move 0.0022% |
+| optran stepped by 50 ps instead of 10 ps | operating point from 17,681 to 4,816 iterations | none |
+| seed burst as a B source's pwl function | time points from 29,011 to 27,514 at 0.1 ps | frequency 0.2 MHz lower |
+| step held to 0.2 ps instead of 0.1 ps | with the two above, 22.1 s | frequency 0.09% lower, h2 0.07 dB lower, tail move 0.0023% |
+| maxord 3 | none | figures identical to those of the second-order run |
+| device bypass, KLU | within 6%, the scatter of the same deck between runs | none |
+
+The pwl source of the seed had set a breakpoint at each of its 500 values, after each of which ngspice restarts with short steps. The pwl function of a B source interpolates the same values without breakpoints. Against a 0.05 ps step the frequency reads 0.025% low at 0.1 ps and 0.12% low at 0.2 ps. A reltol of 1e-3, dropped before for its frequency shift, also raised h2 by 0.12 dB and the tail move to 0.0087%. band and tuning now run at 0.2 ps, because their rows read spans, steps, gains, power and margins of at least 1.4 GHz at the three corners, which a common offset of 0.1% hardly moves. tran keeps 0.1 ps, because output_in_band reads its absolute frequency. The first three changes apply to band, tuning, tran and dcpower. With them a band point took 25.7 s of CPU with eight at once (make sweep at fast_hot), and make sweep kept the codes of every corner, with margins of 6192, 1830 and 1528 MHz at tt, slow_cold and fast_hot against 6362, 1989 and 1412 MHz before.
 
 ## Misses at the crossings outside CI
 
