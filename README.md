@@ -15,56 +15,58 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of commit 6d938b8 with an empty HOME. colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF OPEN for bowsprit_lo, with only model_agreement failing, SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold, both listed in signoff/pending, and SIGNOFF PASS for colpitts and tuning_pair. This revision is therefore not signed off. The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs).
+The figures below come from one run of .ci/run on a clean clone of commit ee38e69 with an empty HOME. colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF OPEN for bowsprit_lo, with only model_agreement failing, SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold, both listed in signoff/pending, and SIGNOFF PASS for colpitts and tuning_pair. This revision is therefore not signed off. The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| output_typical, h2 at the recorded code and vtune 0.7 V | at least -10 dBm | -4.79 dBm | | |
-| output_steady, drift of h2 | at most 0.2 dB | 0.005 dB | 0.004 dB | 0.005 dB |
-| vce_peak | at most 3.8 V | 1.62 V | 1.47 V | 1.73 V |
-| band_cover, margin of the best code | at least 0 MHz | 6362 MHz | 1989 MHz | 3057 MHz |
-| fine_span, smallest over the codes | at least 2.5% | 11.98% | 15.79% | 6.31% |
-| code_step, largest | at most 1.5% | 1.01% | 1.04% | 0.92% |
-| monotonic, smallest rise per 0.1 V | at least 0 MHz | 1291 MHz | 1279 MHz | 672 MHz |
-| gain_ratio | at most 3 | 1.43 | 1.77 | 2.32 |
-| power_min from 122 to 123 GHz | at least -10 dBm | -4.50 dBm | -5.61 dBm | -6.45 dBm |
-| power_flat from 122 to 123 GHz | at most 2 dB | 0.34 dB | 0.32 dB | 0.76 dB |
+| output_typical, h2 at the recorded code and vtune | at least -10 dBm | -4.35 dBm | | |
+| output_steady, drift of h2 | at most 0.2 dB | 0.005 dB | 0.005 dB | 0.008 dB |
+| vce_peak | at most 3.8 V | 1.63 V | 1.50 V | 1.70 V |
+| band_cover, margin of the best code | at least 0 MHz | 6192 MHz | 1830 MHz | 3171 MHz |
+| fine_span, smallest over the codes | at least 2.5% | 11.94% | 15.73% | 6.30% |
+| code_step, largest | at most 1.5% | 1.00% | 1.03% | 0.92% |
+| monotonic, smallest rise per 0.1 V | at least 0 MHz | 1287 MHz | 1274 MHz | 671 MHz |
+| gain_ratio | at most 3 | 1.43 | 1.76 | 2.31 |
+| power_min from 122 to 123 GHz | at least -10 dBm | -4.53 dBm | -5.62 dBm | -6.44 dBm |
+| power_flat from 122 to 123 GHz | at most 2 dB | 0.35 dB | 0.32 dB | 0.75 dB |
 | startup t90, worse of -20 and 85 C | at most 2 ns | 0.89 ns | 1.95 ns | 0.86 ns |
-| fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 28.5 dB | | |
+| fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 29.0 dB | | |
 | dc_power at code 7 and vtune 1.2 V | at most 60 mW | 57.1 mW | | |
 | pair_stable, worse decay | at least 0 dB | 190 dB | 177 dB | 205 dB |
 | model_agreement | at most 0.3% | open, the model is not built | | |
 | phase_noise (stretch) | at most -85 dBc/Hz | not built | | |
 
-The project's own rows in the same run, worst over the three corners: tail_settled_band 0.030% and tail_settled_tuning 0.023% (limit 0.1%), startup_mode 59.9 dB (limit 20 dB), startup_antiphase 0.026 degrees (limit 10 degrees), reference_stable 59.3 dB (limit 20 dB), stripe_peak 2.72 mA (limit 3 mA) and vbe_reverse -0.50 V (limit 0.9 V). The planted circuit fault, the vbias replica feed drawn ten times too wide, was caught by dc_power at 92.9 mW.
+The project's own rows in the same run, worst over the three corners: output_in_band 122.46 GHz at tt, 122.59 GHz at slow_cold and 122.49 GHz at fast_hot (limits 122.0 and 123.0 GHz), tail_settled_band 0.034% and tail_settled_tuning 0.023% (limit 0.1%), startup_mode 59.9 dB (limit 20 dB), startup_antiphase 0.026 degrees (limit 10 degrees), reference_stable 59.3 dB (limit 20 dB), stripe_peak 2.55 mA (limit 3 mA) and vbe_reverse -0.55 V (limit 0.9 V). The planted circuit fault, the vbias replica feed drawn ten times too wide, was caught by dc_power at 92.9 mW.
 
 At the crossings the same run gives the band rows below (signoff/crossings.toml).
 
 | crossing | band_cover | fine_span | code_step | tail_settled_band |
 |---|---|---|---|---|
-| slow_hot (ss, 1.4 V, 85 C, wcs) | -1735 MHz, missed | 11.18% | 0.81% | 0.022% |
-| fast_cold (ff, 1.6 V, -20 C, bcs) | -1099 MHz, missed | 3.38% | 0.78% | 0.034% |
-| fast_hot_low (ff, 1.4 V, 85 C, bcs) | 3298 MHz | 9.75% | 0.90% | 0.056% |
-| ss_fast_passives (ss, 1.4 V, -20 C, hbt wcs, res and cap bcs) | 6914 MHz | 12.89% | 0.77% | 0.034% |
-| ff_slow_passives (ff, 1.6 V, 85 C, hbt bcs, res and cap wcs) | 2279 MHz | 8.45% | 1.34% | 0.041% |
+| slow_hot (ss, 1.4 V, 85 C, wcs) | -1886 MHz, missed | 11.16% | 0.81% | 0.016% |
+| fast_cold (ff, 1.6 V, -20 C, bcs) | -1007 MHz, missed | 3.39% | 0.79% | 0.031% |
+| fast_hot_low (ff, 1.4 V, 85 C, bcs) | 3410 MHz | 9.73% | 0.90% | 0.047% |
+| ss_fast_passives (ss, 1.4 V, -20 C, hbt wcs, res and cap bcs) | 7019 MHz | 12.83% | 0.77% | 0.032% |
+| ff_slow_passives (ff, 1.6 V, 85 C, hbt bcs, res and cap wcs) | 2132 MHz | 8.43% | 1.34% | 0.037% |
 
-The two band_cover misses stay listed after three recorded attempts (see the design notes). make crossings ran the other benches once at the crossings on commit 6d938b8 (records/crossings.csv, extracted core). tran, pair and reference ran at all five, with vce_peak at most 1.80 V, stripe_peak at most 2.79 mA, the smallest mean base current 3.0 uA at fast_cold, pair decay at least 142 dB and reference decay at least 50.5 dB. startup read t90 of 0.52 to 1.89 ns at four crossings and gave no t90 at ss_fast_passives, where the output at the low end of vtune overshoots while the law settles and reaches its final 0.18 V peak to peak only after the rows' 3.5 ns (see the design notes). tuning stops at slow_hot and fast_cold, where the band is not covered. dcpower, held only at tt, read 57.5 to 68.1 mW at four crossings and 119.3 mW at ss_fast_passives. The misses are listed in signoff/pending.
+The two band_cover misses stay listed after three recorded attempts (see the design notes). make crossings ran the other benches once at the crossings on commit 6d938b8, before tran ran at the recorded vtune and before band moved to its 0.2 ps step (records/crossings.csv, extracted core). tran, pair and reference ran at all five, with vce_peak at most 1.80 V, stripe_peak at most 2.79 mA, the smallest mean base current 3.0 uA at fast_cold, pair decay at least 142 dB and reference decay at least 50.5 dB. startup read t90 of 0.52 to 1.89 ns at four crossings and gave no t90 at ss_fast_passives, where the output at the low end of vtune overshoots while the law settles and reaches its final 0.18 V peak to peak only after the rows' 3.5 ns (see the design notes). tuning stops at slow_hot and fast_cold, where the band is not covered. dcpower, held only at tt, read 57.5 to 68.1 mW at four crossings and 119.3 mW at ss_fast_passives. The misses are listed in signoff/pending.
 
 | reported figure | value | run |
 |---|---|---|
 | selected band code | 7 at tt, 7 at slow_cold, 5 at fast_hot | band in the CI run above |
-| total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 18.9% at tt (108.80 to 129.36 GHz) | band in the CI run above |
-| output frequency at the recorded code and vtune 0.7 V | 121.17 GHz at tt, 116.98 GHz at slow_cold, 125.24 GHz at fast_hot | tran in the CI run above |
-| f_settle_ns, frequency within 0.1% of its final value after power-up | 4.97 to 6.99 ns, the latest at slow_cold and 85 C | startup in the CI run above |
-| base_current_min_ua, smallest mean base current of a core device | 6.6 uA at fast_hot, into the base at every corner | tran in the CI run above |
-| S = d ln f / d ln Itail within a code | 0.023 (fast_cold, code 0) to 0.068 (ff_slow_passives, code 7) | make sweep on commit 04a16aa, records/band_sweep.csv, extracted core |
+| vtune for 122.5 GHz at the selected code | 770 mV at tt, 1015 mV at slow_cold, 449 mV at fast_hot, where tran read 122.460, 122.589 and 122.489 GHz | make sweep, recorded in commit ee38e69, records/band_code.spice, extracted core |
+| total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 18.8% at tt (108.72 to 129.19 GHz) | band in the CI run above |
+| f_settle_ns, frequency within 0.1% of its final value after power-up | 4.97 to 6.99 ns, the latest at slow_cold and 85 C | settle runs of make recorded, recorded in commit ee38e69, records/recorded_runs.csv, extracted core |
+| base_current_min_ua, smallest mean base current of a core device | 6.1 uA at fast_hot, into the base at every corner | tran in the CI run above |
+| S = d ln f / d ln Itail within a code | 0.023 (fast_cold, code 0) to 0.067 (ff_slow_passives, code 7) | make sweep, recorded in commit ee38e69, records/band_sweep.csv, extracted core |
 | frequency at code 4 and vtune 0.7 V from -20 to 85 C, change from 27 C | -0.35 to +0.12% at tt, -0.73 to +0.16% at slow_cold, -0.11 to +0.38% at fast_hot, against the plan's 1% | make drift on commit 04a16aa, records/drift.csv, extracted core |
 | frequency against tail current with the tail held | records/tail_table.csv and records/tail_table_slow_cold.csv, from an earlier law (these benches hold the tail with an ideal source, so the law does not enter) | make records, extracted core |
 | tank Q with the pair loaded, ring-down with the core unbiased | 2.1 to 2.4 from 0.3 to 20 mA | make records, records/tail_table.csv, extracted core |
 | base inductor attempt for more Q | 80 pH kept, see records/q_attempt.csv and the design notes | make q_attempt on an earlier law, extracted core |
 | seed at 0.1 and 10 times its size, slow_cold | t90 moves by at most 0.080 ns, 0.79 of ln 10 growth time constants | make recorded on commit 51da7f1, records/recorded_runs.csv, extracted core |
 
-CI took 38 minutes of wall time on this 8-core machine in that run, with make crossings running one ngspice beside it, and 37 minutes alone on the machine for commit ce01115, which changes only documents and records, against the 30 minutes that the specification aims at. The run before this round of savings took 43 minutes (commit 00a1c23, 19,348 s of CPU). The miss is listed in signoff/pending, and what was tried is in the design notes.
+band and tuning run with a 0.2 ps step, which reads the output frequency about 0.09% lower than the 0.1 ps step of tran (hand runs of the tt band point at code 4 and vtune 0.7 V, extracted core, design notes). Their margins and spans carry that offset.
+
+CI took 19.3 minutes of wall time and 7,784 s of CPU (user plus system) on this 8-core machine in that run, against the 30 minutes and 8,000 s aimed at. The workers' own ngspice runs took 7,007 s of it: 192 band points at 21.1 s each, 33 tuning points at 21.6 s, 18 start-up runs at 84.2 s, 3 tran runs at 62.0 s and 10 spur runs at 54.4 s (the cpu_s files of the run). The run before this round of savings took 16,100 s and 36.9 minutes (commit cc63281).
 
 ## Running
 

@@ -181,7 +181,7 @@ With the seed burst and the merged units, the clean-clone CI run of commit 6d938
 
 ## Main transient outside the band
 
-tran ran at the recorded code with vtune at 0.7 V, and read 121.17 GHz at tt, 116.98 GHz at slow_cold and 125.24 GHz at fast_hot (clean-clone CI run of commit cc63281), so output_typical, output_steady, vce_peak, stripe_peak and the mismatch run were all read outside 122 to 123 GHz. The recorded code is the highest whose margin covers a 1% drift, so 122.5 GHz lies anywhere inside its fine range, not at its middle. make sweep now finds, after the band runs, the vtune at which the recorded code puts tran's own output at 122.5 GHz, from runs of the tran deck, and records it beside the code. Two or three runs per corner came within 100 MHz, and tran and spur run there. The row output_in_band holds tran's f_out_ghz within 122.0 to 123.0 GHz at the three corners. slow_hot and fast_cold cannot reach 122.5 GHz with their codes, so their vtune stops at 1.2 and 0.2 V, where tran reads 121.27 and 123.10 GHz (make sweep, extracted core, records/band_code.spice).
+tran ran at the recorded code with vtune at 0.7 V, and read 121.17 GHz at tt, 116.98 GHz at slow_cold and 125.24 GHz at fast_hot (clean-clone CI run of commit cc63281), so output_typical, output_steady, vce_peak, stripe_peak and the mismatch run were all read outside 122 to 123 GHz. The recorded code is the highest whose margin covers a 1% drift, so 122.5 GHz lies anywhere inside its fine range, not at its middle. make sweep now finds, after the band runs, the vtune at which the recorded code puts tran's own output at 122.5 GHz, from runs of the tran deck, and records it beside the code. In the last make sweep two runs per corner came within 100 MHz, and tran and spur run there. The row output_in_band holds tran's f_out_ghz within 122.0 to 123.0 GHz at the three corners. slow_hot and fast_cold cannot reach 122.5 GHz with their codes, so their vtune stops at 1.2 and 0.2 V, where tran reads 121.27 and 123.10 GHz (make sweep, extracted core, records/band_code.spice).
 
 ## CI on a two-core machine
 
@@ -200,7 +200,9 @@ A band point was then cut down on hand runs of the tt point at code 4 and vtune 
 | maxord 3 | none | figures identical to those of the second-order run |
 | device bypass, KLU | within 6%, the scatter of the same deck between runs | none |
 
-The pwl source of the seed had set a breakpoint at each of its 500 values, after each of which ngspice restarts with short steps. The pwl function of a B source interpolates the same values without breakpoints. Against a 0.05 ps step the frequency reads 0.025% low at 0.1 ps and 0.12% low at 0.2 ps. A reltol of 1e-3, dropped before for its frequency shift, also raised h2 by 0.12 dB and the tail move to 0.0087%. band and tuning now run at 0.2 ps, because their rows read spans, steps, gains, power and margins of at least 1.4 GHz at the three corners, which a common offset of 0.1% hardly moves. tran keeps 0.1 ps, because output_in_band reads its absolute frequency. The first three changes apply to band, tuning, tran and dcpower. With them a band point took 25.7 s of CPU with eight at once (make sweep at fast_hot), and make sweep kept the codes of every corner, with margins of 6192, 1830 and 1528 MHz at tt, slow_cold and fast_hot against 6362, 1989 and 1412 MHz before.
+The pwl source of the seed had set a breakpoint at each of its 500 values, after each of which ngspice restarts with short steps. The pwl function of a B source interpolates the same values without breakpoints. Against a 0.05 ps step the frequency reads 0.025% low at 0.1 ps and 0.12% low at 0.2 ps. A reltol of 1e-3, dropped before for its frequency shift, also raised h2 by 0.12 dB and the tail move to 0.0087%. band and tuning now run at 0.2 ps, because their rows read spans, steps, gains, power and margins of at least 1.4 GHz at the three corners, which a common offset of 0.1% hardly moves. tran keeps 0.1 ps, because output_in_band reads its absolute frequency. The power-up step and the seed burst apply to band, tuning, tran and dcpower, and the 0.2 ps step to band and tuning alone. With them a band point took 25.7 s of CPU with eight at once (make sweep at fast_hot), and make sweep kept the codes of every corner, with margins of 6192, 1830 and 1528 MHz at tt, slow_cold and fast_hot against 6362, 1989 and 1412 MHz before.
+
+The clean-clone CI run of commit ee38e69 then took 7,784 s of CPU and 19.3 minutes on 8 cores. Its workers' runs took 7,007 s, of which the 192 band points took 4,048 s at 21.1 s each and the 18 start-up runs 1,516 s. Every row that was met before was met again. The band and tuning rows moved by about the offset above, the rows read from tran moved with its new vtune, and tail_settled_band read at most 0.047%, at fast_hot_low.
 
 ## Misses at the crossings outside CI
 
