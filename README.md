@@ -48,7 +48,7 @@ At the crossings the same run gives the band rows below (signoff/crossings.toml)
 | ss_fast_passives (ss, 1.4 V, -20 C, hbt wcs, res and cap bcs) | 7019 MHz | 12.83% | 0.77% | 0.032% |
 | ff_slow_passives (ff, 1.6 V, 85 C, hbt bcs, res and cap wcs) | 2132 MHz | 8.43% | 1.34% | 0.037% |
 
-The two band_cover misses stay listed after three recorded attempts (see the design notes). make crossings ran the other benches once at the crossings on commit 6d938b8, before tran ran at the recorded vtune and before band moved to its 0.2 ps step (records/crossings.csv, extracted core). tran, pair and reference ran at all five, with vce_peak at most 1.80 V, stripe_peak at most 2.79 mA, the smallest mean base current 3.0 uA at fast_cold, pair decay at least 142 dB and reference decay at least 50.5 dB. startup read t90 of 0.52 to 1.89 ns at four crossings and gave no t90 at ss_fast_passives, where the output at the low end of vtune overshoots while the law settles and reaches its final 0.18 V peak to peak only after the rows' 3.5 ns (see the design notes). tuning stops at slow_hot and fast_cold, where the band is not covered. dcpower, held only at tt, read 57.5 to 68.1 mW at four crossings and 119.3 mW at ss_fast_passives. The misses are listed in signoff/pending.
+The two band_cover misses stay listed after three recorded attempts (see the design notes). make crossings ran the other benches once at the crossings on commit ee38e69 (records/crossings.csv, extracted core), with tran at each crossing's recorded vtune. tran read 122.48 to 122.52 GHz at fast_hot_low, ss_fast_passives and ff_slow_passives, and 121.27 GHz at slow_hot and 123.10 GHz at fast_cold, whose vtune stops at the end of its range. tran, pair and reference ran at all five, with vce_peak at most 1.72 V, stripe_peak at most 2.95 mA at ff_slow_passives, 1.8% under its 3 mA limit, the smallest mean base current 2.5 uA at fast_cold, pair decay at least 142 dB and reference decay at least 50.5 dB. startup read t90 of 0.52 to 1.89 ns at four crossings and gave no t90 at ss_fast_passives, where the output at the low end of vtune overshoots while the law settles and reaches its final 0.18 V peak to peak only after the rows' 3.5 ns (see the design notes). tuning stops at slow_hot and fast_cold, where the band is not covered. dcpower, held only at tt, read 57.5 to 68.1 mW at four crossings and 119.3 mW at ss_fast_passives. The misses are listed in signoff/pending.
 
 | reported figure | value | run |
 |---|---|---|

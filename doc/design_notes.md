@@ -206,7 +206,7 @@ The clean-clone CI run of commit ee38e69 then took 7,784 s of CPU and 19.3 minut
 
 ## Misses at the crossings outside CI
 
-make crossings ran tran, tuning, startup, dcpower, pair and reference once at each of the five crossings (records/crossings.csv, commit 51da7f1 for the benches, extracted core). tran, pair and reference ran everywhere.
+make crossings ran tran, tuning, startup, dcpower, pair and reference once at each of the five crossings (records/crossings.csv, commit 51da7f1 for the benches, extracted core). tran, pair and reference ran everywhere. The run on commit ee38e69, with tran at each crossing's recorded vtune, met the same misses. Its stripe current peaked at 2.95 mA at ff_slow_passives, where vtune sits at 1.05 V, 1.8% under the 3 mA limit, against 2.79 mA at vtune 0.7 V before.
 
 | bench | crossing | what happened |
 |---|---|---|
