@@ -202,7 +202,7 @@ A band point was then cut down on hand runs of the tt point at code 4 and vtune 
 
 The pwl source of the seed had set a breakpoint at each of its 500 values, after each of which ngspice restarts with short steps. The pwl function of a B source interpolates the same values without breakpoints. Against a 0.05 ps step the frequency reads 0.025% low at 0.1 ps and 0.12% low at 0.2 ps. A reltol of 1e-3, dropped before for its frequency shift, also raised h2 by 0.12 dB and the tail move to 0.0087%. band and tuning now run at 0.2 ps, because their rows read spans, steps, gains, power and margins of at least 1.4 GHz at the three corners, which a common offset of 0.1% hardly moves. tran keeps 0.1 ps, because output_in_band reads its absolute frequency. The power-up step and the seed burst apply to band, tuning, tran and dcpower, and the 0.2 ps step to band and tuning alone. With them a band point took 25.7 s of CPU with eight at once (make sweep at fast_hot), and make sweep kept the codes of every corner, with margins of 6192, 1830 and 1528 MHz at tt, slow_cold and fast_hot against 6362, 1989 and 1412 MHz before.
 
-The clean-clone CI run of commit ee38e69 then took 7,784 s of CPU and 19.3 minutes on 8 cores. Its workers' runs took 7,007 s, of which the 192 band points took 4,048 s at 21.1 s each and the 18 start-up runs 1,516 s. Every row that was met before was met again. The band and tuning rows moved by about the offset above, the rows read from tran moved with its new vtune, and tail_settled_band read at most 0.047%, at fast_hot_low. The two band_cover misses moved by the same offset, from -1735 to -1886 MHz at slow_hot, where the top of code 7 sets the margin, and from -1099 to -1007 MHz at fast_cold, where the bottom of code 5 sets it.
+The clean-clone CI run of commit ee38e69 then took 7,784 s of CPU and 19.3 minutes on 8 cores, and 73.0 minutes with 8,506 s of CPU on two (`taskset -c 0,1`, with make crossings on the other six cores for half of it). Its workers' runs took 7,007 s, of which the 192 band points took 4,048 s at 21.1 s each and the 18 start-up runs 1,516 s. Every row that was met before was met again. The band and tuning rows moved by about the offset above, the rows read from tran moved with its new vtune, and tail_settled_band read at most 0.047%, at fast_hot_low. The two band_cover misses moved by the same offset, from -1735 to -1886 MHz at slow_hot, where the top of code 7 sets the margin, and from -1099 to -1007 MHz at fast_cold, where the bottom of code 5 sets it.
 
 ## Misses at the crossings outside CI
 
