@@ -311,7 +311,7 @@ def pin_levels(directory):
     return figures
 
 
-def _startup_record(path, stop_ns, settling=True, growth=False):
+def _startup_record(path, stop_ns, settling=False, growth=False):
     record = measure.read_table(path, STARTUP_COLUMNS)
     _ends_at(path, record["time"], stop_ns)
     # the rows read the first part of the record, and only the frequency settling reads all of it
@@ -381,7 +381,7 @@ def startup(directory):
         if label not in STARTUP_RUNS:
             raise MeasureError(f"{path.name}: {label} is not a start-up run")
         try:
-            records[label] = _startup_record(path, STARTUP_ROWS_NS, settling=False)
+            records[label] = _startup_record(path, STARTUP_ROWS_NS)
         except MeasureError as error:
             raise MeasureError(f"{path.name}: {error}") from None
     names = list(dict.fromkeys(name for record in records.values() for name in record))
@@ -402,7 +402,7 @@ def settle(directory):
     for label in SETTLE_RUNS:
         path = directory / f"startup_{label}.dat"
         try:
-            settles.append(_startup_record(path, SETTLE_RECORD_NS)["f_settle_ns"])
+            settles.append(_startup_record(path, SETTLE_RECORD_NS, settling=True)["f_settle_ns"])
         except MeasureError as error:
             raise MeasureError(f"{path.name}: {error}") from None
     figures = [("f_settle_ns", measure.worst(settles, "max")[0])]
@@ -415,7 +415,7 @@ def seed(directory):
         for label in STARTUP_RUNS:
             path = directory / f"startup_{label}_{scale}.dat"
             try:
-                runs[label, scale] = _startup_record(path, STARTUP_ROWS_NS, settling=False, growth=scale == "product")
+                runs[label, scale] = _startup_record(path, STARTUP_ROWS_NS, growth=scale == "product")
             except MeasureError as error:
                 raise MeasureError(f"{path.name}: {error}") from None
     figures = []

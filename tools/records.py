@@ -506,10 +506,8 @@ def next_level(band, runs, target=AIM_GHZ):
         slope = (runs[other] - runs[start]) / (other - start)
     else:
         levels = sorted(band)
-        low = max([level for level in levels if level <= start][-1:] or levels[:1])
-        high = min([level for level in levels if level > start][:1] or levels[-1:])
-        if low == high:
-            low, high = levels[-2], levels[-1]
+        high = next((level for level in levels[1:] if level > start), levels[-1])
+        low = levels[levels.index(high) - 1]
         slope = (band[high] - band[low]) / (high - low)
     if slope <= 0:
         return _between({**band, **runs}, target)

@@ -50,18 +50,19 @@ def environment(name):
     return value
 
 
-def corner_code():
+def _corner_record(read):
     try:
-        return records.recorded_code(environment("SIGNOFF_CORNER"))
+        return read(environment("SIGNOFF_CORNER"))
     except records.RecordError as error:
         raise WorkerError(str(error)) from None
+
+
+def corner_code():
+    return _corner_record(records.recorded_code)
 
 
 def corner_tune():
-    try:
-        return records.recorded_tune(environment("SIGNOFF_CORNER"))
-    except records.RecordError as error:
-        raise WorkerError(str(error)) from None
+    return _corner_record(records.recorded_tune)
 
 
 def aim_setting(name, limit):
