@@ -66,7 +66,7 @@ The two band_cover misses stay listed after three recorded attempts (see the des
 
 band and tuning run with a 0.2 ps step, which reads the output frequency about 0.09% lower than the 0.1 ps step of tran (hand runs of the tt band point at code 4 and vtune 0.7 V, extracted core, design notes). Their margins and spans carry that offset.
 
-CI took 19.3 minutes of wall time and 7,784 s of CPU (user plus system) on this 8-core machine in that run, against the 30 minutes and 8,000 s aimed at. The workers' own ngspice runs took 7,007 s of it: 192 band points at 21.1 s each, 33 tuning points at 21.6 s, 18 start-up runs at 84.2 s, 3 tran runs at 62.0 s and 10 spur runs at 54.4 s (the cpu_s files of the run). The run before this round of savings took 16,100 s and 36.9 minutes (commit cc63281). The same commit ee38e69 on two cores (`taskset -c 0,1`, clean clone, empty HOME) passed in 73.0 minutes with 8,506 s of CPU, with make crossings running on the other six cores for its first 38 minutes.
+CI took 19.3 minutes of wall time and 7,784 s of CPU (user plus system) on this 8-core machine in that run, against the 30 minutes and 8,000 s aimed at. A clean-clone run of commit 99c5b6d, which changes no simulation, took 20.0 minutes and 8,010 s, so the CPU time sits on its limit within the scatter between runs, and ci_time stays listed in signoff/pending. The workers' own ngspice runs took 7,007 s of it: 192 band points at 21.1 s each, 33 tuning points at 21.6 s, 18 start-up runs at 84.2 s, 3 tran runs at 62.0 s and 10 spur runs at 54.4 s (the cpu_s files of the run). The run before this round of savings took 16,100 s and 36.9 minutes (commit cc63281). The same commit ee38e69 on two cores (`taskset -c 0,1`, clean clone, empty HOME) passed in 73.0 minutes with 8,506 s of CPU, with make crossings running on the other six cores for its first 38 minutes.
 
 ## Running
 

@@ -204,6 +204,8 @@ The pwl source of the seed had set a breakpoint at each of its 500 values, after
 
 The clean-clone CI run of commit ee38e69 then took 7,784 s of CPU and 19.3 minutes on 8 cores, and 73.0 minutes with 8,506 s of CPU on two (`taskset -c 0,1`, with make crossings on the other six cores for half of it). Its workers' runs took 7,007 s, of which the 192 band points took 4,048 s at 21.1 s each and the 18 start-up runs 1,516 s. Every row that was met before was met again. The band and tuning rows moved by about the offset above, the rows read from tran moved with its new vtune, and tail_settled_band read at most 0.047%, at fast_hot_low. The two band_cover misses moved by the same offset, from -1735 to -1886 MHz at slow_hot, where the top of code 7 sets the margin, and from -1099 to -1007 MHz at fast_cold, where the bottom of code 5 sets it.
 
+A clean-clone run of commit 99c5b6d, which changes only the tools' structure and no simulation, took 8,010 s of CPU and 20.0 minutes, so the CPU time sits on the 8,000 s aimed at within the scatter between runs, and ci_time stays listed. The next saving measured is pair, whose four power-up transients at a 1 ps step take 228 s of CPU at each corner.
+
 ## Misses at the crossings outside CI
 
 make crossings ran tran, tuning, startup, dcpower, pair and reference once at each of the five crossings (records/crossings.csv, commit 51da7f1 for the benches, extracted core). tran, pair and reference ran everywhere. The run on commit ee38e69, with tran at each crossing's recorded vtune, met the same misses. Its stripe current peaked at 2.95 mA at ff_slow_passives, where vtune sits at 1.05 V, 1.8% under the 3 mA limit, against 2.79 mA at vtune 0.7 V before.
