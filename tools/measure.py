@@ -8,7 +8,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, columns, minimum=2):
+def read_table(path, columns, minimum=2, scale="time"):
     path = Path(path)
     try:
         text = path.read_text()
@@ -25,8 +25,8 @@ def read_table(path, columns, minimum=2):
     header_line, names = lines[0]
     if _is_number(names[0]):
         raise MeasureError(f"{path}: no header line (write the file with wr_vecnames set)")
-    if names[0] != "time":
-        raise MeasureError(f"{path}: first column is {names[0]}, expected time")
+    if names[0] != scale:
+        raise MeasureError(f"{path}: first column is {names[0]}, expected {scale}")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated column name in header")
     missing = [name for name in columns if name not in names]

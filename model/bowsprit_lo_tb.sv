@@ -1,0 +1,81 @@
+`timescale 1ns / 1ps
+
+module bowsprit_lo_tb;
+  parameter real LAW_X0 = -1.1684;
+  parameter real LAW_X_CODE = 0.16163;
+  parameter real LAW_K1 = 2.1635;
+  parameter real LAW_K2 = 0.19217;
+  parameter real LAW_K3 = 0.022154;
+  parameter real LAW_RHO1 = 0.033415;
+  parameter real LAW_RHO2 = -0.00079462;
+  parameter real LAW_OFFSET_MA = 0.02;
+  parameter real LAW_FLOOR_MA = 0.46332;
+  parameter real LAW_KNEE_MA = 0.01;
+  parameter real TANK_CENTRE = 0.8;
+  parameter real TANK_F0 = 119.0;
+  parameter real TANK_F1 = 6.7;
+  parameter real TANK_F2 = 0.0;
+  parameter real TANK_F3 = 0.0;
+  parameter real TANK_F4 = 0.0;
+  parameter real TANK_F5 = 0.0;
+  parameter real TANK_F6 = 0.0;
+  parameter real TANK_P0 = -5.5;
+  parameter real TANK_P1 = 1.5;
+  parameter real TANK_P2 = 0.0;
+  parameter real TANK_P3 = 0.0;
+  parameter real TANK_P4 = 0.0;
+  parameter real TANK_P5 = 0.0;
+  parameter real TANK_P6 = 0.0;
+  parameter real TOLERANCE = 1e-6;
+  parameter integer CASES = 1;
+
+  real vtune, itail_ma, f_out_ghz, p_out_dbm;
+  logic [2:0] band;
+  logic valid;
+  integer stimulus, outputs, found, code, index;
+  real expected_tail, expected_frequency, expected_power;
+
+  bowsprit_lo #(
+    .LAW_X0(LAW_X0), .LAW_X_CODE(LAW_X_CODE), .LAW_K1(LAW_K1), .LAW_K2(LAW_K2), .LAW_K3(LAW_K3),
+    .LAW_RHO1(LAW_RHO1), .LAW_RHO2(LAW_RHO2),
+    .LAW_OFFSET_MA(LAW_OFFSET_MA), .LAW_FLOOR_MA(LAW_FLOOR_MA), .LAW_KNEE_MA(LAW_KNEE_MA),
+    .TANK_CENTRE(TANK_CENTRE),
+    .TANK_F0(TANK_F0), .TANK_F1(TANK_F1), .TANK_F2(TANK_F2), .TANK_F3(TANK_F3), .TANK_F4(TANK_F4), .TANK_F5(TANK_F5), .TANK_F6(TANK_F6),
+    .TANK_P0(TANK_P0), .TANK_P1(TANK_P1), .TANK_P2(TANK_P2), .TANK_P3(TANK_P3), .TANK_P4(TANK_P4), .TANK_P5(TANK_P5), .TANK_P6(TANK_P6)
+  ) dut (.vtune(vtune), .band(band), .itail_ma(itail_ma), .f_out_ghz(f_out_ghz), .p_out_dbm(p_out_dbm), .valid(valid));
+
+  function automatic logic close(real value, real reference);
+    // a NaN compares false, so it never passes
+    return (value - reference <= TOLERANCE * (reference < 0 ? -reference : reference))
+        && (reference - value <= TOLERANCE * (reference < 0 ? -reference : reference));
+  endfunction
+
+  initial begin
+    stimulus = $fopen("stimulus.txt", "r");
+    if (stimulus == 0) $fatal(1, "no stimulus.txt");
+    outputs = $fopen("model.txt", "w");
+
+    // cases from the equations of the model bench
+    for (index = 0; index < CASES; index = index + 1) begin
+      found = $fscanf(stimulus, "%d %f %f %f %f\n", code, vtune, expected_tail, expected_frequency, expected_power);
+      if (found != 5) $fatal(1, "stimulus line %0d has %0d fields, expected 5", index + 1, found);
+      band = code[2:0];
+      #1;
+      if (valid !== 1'b1) $fatal(1, "code %0d, vtune %f V: valid is %b", code, vtune, valid);
+      if (!close(itail_ma, expected_tail)) $fatal(1, "code %0d, vtune %f V: tail %e mA, expected %e", code, vtune, itail_ma, expected_tail);
+      if (!close(f_out_ghz, expected_frequency)) $fatal(1, "code %0d, vtune %f V: output %e GHz, expected %e", code, vtune, f_out_ghz, expected_frequency);
+      if (!close(p_out_dbm, expected_power)) $fatal(1, "code %0d, vtune %f V: power %e dBm, expected %e", code, vtune, p_out_dbm, expected_power);
+      $fdisplay(outputs, "%0d %.9e %.12e %.12e %.12e", code, vtune, itail_ma, f_out_ghz, p_out_dbm);
+    end
+    $fclose(outputs);
+
+    // an unknown band code must give an invalid output, never a number
+    band = 3'bx1x;
+    #1;
+    if (valid !== 1'b0) $fatal(1, "unknown band code: valid is %b, expected 0", valid);
+    if (f_out_ghz == f_out_ghz) $fatal(1, "unknown band code: output %e GHz, expected no number", f_out_ghz);
+
+    $display("bowsprit_lo_tb: %0d cases and the unknown band code passed", CASES);
+    $finish;
+  end
+endmodule
