@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check test signoff main records drift q_attempt sweep aim crossings recorded seed clean
+.PHONY: all check test signoff main records drift q_attempt sweep aim crossings recorded bad_inputs seed clean
 
 all: check
 
@@ -48,6 +48,9 @@ crossings: layout
 
 recorded: layout
 	$(PYTHON) tools/records.py recorded
+
+bad_inputs: layout
+	$(PYTHON) tools/bad_inputs.py record
 
 seed:
 	$(PYTHON) tools/seed_burst.py
