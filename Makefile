@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check test signoff main records drift q_attempt sweep aim crossings recorded bad_inputs seed clean
+.PHONY: all check test signoff main records drift q_attempt sweep aim crossings recorded bad_inputs model_maps seed clean
 
 all: check
 
@@ -51,6 +51,10 @@ recorded: layout
 
 bad_inputs: layout
 	$(PYTHON) tools/bad_inputs.py record
+
+# the model's fits at each corner and temperature, and its frequency and power maps over every code and vtune
+model_maps: layout
+	$(PYTHON) tools/model.py maps
 
 seed:
 	$(PYTHON) tools/seed_burst.py

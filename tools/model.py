@@ -1,6 +1,5 @@
 import argparse
-import math
-import os
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +10,7 @@ import numpy as np
 
 import measure
 import post
+import records
 import workers
 from measure import MeasureError
 from workers import Point, WorkerError
@@ -38,6 +38,16 @@ TANK_DEGREE = 6
 
 # whole-circuit sweep of the recorded code
 MODEL_LEVELS_MV = tuple(range(post.VTUNE_LOW_MV, post.VTUNE_HIGH_MV + 1, 200))
+
+# maps through the model
+MAP_CORNERS = ("tt", "slow_cold", "fast_hot")
+MAP_TEMPERATURES_C = (-20, 0, 27, 55, 85)
+MAP_LEVELS_MV = tuple(range(post.VTUNE_LOW_MV, post.VTUNE_HIGH_MV + 1, 10))
+MAP_RUNS = 3
+MAPS = ROOT / "records" / "model_maps.csv"
+MAP_PARAMETERS = ROOT / "records" / "model_parameters.csv"
+MAP_FOLDER = ROOT / "build" / "model_maps"
+MAP_GENERATOR = "python3 tools/model.py maps"
 
 # The testbench checks every output of the model against the same equations evaluated here within this share.
 TESTBENCH_TOLERANCE = 1e-6
@@ -222,44 +232,67 @@ def _simulate(name, points, directory):
     return folders
 
 
+def _law(directory):
+    points = [
+        Point(f"c{band}", {"code": band}, {"tune_stop": f"{LAW_STOP_V:g}", "tune_step": f"{LAW_STEP_V:g}"})
+        for band in range(post.BAND_CODES)
+    ]
+    codes, vtunes, tails = [], [], []
+    for band, folder in enumerate(_simulate("law", points, directory)):
+        vtune, tail = read_law(folder / "law.dat")
+        codes += [band] * len(vtune)
+        vtunes += list(vtune)
+        tails += list(tail)
+    return fit_law(codes, vtunes, tails)
+
+
+def _tank(folders):
+    tails, frequencies, powers = [], [], []
+    for folder in folders:
+        frequency, power, _, tail = post._point(folder, "tank.dat")
+        tails.append(tail * 1e3)
+        frequencies.append(frequency / 1e9)
+        powers.append(power)
+    return fit_tank(tails, frequencies, powers)
+
+
+def _tank_points(law):
+    point_window = workers.window(post.POINT_RECORD_START_NS, post.POINT_WINDOW_NS[1])
+    return [Point(f"u{current}", {"tail_ua": current, "seed_scale": post.SEED_SCALES["product"]}, point_window) for current in tank_grid(law)]
+
+
+def _fit_figures(law, law_error, tank, tank_error):
+    figures = [("law_fit_pct", law_error * 100), ("tank_fit_pct", tank_error * 100)]
+    return figures + [(name.lower(), value) for name, value in parameters(law, tank).items()]
+
+
+def fit():
+    directory = Path(workers.environment("SIGNOFF_DIR"))
+    law, law_error = _law(directory)
+    tank, tank_error = _tank(_simulate("tank", _tank_points(law), directory))
+    return _fit_figures(law, law_error, tank, tank_error)
+
+
 def run():
     directory = Path(workers.environment("SIGNOFF_DIR"))
     code = workers.corner_code()
 
     # law from vtoi, band_dac and core_bias
-    law_points = [
-        Point(f"c{band}", {"code": band}, {"tune_stop": f"{LAW_STOP_V:g}", "tune_step": f"{LAW_STEP_V:g}"})
-        for band in range(post.BAND_CODES)
-    ]
-    codes, vtunes, tails = [], [], []
-    for band, folder in enumerate(_simulate("law", law_points, directory)):
-        vtune, tail = read_law(folder / "law.dat")
-        codes += [band] * len(vtune)
-        vtunes += list(vtune)
-        tails += list(tail)
-    law, law_error = fit_law(codes, vtunes, tails)
+    law, law_error = _law(directory)
 
     # tank on a fixed tail, and the whole circuit over the model's sweep
-    grid = tank_grid(law)
-    tank_points = [Point(f"u{current}", {"tail_ua": current, "seed_scale": post.SEED_SCALES["product"]}, workers.window(post.POINT_RECORD_START_NS, post.POINT_WINDOW_NS[1])) for current in grid]
-    circuit_points = [Point(f"v{level}", {"code": code, "tune_mv": level, **workers.fixture()}, workers.window(post.POINT_RECORD_START_NS, post.POINT_WINDOW_NS[1])) for level in MODEL_LEVELS_MV]
+    point_window = workers.window(post.POINT_RECORD_START_NS, post.POINT_WINDOW_NS[1])
+    circuit_points = [Point(f"v{level}", {"code": code, "tune_mv": level, **workers.fixture()}, point_window) for level in MODEL_LEVELS_MV]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        tank_run = pool.submit(_simulate, "tank", tank_points, directory)
+        tank_run = pool.submit(_simulate, "tank", _tank_points(law), directory)
         circuit_run = pool.submit(_simulate, "tuning", circuit_points, directory)
         tank_folders, circuit_folders = tank_run.result(), circuit_run.result()
+    tank, tank_error = _tank(tank_folders)
 
-    tank_tails, tank_frequencies, tank_powers = [], [], []
-    for folder in tank_folders:
-        frequency, power, _, tail = post._point(folder, "tank.dat")
-        tank_tails.append(tail * 1e3)
-        tank_frequencies.append(frequency / 1e9)
-        tank_powers.append(power)
-    tank, tank_error = fit_tank(tank_tails, tank_frequencies, tank_powers)
-
+    # the model in Icarus against the whole circuit
     circuit = [post._point(folder, "tuning.dat") for folder in circuit_folders]
     circuit_ghz = [frequency / 1e9 for frequency, _, _, _ in circuit]
-    cases = [(code, level / 1000) for level in MODEL_LEVELS_MV]
-    outputs = testbench(law, tank, cases, directory / "icarus")
+    outputs = testbench(law, tank, [(code, level / 1000) for level in MODEL_LEVELS_MV], directory / "icarus")
     error, worst = agreement(outputs[:, 3], circuit_ghz)
 
     figures = [
@@ -267,26 +300,75 @@ def run():
         ("f_error_worst_mv", MODEL_LEVELS_MV[worst]),
         ("p_error_db", float(np.max(np.abs(outputs[:, 4] - [power for _, power, _, _ in circuit])))),
         ("tail_error_pct", float(np.max(np.abs(outputs[:, 2] / [tail * 1e3 for _, _, _, tail in circuit] - 1)) * 100)),
-        ("law_fit_pct", law_error * 100),
-        ("tank_fit_pct", tank_error * 100),
         ("code", code),
     ]
-    figures += [(name.lower(), value) for name, value in parameters(law, tank).items()]
+    figures += _fit_figures(law, law_error, tank, tank_error)
     for level, model_ghz, circuit_value in zip(MODEL_LEVELS_MV, outputs[:, 3], circuit_ghz):
         figures.append((f"f_model_v{level}_ghz", model_ghz))
         figures.append((f"f_circuit_v{level}_ghz", circuit_value))
     return figures
 
 
+def _fitted(folder):
+    law = Law(*(records.printed_figure(folder, f"law_{field.name}") for field in fields(Law)))
+    frequency = tuple(records.printed_figure(folder, f"tank_f{index}") for index in range(TANK_DEGREE + 1))
+    power = tuple(records.printed_figure(folder, f"tank_p{index}") for index in range(TANK_DEGREE + 1))
+    return law, Tank(records.printed_figure(folder, "tank_centre"), frequency, power)
+
+
+def _map(job):
+    corner, temperature = job
+    out = MAP_FOLDER / f"{corner}_{temperature}"
+    shutil.rmtree(out, ignore_errors=True)
+    at = f"temp={temperature}"
+    result = records.run_signoff("model_fit", corner, at, out=out)
+    folder = records.run_folder(result, "model_fit", corner, at, out=out)
+    law, tank = _fitted(folder)
+    cases = [(code, level / 1000) for code in range(post.BAND_CODES) for level in MAP_LEVELS_MV]
+    return law, tank, testbench(law, tank, cases, out / "icarus")
+
+
+def write_record(path, header, rows):
+    with open(path, "w") as handle:
+        handle.write(f"# generated by {MAP_GENERATOR} from the model bench's fits and the model in Icarus; do not edit\n")
+        handle.write(",".join(header) + "\n")
+        for row in rows:
+            handle.write(",".join(row) + "\n")
+
+
+def maps():
+    jobs = [(corner, temperature) for corner in MAP_CORNERS for temperature in MAP_TEMPERATURES_C]
+    with ThreadPoolExecutor(max_workers=MAP_RUNS) as pool:
+        results = list(pool.map(_map, jobs))
+    names = list(parameters(*results[0][:2]))
+    fitted, mapped = [], []
+    for (corner, temperature), (law, tank, outputs) in zip(jobs, results):
+        fitted.append([corner, str(temperature)] + [f"{value:.9g}" for value in parameters(law, tank).values()])
+        for code, vtune, tail, frequency, power in outputs:
+            mapped.append([corner, str(temperature), str(int(code)), f"{vtune:.2f}", f"{tail:.4f}", f"{frequency:.4f}", f"{power:.3f}"])
+    write_record(MAP_PARAMETERS, ["corner", "temp_c", *(name.lower() for name in names)], fitted)
+    write_record(MAPS, ["corner", "temp_c", "code", "vtune_v", "itail_ma", "f_out_ghz", "p_out_dbm"], mapped)
+
+
+def print_figures(found):
+    # the parameters print with nine digits, which the maps read back
+    for name, value in found:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.9g}")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Fit the real-number model from block runs and compare it with the whole circuit under signoff.")
-    parser.parse_args()
+    parser = argparse.ArgumentParser(description="Fit the real-number model from block runs and compare it with the whole circuit under signoff, or write its maps.")
+    parser.add_argument("task", nargs="?", choices=["bench", "fit", "maps"], default="bench")
+    options = parser.parse_args()
     try:
-        figures = run()
-    except (WorkerError, MeasureError) as error:
+        if options.task == "maps":
+            maps()
+            return 0
+        figures = fit() if options.task == "fit" else run()
+    except (WorkerError, MeasureError, records.RecordError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
-    post.print_figures(figures)
+    print_figures(figures)
     return 0
 
 
