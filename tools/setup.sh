@@ -11,8 +11,8 @@ apt-get install -y -qq make >/dev/null
 python3 -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
 
 # machine tools
-# ngspice with OSDI, Magic, Netgen, KLayout, the IHP SG13G2 kit and signoff come with the machine image and have no registry package
-for tool in ngspice signoff magic netgen klayout; do
+# ngspice with OSDI, Magic, Netgen, KLayout, Icarus Verilog, the IHP SG13G2 kit and signoff come with the machine image and have no registry package
+for tool in ngspice signoff magic netgen klayout iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not installed"; exit 1; }
 done
 test -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "setup: the ihp-sg13g2 kit is not installed"; exit 1; }

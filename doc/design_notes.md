@@ -220,3 +220,34 @@ The pair bench had stopped at fast_cold at its first time point, with a time ste
 At ss_fast_passives the recorded code is 7, and at vtune 0.2 V its tail settles at 1.79 mA, where the output swing is only 0.18 V peak to peak. The waveforms of the low run there in the earlier make crossings (commit 490e2f0, 4 ps seed) show why t90 has no value. After power-up the unit and scale gates of core_bias undershoot their final levels by about 0.1 V between 1.0 and 1.5 ns while their loops settle, so the law's currents run high. The tail gate then rises to 1.07 V at 1.75 ns against its final 0.75 V, and the output grows to 0.58 V peak to peak at 1.25 ns. It falls back as the tail gate comes down, and reaches its final swing near 3.7 ns, after the 3.5 ns that the rows read. The oscillation itself starts within 0.75 ns. This is the law's settling after power-up, the same that sets t90 of the high runs at slow_cold, and it was not mended here. The miss stays listed in signoff/pending.
 
 dcpower, whose row holds only at tt, read 65.9, 68.1 and 65.8 mW at slow_hot, fast_cold and fast_hot_low, 119.3 mW at ss_fast_passives and 57.5 mW at ff_slow_passives, all at code 7 and vtune 1.2 V. At ss_fast_passives that point runs 62.1 mA of tail against 13.05 mA at tt and 22.96 mA at slow_cold (records/band_sweep.csv). The cause was not traced here. A user who sets code 7 and vtune 1.2 V on such a part draws twice the power of tt, so the datasheet must state it.
+
+## Law read low after optran
+
+The first law runs of the model bench swept vtune with a DC sweep straight after optran, and read the tail at code 7 and vtune 0.7 V as 4.142 mA at tt, 2.8% under the 4.259 mA that the oscillating circuit carries there (tuning bench). The secondary's centre tap sat only 2.0 mV under the pair emitters, where 2.07 mA in each 5.13 ohm half drops 10.6 mV, so that solution broke Ohm's law in the coils. After a reset the same sweep reads 4.244 mA with the right drop, 0.35% under the oscillating value (hand runs of the law deck at tt, extracted core). The law deck now resets the circuit between optran and the sweep. The phase-noise decks met a related fault in .ac and .noise, described below.
+
+## Law fit off by 4% at slow_cold
+
+A law of the form tail = A exp(x0 + X code + a cubic in vtune) less an offset fitted the law runs over vtune 0.2 to 1.2 V only within 2.7% at tt, 3.2% at slow_cold and 14.5% at fast_hot, the last because the floor holds the lowest codes there. A smooth floor brought fast_hot to 1.6%, but slow_cold stayed at 4.2%. The step per code in ln(tail) falls from 0.163 at the bottom of the range to 0.135 at its top at tt, so the converter compresses as its current grows, while at slow_cold with vtune 1.2 V the top codes step by up to 0.164, where the tail runs away. The converter's output T now solves ln T + rho1 T + rho2 T^2 = x, and the law fits within 0.78% at tt, 0.90% at slow_cold and 0.82% at fast_hot (law runs of the model bench, signoff sim at each corner). The largest misfits lie at the lowest codes near the floor, where S is about 0.024, so they move the frequency by less than 0.03%.
+
+## Tank fit over the whole tail range
+
+A cubic in ln(tail) fitted the tank runs of one code at tt within 0.02%, but over the 1.15 to 26 mA of code 7 at slow_cold only within 0.14%, which with the law's error put the model 0.24% off the circuit there. Over the tail range of all codes (0.4 to 17.5 mA at tt, twelve runs), degrees 4, 5 and 6 fit within 0.072, 0.035 and 0.004%, and hold within 0.066, 0.030 and 0.006% at seven runs between them (hand runs of the tank deck at tt, extracted core). The tank fit is a sixth-degree polynomial in ln(tail) over twelve runs spaced evenly in ln(tail) from the lowest tail of code 0 to the highest of code 7, each end widened by 15%.
+
+## Phase noise above the stretch limit
+
+The phase-noise estimate of the pn bench misses the stretch row by 8.5 to 10.4 dB at the three corners (signoff sim of pn at each corner, extracted core). It applies Leeson's formula, with 6 dB for the second harmonic, to three runs at the corner's recorded code and vtune. A band point of the whole circuit gives the fundamental f0, the swing (the amplitude of the fundamental of vb1 - vb2) and the mean tail current. An .ac sweep across the bases of the tank, with the core unbiased and the pair on an ideal tail at that current, gives the parallel resistance Rp at the tank's resonance and its open-loop Q, f |dY/df| / 2G. Psig is the swing squared over 2 Rp. F is the noise current that the biased core, the pair and the coils drive into the tank, from .noise referred to a current source across the bases, over the thermal noise 4kT/Rp of Rp alone, so Rp cancels between F and Psig. In the same run a lone rsil and a lone rppd give their 4kT/R within 0.1%, and the core's own poly resistors make 14 to 22% of the noise at the bases. Every analysis runs on the default solver.
+
+| corner | tail | f0 | swing | Q, ring-down Q | Rp | Psig | F | estimate | plain tank |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.98 mA | 61.16 GHz | 0.688 V | 2.42, 2.50 | 227 ohm | 1.04 mW | 4.73 | -76.23 dBc/Hz | -81.83 dBc/Hz |
+| slow_cold | 12.10 mA | 61.22 GHz | 0.616 V | 2.45, 2.48 | 218 ohm | 0.87 mW | 6.92 | -74.62 dBc/Hz | -80.17 dBc/Hz |
+| fast_hot | 1.81 mA | 61.19 GHz | 0.646 V | 2.24, 2.32 | 227 ohm | 0.92 mW | 2.78 | -76.55 dBc/Hz | -82.49 dBc/Hz |
+
+The plain tank is the plan's Colpitts tank with the pair uncoupled (Q 8.8) at the same swing, F and reactance, so its Rp grows with its Q. The tuning technique thus costs 5.5 to 5.9 dB at the same swing and 11.1 to 11.9 dB at the same signal power, and the pair with its base resistors makes most of the noise at the bases. The plain tank misses -85 dBc/Hz as well, so the row is out of reach for this core at this swing whatever the tuning, and the base inductor attempt for more Q (records/q_attempt.csv) moved Q by far less than the factor of 2.7 that 8.5 dB needs. The estimate is optimistic, because .noise linearises the core at its operating point, where it does not switch.
+
+The first version of the bench took its operating point from optran, as the other benches do, and read Q of 1.34 to 1.73 and F of 1.5 to 3.1. After optran ngspice linearises npn13G2 wrongly. The .ac impedance of one biased npn13G2 changed with the optran step (10 against 50 ps) and differed from that after a plain DC solution, while a transient from the same point did not change (hand runs, tt). The pn decks now start .ac and .noise from the plain DC solution, which matched optran's node voltages within 0.03% at the three corners, and tools/pn.py fails when a log shows a transient operating point. The ring-down Q of the same tank, read only while it rings, agrees with the open-loop Q within 4%. post.py's tank_q reads the ring-down over the whole 0.3 ns record, after the ring too, and read 2.43, 1.93 and 2.40 against 2.50, 2.48 and 2.32, so the tank Q of records/tail_table.csv (2.1 to 2.4) carries that bias. That record was not made again here.
+
+## Stripe current over its rating with vtune at vdd
+
+make bad_inputs ran the whole circuit with each input outside its operating range at slow_cold and fast_hot (records/bad_inputs.csv, extracted core). Every case kept oscillating, the collector-emitter peak stayed at most 1.93 V and no base-emitter junction went into reverse by more than 0.69 V. With vtune at vdd (1.6 V) at fast_hot the tail runs so high that the core carries 4.23 mA per emitter stripe, 41% over the 3 mA of the kit's rule. The runs do not show at which vtune between 1.2 V and vdd the rule is first broken, so the datasheet limits vtune to its operating range for now. The law's top end is bounded in later work on the law.
+
