@@ -1,36 +1,36 @@
 `timescale 1ns / 1ps
 
-// The defaults are a tt fit of the model bench (tools/model.py), which fits every parameter again at each corner.
+// The defaults are the tt fit at 27 C in records/model_parameters.csv, and the model bench fits every parameter again at each corner.
 module bowsprit_lo #(
   // law: exponent of the converter against the band code and vtune in volts
-  parameter real LAW_X0 = -1.1684,
-  parameter real LAW_X_CODE = 0.16163,
-  parameter real LAW_K1 = 2.1635,
-  parameter real LAW_K2 = 0.19217,
-  parameter real LAW_K3 = 0.022154,
+  parameter real LAW_X0 = -1.16836016,
+  parameter real LAW_X_CODE = 0.161630755,
+  parameter real LAW_K1 = 2.16345161,
+  parameter real LAW_K2 = 0.192173112,
+  parameter real LAW_K3 = 0.0221539489,
   // law: compression of the converter, per mA and per mA squared
-  parameter real LAW_RHO1 = 0.033415,
-  parameter real LAW_RHO2 = -0.00079462,
+  parameter real LAW_RHO1 = 0.0334145417,
+  parameter real LAW_RHO2 = -0.000794620662,
   // law: offset taken from the exponential, the floor sink and the width of the knee between them, in mA
   parameter real LAW_OFFSET_MA = 0.02,
-  parameter real LAW_FLOOR_MA = 0.46332,
+  parameter real LAW_FLOOR_MA = 0.463315781,
   parameter real LAW_KNEE_MA = 0.01,
   // tank: output frequency in GHz and power in dBm as polynomials in ln(tail / 1 mA) - TANK_CENTRE
-  parameter real TANK_CENTRE = 0.8,
-  parameter real TANK_F0 = 119.0,
-  parameter real TANK_F1 = 6.7,
-  parameter real TANK_F2 = 0.0,
-  parameter real TANK_F3 = 0.0,
-  parameter real TANK_F4 = 0.0,
-  parameter real TANK_F5 = 0.0,
-  parameter real TANK_F6 = 0.0,
-  parameter real TANK_P0 = -5.5,
-  parameter real TANK_P1 = 1.5,
-  parameter real TANK_P2 = 0.0,
-  parameter real TANK_P3 = 0.0,
-  parameter real TANK_P4 = 0.0,
-  parameter real TANK_P5 = 0.0,
-  parameter real TANK_P6 = 0.0,
+  parameter real TANK_CENTRE = 0.903636185,
+  parameter real TANK_F0 = 116.743935,
+  parameter real TANK_F1 = 7.3883655,
+  parameter real TANK_F2 = 1.35591195,
+  parameter real TANK_F3 = -0.507351967,
+  parameter real TANK_F4 = -0.272147681,
+  parameter real TANK_F5 = 0.0218981345,
+  parameter real TANK_F6 = 0.0252081519,
+  parameter real TANK_P0 = -6.24422138,
+  parameter real TANK_P1 = 2.01876071,
+  parameter real TANK_P2 = 0.780271864,
+  parameter real TANK_P3 = -0.0280972181,
+  parameter real TANK_P4 = -0.0912367655,
+  parameter real TANK_P5 = -0.0154441286,
+  parameter real TANK_P6 = 0.00293708762,
   parameter integer NEWTON_STEPS = 30
 ) (
   input  real        vtune,
