@@ -1,6 +1,6 @@
 bowsprit-lo pair: kicks into the unbiased core with the tuning pair on its real tail
 .include ../spice/bowsprit_lo.spice
-.param code=0 tune_level=0.2 differential=1 pin_high={vdd} pin_low=0
+.param code=0 tune_level=0.2 pin_high={vdd} pin_low=0
 
 * blocks as in bowsprit_lo, with the colpitts base bias tied to ground
 xbias vdd iref vbias_unused unit scale 0 core_bias
@@ -19,9 +19,15 @@ iref_source vdd iref 100u
 rref_source vdd iref 200k
 
 * kicks
-* 10 mA for 1 ps into the bases, in antiphase or in phase
-ikick1 0 b1 pwl(0 0 10p 0 10.5p 10m 11p 0)
-ikick2 0 b2 pwl(0 0 10p 0 10.5p {10m*(1-2*differential)} 11p 0)
+* 10 mA for 1 ps into the bases, in antiphase at 10 ps and in phase at 510 ps, after the first has decayed
+* Both kicks follow one power-up, because the 1 ps power-up takes most of the CPU time of a tail setting.
+* post.py reads each kick's window from its shape in the record, from the end of the kick to the start of the next or the end of the record
+vdifferential_kick differential_kick 0 pwl(0 0 10p 0 10.5p 1 11p 0)
+vcommon_kick common_kick 0 pwl(0 0 510p 0 510.5p 1 511p 0)
+gdifferential1 0 b1 differential_kick 0 10m
+gdifferential2 b2 0 differential_kick 0 10m
+gcommon1 0 b1 common_kick 0 10m
+gcommon2 0 b2 common_kick 0 10m
 
 .options method=gear reltol=1e-4
 .control
@@ -30,8 +36,8 @@ set wr_singlescale
 set wr_vecnames
 * 15 digits print the short steps at source breakpoints as distinct times
 set numdgt=15
-save b1 b2
-* lowest and highest tail current, each with a differential and a common-mode kick
+save b1 b2 differential_kick common_kick
+* lowest and highest tail current, each with a differential and then a common-mode kick
 foreach setting 0 1
   if $setting = 0
     alterparam code = 0
@@ -42,23 +48,15 @@ foreach setting 0 1
     alterparam tune_level = 1.2
     set tail = highest
   end
-  foreach mode 1 0
-    alterparam differential = $mode
-    reset
-    * operating point from power-up, set again after reset
-    * The power-up starts with a 1 ps step, because from the 10 ps step of the other benches the lowest tail at fast_cold reached an operating point from which tran stopped at its first time point.
-    optran 0 0 0 1p 50n 0
-    tran 0.1p 0.51n 0.011n 0.1p
-    if $mode = 1
-      let vkick = v(b1) - v(b2)
-      set kind = differential
-    else
-      let vkick = (v(b1) + v(b2)) / 2
-      set kind = common
-    end
-    wrdata pair_{$tail}_{$kind}.dat vkick
-    destroy all
-  end
+  reset
+  * operating point from power-up, set again after reset
+  * The power-up starts with a 1 ps step, because from the 10 ps step of the other benches the lowest tail at fast_cold reached an operating point from which tran stopped at its first time point.
+  optran 0 0 0 1p 50n 0
+  tran 0.1p 1.01n 0 0.1p
+  let vdifferential = v(b1) - v(b2)
+  let vcommon = (v(b1) + v(b2)) / 2
+  wrdata pair_{$tail}.dat vdifferential vcommon differential_kick common_kick
+  destroy all
 end
 .endc
 .end

@@ -4,10 +4,11 @@ bowsprit-lo startup: supply and reference stepped from 0 at the corner's recorde
 .include fixture.spice
 
 * start-up seed
-* A gaussian current of 2.2 uA per 1 ps step, drawn from the simulator's fixed seed, gives 0.15 mV rms across the bases of the unbiased tank, its kT/C noise.
-* It runs all the time, so growth starts from the noise floor whenever the core reaches gain.
+* A gaussian current of 2.2 uA per 1 ps step gives 0.15 mV rms across the bases of the unbiased tank, its kT/C noise.
+* It runs all the time from a fixed record, so growth starts from the noise floor whenever the core reaches gain.
+* The record is the pwl function of a B source, because a trrandom source sets a breakpoint at each of its steps, after which the runs at fast_hot stopped near 0.6 ns with a time step too small in the VT cell's npn13G2 unless the step was held to 0.05 ps.
 * seed_scale is 1 here, and the recorded seed runs set 0.1 and 10.
-iseed xdut.b2 xdut.b1 trrandom(2 1p 0 {2.2u*seed_scale} 0)
+.include seed_noise.spice
 vtune_source vtune_drive 0 {tune_mv/1000}
 
 * common-mode kick
@@ -20,8 +21,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd out xdut.b1 xdut.b2 xdut.vbias xdut.xbias.pref xdut.unit xdut.scale xdut.xvtoi.gate
-* The step is held to 0.05 ps, because with 0.1 ps the start-up runs at fast_hot stopped near 0.6 ns with a time step too small in the VT cell's npn13G2, with the seed stepping at 1, 0.97, 1.013 or 1.03 ps.
-tran 0.05p $record_stop 0 0.05p uic
+* With the pwl seed every start-up run at tt, slow_cold and fast_hot, at -20 and 85 C, runs through at a step held to 0.2 ps.
+tran 0.2p $record_stop 0 0.2p uic
 let vout = v(out)
 let vb1 = v(xdut.b1)
 let vb2 = v(xdut.b2)

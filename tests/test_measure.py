@@ -606,22 +606,109 @@ def test_post_startup_fails_without_files(tmp_path, capsys):
     assert "no startup_*.dat" in error
 
 
+PAIR_KICK_STARTS_PS = (10, 510)
+PAIR_STOP = 1.01 * NS
+
+
+def pair_record(path, tail, constants, order=("differential", "common")):
+    # each kick rings at 100 GHz in its own mode from the end of its 1 ps shape, and the mode jumps by 1 V while the kick acts
+    starts = dict(zip(order, PAIR_KICK_STARTS_PS))
+    edges = [start * PS + offset for start in starts.values() for offset in (0, 0.5 * PS, 1 * PS)]
+    time = np.union1d(grid(PAIR_STOP, seed=5), edges)
+    columns = {"time": time}
+    for kind, constant in zip(("differential", "common"), constants):
+        start = starts[kind] * PS
+        columns[f"{kind}_kick"] = np.interp(time, [start, start + 0.5 * PS, start + PS], [0, 1, 0], left=0, right=0)
+        after = np.clip(time - start - PS, 0, None)
+        ring = np.where(time >= start + PS, 0.1 * np.exp(-after / constant) * np.sin(2 * np.pi * 100e9 * after + 0.3), 0)
+        columns[f"v{kind}"] = 0.5 + ring + columns[f"{kind}_kick"]
+    write_table(path / f"pair_{tail}.dat", columns)
+
+
+def pair_decay_db(constant):
+    # the ring falls by exp(-0.75 window / constant) from the first to the last quarter of its window
+    return 20 * math.log10(math.e) * 0.75 * 0.499 * NS / constant
+
+
 def test_post_pair(tmp_path, capsys):
-    time = grid(1 * NS, seed=5)
-    for name, constant in (("tail", 0.25 * NS), ("bias", 0.5 * NS)):
-        ring = 0.1 * np.exp(-time / constant) * np.sin(2 * np.pi * 100e9 * time)
-        write_table(tmp_path / f"pair_{name}.dat", {"time": time, "vkick": 0.5 + ring})
+    pair_record(tmp_path, "lowest", (0.125 * NS, 0.25 * NS))
+    pair_record(tmp_path, "highest", (0.1 * NS, 0.2 * NS))
     code, figures, _ = run_post(capsys, "pair", tmp_path)
     assert code == 0
-    assert figures["decay_db_tail"] == pytest.approx(26.06, abs=0.1)
-    assert figures["decay_db_bias"] == pytest.approx(13.03, abs=0.1)
-    assert figures["decay_db"] == figures["decay_db_bias"]
+    assert figures["decay_db_lowest_differential"] == pytest.approx(pair_decay_db(0.125 * NS), abs=0.3)
+    assert figures["decay_db_lowest_common"] == pytest.approx(pair_decay_db(0.25 * NS), abs=0.3)
+    assert figures["decay_db_highest_differential"] == pytest.approx(pair_decay_db(0.1 * NS), abs=0.3)
+    assert figures["decay_db_highest_common"] == pytest.approx(pair_decay_db(0.2 * NS), abs=0.3)
+    assert figures["decay_db"] == figures["decay_db_lowest_common"]
 
 
-def test_post_pair_fails_without_files(tmp_path, capsys):
+def test_post_pair_reads_each_kick_after_its_shape(tmp_path, capsys):
+    pair_record(tmp_path, "lowest", (0.125 * NS, 0.25 * NS), order=("common", "differential"))
+    pair_record(tmp_path, "highest", (0.1 * NS, 0.2 * NS))
+    code, figures, _ = run_post(capsys, "pair", tmp_path)
+    assert code == 0
+    assert figures["decay_db_lowest_differential"] == pytest.approx(pair_decay_db(0.125 * NS), abs=0.3)
+    assert figures["decay_db_lowest_common"] == pytest.approx(pair_decay_db(0.25 * NS), abs=0.3)
+
+
+@pytest.mark.parametrize("lowest, highest, worse", [(0.3, 0.15, "lowest"), (0.15, 0.3, "highest")])
+def test_post_pair_takes_the_worse_decay(tmp_path, capsys, lowest, highest, worse):
+    pair_record(tmp_path, "lowest", (0.1 * NS, lowest * NS))
+    pair_record(tmp_path, "highest", (highest * NS, 0.1 * NS))
+    code, figures, _ = run_post(capsys, "pair", tmp_path)
+    assert code == 0
+    kind = "common" if worse == "lowest" else "differential"
+    assert figures["decay_db"] == figures[f"decay_db_{worse}_{kind}"]
+    assert figures["decay_db"] == pytest.approx(pair_decay_db(0.3 * NS), abs=0.3)
+
+
+def test_post_pair_fails_without_a_tail_setting(tmp_path, capsys):
+    pair_record(tmp_path, "lowest", (0.125 * NS, 0.25 * NS))
     code, figures, error = run_post(capsys, "pair", tmp_path)
     assert code == 1 and not figures
-    assert "no pair_*.dat" in error
+    assert "pair_highest.dat: no such file" in error
+
+
+def test_post_pair_fails_on_a_garbled_record(tmp_path, capsys):
+    pair_record(tmp_path, "lowest", (0.125 * NS, 0.25 * NS))
+    pair_record(tmp_path, "highest", (0.1 * NS, 0.2 * NS))
+    path = tmp_path / "pair_highest.dat"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run_post(capsys, "pair", tmp_path)
+    assert code == 1 and not figures
+    assert "pair_highest.dat line 41" in error and "is not a number" in error
+
+
+def test_post_pair_fails_without_a_kick_shape(tmp_path, capsys):
+    pair_record(tmp_path, "lowest", (0.125 * NS, 0.25 * NS))
+    table = measure.read_table(tmp_path / "pair_lowest.dat", ("time",))
+    del table["common_kick"]
+    write_table(tmp_path / "pair_highest.dat", table)
+    code, figures, error = run_post(capsys, "pair", tmp_path)
+    assert code == 1 and not figures
+    assert "pair_highest.dat: missing column common_kick" in error
+
+
+def test_post_pair_fails_on_a_kick_that_never_acts(tmp_path, capsys):
+    pair_record(tmp_path, "lowest", (0.125 * NS, 0.25 * NS))
+    table = measure.read_table(tmp_path / "pair_lowest.dat", ("time",))
+    table["common_kick"] = np.zeros(len(table["time"]))
+    write_table(tmp_path / "pair_highest.dat", table)
+    code, figures, error = run_post(capsys, "pair", tmp_path)
+    assert code == 1 and not figures
+    assert "pair_highest.dat: the common kick never acts" in error
+
+
+def test_post_pair_fails_on_a_kick_at_the_end_of_the_record(tmp_path, capsys):
+    pair_record(tmp_path, "lowest", (0.125 * NS, 0.25 * NS))
+    table = measure.read_table(tmp_path / "pair_lowest.dat", ("time",))
+    table["common_kick"] = np.where(table["time"] > PAIR_STOP - 0.5 * PS, 1.0, 0.0)
+    write_table(tmp_path / "pair_highest.dat", table)
+    code, figures, error = run_post(capsys, "pair", tmp_path)
+    assert code == 1 and not figures
+    assert "pair_highest.dat: the common kick leaves no window" in error
 
 
 def test_cli_directory(tmp_path):

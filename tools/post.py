@@ -438,20 +438,52 @@ def seed(directory):
     return figures
 
 
+# Each pair record holds one tail setting with a differential and then a common-mode kick, and the shape of each kick beside the two modes.
+PAIR_TAILS = ("lowest", "highest")
+PAIR_KICKS = ("differential", "common")
+PAIR_COLUMNS = ("time", "vdifferential", "vcommon", "differential_kick", "common_kick")
+# a kick acts where its shape is above this share of its peak
+PAIR_KICK_ACTING = 1e-9
+
+
+def _kick_windows(table):
+    # each kick is read from the sample after its shape ends to the sample before the next kick's shape begins, or to the end of the record
+    time = table["time"]
+    spans = []
+    for kind in PAIR_KICKS:
+        shape = np.abs(table[f"{kind}_kick"])
+        acting = np.flatnonzero(shape > PAIR_KICK_ACTING * shape.max())
+        if acting.size == 0:
+            raise MeasureError(f"the {kind} kick never acts")
+        spans.append((int(acting[0]), int(acting[-1]), kind))
+    spans.sort()
+    windows = {}
+    for (_, last, kind), following in zip(spans, spans[1:] + [None]):
+        stop = len(time) - 1 if following is None else following[0] - 1
+        if stop <= last + 1:
+            before = "the end of the record" if following is None else f"the {following[2]} kick"
+            raise MeasureError(f"the {kind} kick leaves no window before {before}")
+        windows[kind] = (time[last + 1], time[stop])
+    return windows
+
+
 def pair(directory):
-    paths = sorted(directory.glob("pair_*.dat"))
-    if not paths:
-        raise MeasureError(f"no pair_*.dat files in {directory}")
     figures = []
     decays = []
-    for path in paths:
-        table = measure.read_table(path, ("time", "vkick"))
+    for tail in PAIR_TAILS:
+        path = directory / f"pair_{tail}.dat"
+        table = measure.read_table(path, PAIR_COLUMNS)
         try:
-            decay = measure.decay_db(table["time"], table["vkick"])
+            windows = _kick_windows(table)
         except MeasureError as error:
             raise MeasureError(f"{path.name}: {error}") from None
-        decays.append(decay)
-        figures.append((f"decay_db_{path.stem[len('pair_'):]}", decay))
+        for kind in PAIR_KICKS:
+            try:
+                decay = measure.decay_db(table["time"], table[f"v{kind}"], *windows[kind])
+            except MeasureError as error:
+                raise MeasureError(f"{path.name}, {kind} kick: {error}") from None
+            decays.append(decay)
+            figures.append((f"decay_db_{tail}_{kind}", decay))
     return [("decay_db", measure.worst(decays, "min")[0])] + figures
 
 
