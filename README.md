@@ -85,7 +85,7 @@ make check
 
 After the band runs, `make sweep` finds for each corner the vtune at which the recorded code puts tran's output at 122.5 GHz, and records it in millivolts beside the code, with the frequency that tran read there. The aim runs are the tran deck itself at that code and vtune (the aim bench, given both by `signoff sim --at aim_code=N --at aim_tune_mv=MV`). The first level is interpolated between the band's frequencies at 0.2, 0.7 and 1.2 V, and each next one steps from the run nearest 122.5 GHz, until a run lies within 100 MHz of it. Where the code cannot reach 122.5 GHz, as at slow_hot and fast_cold, the vtune stops at 0.2 or 1.2 V. The corners run side by side, one ngspice each. `make aim` repeats only this part from the recorded codes and band frequencies.
 
-`make drift` runs the fixed bench at -20, 27 and 85 C at tt, slow_cold and fast_hot, each corner keeping its process, passives and supply, and writes records/drift.csv. `make q_attempt` runs tank_q and tail_table at tt and pair at the three corners with the pair's base inductors at 80 to 360 pH, each value in a copy of the project under build/q_attempt so that spice/coils.spice is left as it is, and writes records/q_attempt.csv.
+`make bad_inputs` runs the whole circuit at slow_cold and fast_hot with vtune at 0 V and at vdd, band2 held at 0.7 V, iref at 80 and 120 uA, and vdd at 1.35 and 1.65 V, and writes whether the oscillation holds and the output and stress figures of each case into records/bad_inputs.csv. `make drift` runs the fixed bench at -20, 27 and 85 C at tt, slow_cold and fast_hot, each corner keeping its process, passives and supply, and writes records/drift.csv. `make q_attempt` runs tank_q and tail_table at tt and pair at the three corners with the pair's base inductors at 80 to 360 pH, each value in a copy of the project under build/q_attempt so that spice/coils.spice is left as it is, and writes records/q_attempt.csv.
 
 tran, spur, tuning, startup, seed, settle and drift run the code that records/band_code.spice holds under the name of the corner being run, which signoff passes as $SIGNOFF_CORNER, and tran and spur run at its recorded vtune. A corner with no code or vtune in the record fails with a message that names it, so a new corner needs a sweep first.
 
@@ -127,6 +127,18 @@ colpitts and tuning_pair are drawn by short Magic Tcl scripts, layout/colpitts.t
 
 Both cells are signed off on their own by configurations of kind analog, signoff/colpitts.toml and signoff/tuning_pair.toml, with zero DRC errors in both kit decks, an LVS match, and one balance row each: the base capacitances of the two colpitts sides (colpitts_balance) and the emitter impedances of the two pair devices (emitter_balance) must agree within 1%. The planted layout fault tests/faults/colpitts_base_lead.patch draws side 2's base lead as a 20 um detour on Metal2, which passes DRC and LVS and is caught by colpitts_balance. In signoff/bowsprit_lo.toml and signoff/crossings.toml both cells carry their layout key, so every whole-circuit bench simulates their extracted netlists (capacitance only) in place of the schematics, which carry no estimated wire loads. The other blocks are simulated as schematics with estimated wire loads.
 
+## Model
+
+model/bowsprit_lo.sv is a real-number SystemVerilog model of the whole IP, which runs in Icarus Verilog. Its inputs are vtune in volts and the three band bits, and its outputs are the tail current, the output frequency and the second-harmonic power, with valid low when a band bit is unknown or the law has no solution. It reads as the two halves of the circuit.
+
+The law follows vtoi, band_dac and core_bias. The exponent x = x0 + X code + k1 vtune + k2 vtune^2 + k3 vtune^3 sums the band legs, the centring and temperature currents and the fine pair's current at ctl. The converter's output T solves ln T + rho1 T + rho2 T^2 = x, where rho1 and rho2 carry the compression of the exponent device at high current. The tail is T less the offset, held up by the floor sink through a smooth knee. The tank gives the output frequency and power as sixth-degree polynomials in ln(tail / 1 mA).
+
+The model bench fits every parameter at the corner from block runs that it makes itself. The law runs are DC sweeps of vtune from 0 to 1.3 V in 10 mV steps at each of the eight codes, with core_bias, band_dac and vtoi loaded by the core, the tuning pair and the coils (benches/law.spice). The tank runs hold the tail of the core, the pair and the coils with an ideal current at twelve points spaced evenly in ln(tail) over the law's range (benches/tank.spice). The fitted parameters go to model/bowsprit_lo_tb.sv, a self-checking testbench, which compares every output of the model with the same equations evaluated in tools/model.py within 1e-6 and fails on a wrong value and on a band code that does not give an invalid output. The bench then runs the whole circuit over vtune 0.2 to 1.2 V in 0.2 V steps at the recorded code and prints f_error_pct, the largest frequency error of the model. tests/test_model.py runs the same testbench with two planted model bugs (tests/cases), which it must catch. The model's defaults are the tt fit at 27 C of records/model_parameters.csv.
+
+`make model_maps` runs the law and tank runs alone (the model_fit bench) at tt, slow_cold and fast_hot at -20, 0, 27, 55 and 85 C, writes the fits into records/model_parameters.csv, and runs the model in Icarus over every code and vtune 0.2 to 1.2 V in 10 mV steps with each fit into records/model_maps.csv.
+
+bowsprit-lo has no logic, since its band pins are static, so it has no logic bench, no reset test and no OpenROAD flow.
+
 ## Ports
 
 | port | direction | level |
@@ -140,7 +152,7 @@ Both cells are signed off on their own by configurations of kind analog, signoff
 
 ## Benches
 
-Benches are plain ngspice decks in benches/ with one thread each. tools/workers.py runs the tran, spur, band, fixed, tuning and startup decks one point per worker, and writes into each worker's deck its band code, its vtune level, its reading window, the size of the seed and the levels of the band pins. Those values are stated once, in tools/post.py, which reads the same windows. Every whole-circuit bench drives vtune, and the band pins at vdd and 0 V, through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current across the bases, sized to the tank's kT/C noise of 0.15 mV rms, lets the oscillation grow from the noise floor. In startup it comes from the simulator's fixed seed and runs all the time. All other benches start from the operating point, where the core has its gain at once, and take the first 0.5 ns of it from a fixed record (benches/seed_burst.spice, written by tools/seed_burst.py), so no seed step lies in a reading window. Every deck sets 15 digits before it writes a waveform file, so that the short steps that ngspice takes at the breakpoints of a source print as distinct times, since the reader refuses a time that does not increase. tools/post.py turns the waveform files into figures, tests/test_measure.py tests it, tests/test_workers.py tests the workers and the code record, and tests/test_records.py tests the crossing and recorded-run records.
+Benches are plain ngspice decks in benches/ with one thread each. tools/workers.py runs the tran, spur, band, fixed, tuning and startup decks one point per worker, and writes into each worker's deck its band code, its vtune level, its reading window, the size of the seed and the levels of the band pins. Those values are stated once, in tools/post.py, which reads the same windows. Every whole-circuit bench drives vtune, and the band pins at vdd and 0 V, through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current across the bases, sized to the tank's kT/C noise of 0.15 mV rms, lets the oscillation grow from the noise floor. Both of its records are written by tools/seed_burst.py as the pwl function of a B source, which sets no breakpoints. In startup it runs all the time from a 15 ns record (benches/seed_noise.spice). All other benches start from the operating point, where the core has its gain at once, and take only its first 0.5 ns (benches/seed_burst.spice), so no seed step lies in a reading window. Every deck sets 15 digits before it writes a waveform file, so that the short steps that ngspice takes at the breakpoints of a source print as distinct times, since the reader refuses a time that does not increase. tools/post.py turns the waveform files into figures, tests/test_measure.py tests it, tests/test_workers.py tests the workers and the code record, tests/test_records.py tests the crossing and recorded-run records, and tests/test_model.py, tests/test_pn.py and tests/test_bad_inputs.py test the model bench, the phase-noise estimate and the bad-input record.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -148,9 +160,13 @@ Benches are plain ngspice decks in benches/ with one thread each. tools/workers.
 | spur | the tran deck at tt's recorded code and vtune, once for each of ten fixed-seed mismatch samples | h1_rejection_db |
 | band | every band code at vtune 0.2, 0.7 and 1.2 V, with a 0.2 ps step, read from 2.5 to 2.75 ns, 24 points as parallel workers, each from its own operating point | cover_mhz, span_min_pct, step_max_pct, f_mid_ghz, code, code_margin_mhz, tail_move_pct |
 | tuning | the corner's recorded code at vtune 0.2 to 1.2 V in 0.1 V steps, read as band, eleven points as parallel workers | rise_min_mhz, kv_ratio, p_min_dbm, p_var_db, tail_move_pct |
-| startup | vdd and iref stepped from 0 with 50 ps edges at the corner's recorded code and both ends of vtune, and once more with a common-mode kick at 0.6 ns, at -20 and 85 C, three parallel workers, each run ending with the rows at 3.5 ns | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns |
+| startup | vdd and iref stepped from 0 with 50 ps edges at the corner's recorded code and both ends of vtune, and once more with a common-mode kick at 0.6 ns, at -20 and 85 C, with a 0.2 ps step, three parallel workers, each run ending with the rows at 3.5 ns | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns |
 | dcpower | band code 7 and vtune 1.2 V, average supply power from 2 to 4 ns | pdc_mw |
-| pair | differential and common-mode kicks into the unbiased core with the pair on its real tail, at code 0 and 0.2 V and at code 7 and 1.2 V | decay_db |
+| pair | a differential kick and, 0.5 ns later, a common-mode kick into the unbiased core with the pair on its real tail, after one power-up at code 0 and 0.2 V and one at code 7 and 1.2 V | decay_db |
+| model | the law runs, the tank runs and the model in Icarus (see below), and the whole circuit at the corner's recorded code at vtune 0.2 to 1.2 V in 0.2 V steps, read as band | f_error_pct, law_fit_pct, tank_fit_pct and the model's parameters |
+| pn | a band point at the corner's recorded code and vtune, .ac and a ring-down of the tank with the core unbiased on an ideal tail at that point's current, and .noise of the biased core from the plain DC solution | pn_1mhz_dbc, q_tank, swing, psig, noise_factor, f0, pn_plain_tank_dbc |
+| model_fit | the law and tank runs of the model bench alone, for make model_maps only | the model's parameters |
+| bad_inputs | the tran deck at slow_cold or fast_hot with each input outside its operating range, for make bad_inputs only | whether the oscillation holds, f_out_ghz, h2_dbm, vce_peak_v, vbe_reverse_v, stripe_peak_ma |
 | fixed | the band deck at code 4 and vtune 0.7 V at any corner, one worker, for make drift only | f_out_ghz, h2_dbm, itail_ma, tail_move_pct |
 | aim | the tran deck at the code and vtune given by `--at`, for make sweep only | as tran |
 | settle | the low and high start-up runs on to 15 ns, for make recorded only | f_settle_ns |

@@ -204,7 +204,11 @@ The pwl source of the seed had set a breakpoint at each of its 500 values, after
 
 The clean-clone CI run of commit ee38e69 then took 7,784 s of CPU and 19.3 minutes on 8 cores, and 73.0 minutes with 8,506 s of CPU on two (`taskset -c 0,1`, with make crossings on the other six cores for half of it). Its workers' runs took 7,007 s, of which the 192 band points took 4,048 s at 21.1 s each and the 18 start-up runs 1,516 s. Every row that was met before was met again. The band and tuning rows moved by about the offset above, the rows read from tran moved with its new vtune, and tail_settled_band read at most 0.047%, at fast_hot_low. The two band_cover misses moved by the same offset, from -1735 to -1886 MHz at slow_hot, where the top of code 7 sets the margin, and from -1099 to -1007 MHz at fast_cold, where the bottom of code 5 sets it.
 
-A clean-clone run of commit 99c5b6d, which changes only the tools' structure and no simulation, took 8,010 s of CPU and 20.0 minutes, so the CPU time sits on the 8,000 s aimed at within the scatter between runs, and ci_time stays listed. The next saving measured is pair, whose four power-up transients at a 1 ps step take 228 s of CPU at each corner.
+A clean-clone run of commit 99c5b6d, which changes only the tools' structure and no simulation, took 8,010 s of CPU and 20.0 minutes, so the CPU time sat on the 8,000 s aimed at within the scatter between runs.
+
+The model bench then added about 240 s of CPU at each corner (signoff sim model at tt, slow_cold and fast_hot), the pn bench about 22 s and the model fault a tran run at each corner, so startup and pair were cut down next. The start-up seed now runs from a fixed record like the burst of the other benches: 15,000 gaussian values, one per ps from numpy's generator with seed 2, scaled to 2.2 uA (benches/seed_noise.spice, written by tools/seed_burst.py), which last to the end of the 15 ns settle runs. As the pwl function of a B source it sets no breakpoints, so the short restarts after each step of the trrandom seed are gone, and with them the time step too small at fast_hot. Every start-up run at tt, slow_cold and fast_hot, at -20 and 85 C, ran through at 0.1 ps and at 0.2 ps, and startup now runs at 0.2 ps. The 18 runs took 1,414 s of CPU at 0.05 ps with the trrandom seed, 609 s at 0.1 ps and 391 s at 0.2 ps, or 17.4 to 29.1 s a run against 66.2 to 96.3 s (signoff sim startup at each corner and temperature, three workers, extracted core). A second B source with the same record on an unloaded node added 0.2 s to a 20 s run, within the scatter between repeats. The worse t90 of -20 and 85 C moved from 0.89 to 0.89 ns at tt, from 1.95 to 1.91 ns at slow_cold and from 0.86 to 0.86 ns at fast_hot. h1_rejection_db read 56.3 to 67.3 dB against 59.9 to 67.8 dB, and base_phase_error_deg at most 0.006 degrees against 0.026. A settle run at fast_hot and -20 C ran through to 15 ns and read f_settle_ns 5.32 ns against the 5.39 ns recorded.
+
+pair now powers up once for each tail setting and kicks the core twice in the same transient, differentially at 10 ps and in common mode at 510 ps, when the first kick has decayed by at least 177 dB. The deck records the shape of each kick beside the two modes, and post.py reads each kick from the end of its shape to the start of the next or the end of the record, the same 0.499 ns that each separate run read before. The bench took 171 to 175 s of CPU at one corner with four power-ups and 89 to 91 s with two (signoff sim pair at tt, slow_cold and fast_hot, extracted core). pair_stable read 190.04, 177.28 and 204.80 dB at tt, slow_cold and fast_hot against 190.04, 177.28 and 204.82 dB before, and no single decay moved by more than 0.3 dB.
 
 ## Misses at the crossings outside CI
 
