@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check test signoff main records drift q_attempt sweep aim crossings recorded bad_inputs model_maps seed clean
+.PHONY: all check test signoff main records drift q_attempt sweep aim crossings recorded bad_inputs model_maps plots envelope seed clean
 
 all: check
 
@@ -55,6 +55,13 @@ bad_inputs: layout
 # the model's fits at each corner and temperature, and its frequency and power maps over every code and vtune
 model_maps: layout
 	$(PYTHON) tools/model.py maps
+
+# datasheet plots from the records, and the start-up envelope record at tt
+plots:
+	$(PYTHON) tools/plots.py
+
+envelope: layout
+	$(PYTHON) tools/plots.py envelope
 
 seed:
 	$(PYTHON) tools/seed_burst.py

@@ -152,7 +152,7 @@ bowsprit-lo has no logic, since its band pins are static, so it has no logic ben
 
 ## Benches
 
-Benches are plain ngspice decks in benches/ with one thread each. tools/workers.py runs the tran, spur, band, fixed, tuning and startup decks one point per worker, and writes into each worker's deck its band code, its vtune level, its reading window, the size of the seed and the levels of the band pins. Those values are stated once, in tools/post.py, which reads the same windows. Every whole-circuit bench drives vtune, and the band pins at vdd and 0 V, through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current across the bases, sized to the tank's kT/C noise of 0.15 mV rms, lets the oscillation grow from the noise floor. Both of its records are written by tools/seed_burst.py as the pwl function of a B source, which sets no breakpoints. In startup it runs all the time from a 15 ns record (benches/seed_noise.spice). All other benches start from the operating point, where the core has its gain at once, and take only its first 0.5 ns (benches/seed_burst.spice), so no seed step lies in a reading window. Every deck sets 15 digits before it writes a waveform file, so that the short steps that ngspice takes at the breakpoints of a source print as distinct times, since the reader refuses a time that does not increase. tools/post.py turns the waveform files into figures, tests/test_measure.py tests it, tests/test_workers.py tests the workers and the code record, tests/test_records.py tests the crossing and recorded-run records, and tests/test_model.py, tests/test_pn.py and tests/test_bad_inputs.py test the model bench, the phase-noise estimate and the bad-input record.
+Benches are plain ngspice decks in benches/ with one thread each. tools/workers.py runs the tran, spur, band, fixed, tuning and startup decks one point per worker, and writes into each worker's deck its band code, its vtune level, its reading window, the size of the seed and the levels of the band pins. Those values are stated once, in tools/post.py, which reads the same windows. Every whole-circuit bench drives vtune, and the band pins at vdd and 0 V, through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current across the bases, sized to the tank's kT/C noise of 0.15 mV rms, lets the oscillation grow from the noise floor. Both of its records are written by tools/seed_burst.py as the pwl function of a B source, which sets no breakpoints. In startup it runs all the time from a 15 ns record (benches/seed_noise.spice). All other benches start from the operating point, where the core has its gain at once, and take only its first 0.5 ns (benches/seed_burst.spice), so no seed step lies in a reading window. Every deck sets 15 digits before it writes a waveform file, so that the short steps that ngspice takes at the breakpoints of a source print as distinct times, since the reader refuses a time that does not increase. tools/post.py turns the waveform files into figures, tests/test_measure.py tests it, tests/test_workers.py tests the workers and the code record, tests/test_records.py tests the crossing and recorded-run records, and tests/test_model.py, tests/test_pn.py, tests/test_bad_inputs.py and tests/test_plots.py test the model bench, the phase-noise estimate, the bad-input record and the datasheet plots.
 
 | bench | what it runs | figures |
 |---|---|---|

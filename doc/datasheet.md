@@ -1,0 +1,164 @@
+# bowsprit-lo datasheet
+
+bowsprit-lo is a 122 GHz signal source in IHP SG13G2 for a wearable vital-sign radar. A differential Colpitts pair oscillates at half the output frequency, and its second harmonic is taken from the joined collectors into a 50 ohm load. The tank has no varactor. Its coil is the primary of a 1:1 transformer whose secondary is loaded by the emitters of a base-degenerated npn13G2 tuning pair. The emitter impedance of that pair is inductive and falls as its tail current rises, so the frequency follows the tail current. A control law in vtoi turns the fine input vtune and the static 3-bit band code into that current. Every current into the law's control node comes from one VT-proportional cell, so a code step moves the exponent of the law by a ratio of resistors at every corner and temperature.
+
+```
+ vdd ─┬────────────── choke ──┬── dc block, line ── out (50 ohm)
+      │                       │ joined collectors
+ iref ► core_bias ─ vbias ─ 100 ohm ─ tank centre tap ─ colpitts  Q1 Q2, C1 (b-e), C2 (e-gnd)
+      │   │ unit, scale (VT cell)                         ║ primary 297 pH
+      │   ▼                                               ║ k = 0.7
+ band[2:0] ► band_dac ── ctl ──┐                          ║ secondary 400 pH
+                               ▼                     tuning_pair  Q3 Q4, RB, LB, Cx
+ vtune ─────► vtoi  attenuator, PMOS pair, exponential converter, replica-loop sink ──► tail
+```
+
+The coils and the transformer are lumped models with Q = 15, outside the drawn core. The drawn core is colpitts and tuning_pair, shown in the layout pictures at the end.
+
+## Operation
+
+vdd and iref are applied together. The oscillation grows from noise and reaches 90% of its final amplitude within the start-up time below, and the frequency then settles as the law's loops and the devices' self-heating settle. The band pins are static. They are set before power-up and are not changed while the source runs, since no run covers a code change during oscillation. vtune then tunes the output within the selected code.
+
+The code that covers 122.0 to 123.0 GHz differs between corners, so it must be chosen for each part. The IP holds no search for it, and the system around the source must choose the code as well as drive vtune. The recorded sweep (make sweep) chooses the highest code whose margin over the band covers a 1% drift of the output, and finds the vtune at which the main transient reads 122.5 GHz with that code.
+
+| corner | code | vtune for 122.5 GHz | output frequency there |
+|---|---|---|---|
+| tt | 7 | 770 mV | 122.460 GHz |
+| slow_cold | 7 | 1015 mV | 122.589 GHz |
+| fast_hot | 5 | 449 mV | 122.489 GHz |
+| slow_hot | 7 | 1200 mV, end of range | 121.266 GHz, below the band |
+| fast_cold | 5 | 200 mV, end of range | 123.098 GHz, above the band |
+| fast_hot_low | 4 | 426 mV | 122.475 GHz |
+| ss_fast_passives | 7 | 434 mV | 122.520 GHz |
+| ff_slow_passives | 7 | 1047 mV | 122.503 GHz |
+
+These come from make sweep on commit ee38e69 (records/band_code.spice, extracted core), where the output frequency is that of the tran bench at the recorded code and vtune. At slow_hot and fast_cold no code covers the band, as the electrical characteristics below state.
+
+## Ports and operating conditions
+
+| port | direction | range | function |
+|---|---|---|---|
+| vdd | supply | 1.4 to 1.6 V | the only supply |
+| vss | ground | 0 V | ground |
+| vtune | input | 0.2 to 1.2 V | fine tuning, a higher level gives a higher frequency, 12 kohm input resistance to vss through the rppd attenuator |
+| band0, band1, band2 | input | low at most 0.2 V, high at least 1.08 V and at most vdd | static band code, band2 is the MSB, a higher code gives a higher frequency |
+| iref | input | 100 uA into the pin | reference current from a vdd-referred source, the pin sits near 0.8 V on an npn diode |
+| out | output | into 50 ohm | second harmonic of the core, AC-coupled |
+
+The operating temperature is -20 to 85 C. The benches drive vtune and the band pins through 1 kohm, feed iref from a source with 200 kohm output resistance, and load out with 50 ohm. With the band pins at their logic limits instead of vdd and 0 V, the tail current at every code moved by at most 0.0002 of a code step at slow_cold and fast_hot (pin_levels of make recorded on commit ee38e69, records/recorded_runs.csv, extracted core).
+
+## Absolute ratings
+
+make bad_inputs ran the whole circuit with one input at a time outside its range, at slow_cold and fast_hot, each at the corner's recorded code and vtune (records/bad_inputs.csv, extracted core). Each case is a transient from the operating point, read from 1.5 to 4 ns as the tran bench reads it, so the figures are those of steady oscillation and not of the power-up step.
+
+| case | applied | corner | output frequency | output power | peak Vce | peak stripe current |
+|---|---|---|---|---|---|---|
+| recorded | inputs in range | slow_cold | 122.589 GHz | -5.42 dBm | 1.496 V | 2.321 mA |
+| | | fast_hot | 122.489 GHz | -6.06 dBm | 1.698 V | 2.517 mA |
+| vtune_zero | vtune at 0 V | slow_cold | 103.729 GHz | -7.68 dBm | 1.492 V | 2.101 mA |
+| | | fast_hot | 119.571 GHz | -8.90 dBm | 1.651 V | 2.287 mA |
+| vtune_vdd | vtune at vdd | slow_cold | 127.264 GHz | -4.62 dBm | 1.504 V | 2.445 mA |
+| | | fast_hot | 137.399 GHz | +1.95 dBm | 1.933 V | 4.232 mA |
+| band2_half | band2 at 0.7 V | slow_cold | 122.404 GHz | -5.48 dBm | 1.495 V | 2.315 mA |
+| | | fast_hot | 122.482 GHz | -6.06 dBm | 1.698 V | 2.517 mA |
+| iref_low | iref at 80 uA | slow_cold | 122.622 GHz | -7.50 dBm | 1.468 V | 1.906 mA |
+| | | fast_hot | 122.974 GHz | -7.78 dBm | 1.673 V | 2.149 mA |
+| iref_high | iref at 120 uA | slow_cold | 122.463 GHz | -3.98 dBm | 1.519 V | 2.682 mA |
+| | | fast_hot | 121.984 GHz | -4.68 dBm | 1.722 V | 2.883 mA |
+| vdd_low | vdd at 1.35 V | slow_cold | 124.085 GHz | -5.32 dBm | 1.447 V | 2.304 mA |
+| | | fast_hot | 124.291 GHz | -6.11 dBm | 1.449 V | 2.375 mA |
+| vdd_high | vdd at 1.65 V | slow_cold | 119.979 GHz | -5.14 dBm | 1.751 V | 2.446 mA |
+| | | fast_hot | 122.384 GHz | -5.96 dBm | 1.749 V | 2.548 mA |
+
+Every case kept oscillating, and no base-emitter junction of the core or the tuning pair was driven into reverse. The peak collector-emitter voltage stayed well under the 3.8 V BVCBO of npn13G2 (SG13G2 process specification, section 3.1), which is the limit that applies because the base bias holds the bases at low impedance. band2 at 0.7 V was still read as set at both corners.
+
+The same specification allows at most 3 mA per emitter stripe. With vtune at vdd, fast_hot drives the core over that rule (case vtune_vdd above), so the vtune rating must stop below vdd at fast_hot. The runs do not show where. At fast_hot the stripe current has been read with vtune at 0 V, at the recorded vtune and at vdd only, so no run shows either that the top of the operating range keeps the rule there. At slow_cold vtune at vdd stays within it. iref at 120 uA brings fast_hot within 4% of the rule, so no run covers iref above that.
+
+These runs are the only ones outside the operating range. No run covers ESD, latch-up or ageing.
+
+## Electrical characteristics
+
+The corners are those of the specification's sign-off, and the crossings are the further combinations that its ranges allow.
+
+| corner | process | vdd | temperature | resistors and capacitors | hbt |
+|---|---|---|---|---|---|
+| tt | tt | 1.5 V | 27 C | typical | typical |
+| slow_cold | ss | 1.4 V | -20 C | wcs | wcs |
+| fast_hot | ff | 1.6 V | 85 C | bcs | bcs |
+| slow_hot | ss | 1.4 V | 85 C | wcs | wcs |
+| fast_cold | ff | 1.6 V | -20 C | bcs | bcs |
+| fast_hot_low | ff | 1.4 V | 85 C | bcs | bcs |
+| ss_fast_passives | ss | 1.4 V | -20 C | bcs | wcs |
+| ff_slow_passives | ff | 1.6 V | 85 C | wcs | bcs |
+
+Every figure comes from the extracted core, which means that colpitts and tuning_pair were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. The runs are named as follows.
+
+| run | what it is |
+|---|---|
+| CI | the run of .ci/run on a clean clone of commit ee38e69, with `signoff run` of bowsprit_lo at the three corners and of crossings at the five crossings |
+| crossings | make crossings on commit ee38e69, the benches other than band run once at each crossing (records/crossings.csv) |
+| bad_inputs | the recorded case of make bad_inputs (records/bad_inputs.csv) |
+| recorded | make recorded on commit ee38e69 (records/recorded_runs.csv) |
+| drift | make drift on commit 04a16aa (records/drift.csv) |
+| records | make records (records/spread.csv) |
+
+Typical is the figure at tt. Min and max are the extremes over the three corners and the crossings wherever a run reads them, each with its corner. "At tt" marks an extreme that is the typical figure itself, and a dash marks a figure that no run gives. The name in parentheses is the row of the sign-off that holds the figure.
+
+| parameter | condition | min | typical | max | unit | runs |
+|---|---|---|---|---|---|---|
+| band cover margin (band_cover) | best code over 122.0 to 123.0 GHz, vtune 0.2 to 1.2 V | -1886 (slow_hot) | 6192 | 7019 (ss_fast_passives) | MHz | CI |
+| fine-tuning span (fine_span) | smallest over the codes, as a share of the centre | 3.39 (fast_cold) | 11.94 | 15.73 (slow_cold) | % | CI |
+| code step (code_step) | largest between adjacent codes at vtune 0.7 V | 0.77 (ss_fast_passives) | 1.00 | 1.34 (ff_slow_passives) | % | CI |
+| total range | f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1, from 108.72 to 129.19 GHz at tt | - | 18.8 | - | % | CI |
+| centre frequency, untrimmed | tail held at 4 mA by an ideal source, core, pair and coils alone, 17.57% spread over the lowest | 110.996 (slow_hot) | 120.664 | 130.499 (fast_cold) | GHz | records |
+| frequency rise (monotonic) | smallest rise per 0.1 V of vtune at the recorded code | 671 (fast_hot) | 1287 | at tt | MHz | CI, crossings |
+| tuning gain ratio (gain_ratio) | largest over smallest tuning gain at the recorded code | at tt | 1.43 | 2.31 (fast_hot) | | CI, crossings |
+| output power (output_typical) | second harmonic at the recorded code and vtune | -8.57 (slow_hot) | -4.35 | -1.81 (ff_slow_passives) | dBm | CI, bad_inputs, crossings |
+| output power in band (power_min) | lowest from 122 to 123 GHz at the recorded code | -8.66 (ss_fast_passives) | -4.53 | -1.96 (ff_slow_passives) | dBm | CI, crossings |
+| power flatness (power_flat) | variation from 122 to 123 GHz at the recorded code | 0.26 (ff_slow_passives) | 0.35 | 0.76 (fast_hot_low) | dB | CI, crossings |
+| output steadiness (output_steady) | change of the second harmonic between the last two windows | 0 (slow_hot) | 0.005 | 0.018 (fast_cold) | dB | CI, crossings |
+| fundamental rejection (fundamental_rejection) | second harmonic over fundamental, worst of 10 fixed-seed mismatch samples at tt | 29.0 | - | - | dB | CI |
+| start-up time (startup) | supply step with 50 ps edges to 90% of the final output amplitude, worse of -20 and 85 C at the corners and the crossing's own temperature at the crossings | 0.52 (ff_slow_passives) | 0.89 | 1.95 (slow_cold) | ns | CI, crossings |
+| start-up mode (startup_mode) | second harmonic over fundamental at the end of every start-up run, worst over the three corners | 59.9 | - | - | dB | CI, crossings |
+| start-up antiphase (startup_antiphase) | distance of the bases from antiphase at the end of every start-up run, worst over the three corners | - | - | 0.026 | degree | CI, crossings |
+| frequency settling | from the supply step to within 0.1% of the final frequency, later of the low and high vtune runs, at -20 and 85 C | 4.97 (fast_hot, 85 C) | 5.68 | 6.99 (slow_cold, 85 C) | ns | recorded |
+| temperature drift | frequency change from 27 C over -20 to 85 C at code 4 and vtune 0.7 V | -0.73 (slow_cold, 85 C) | -0.35 to +0.12 | +0.38 (fast_hot, -20 C) | % | drift |
+| DC power (dc_power) | code 7 and vtune 1.2 V, not run at slow_cold and fast_hot | at tt | 57.1 | 119.3 (ss_fast_passives) | mW | CI, crossings |
+| peak Vce (vce_peak) | core transistors at the recorded code and vtune | 1.38 (slow_hot) | 1.63 | 1.72 (fast_cold) | V | CI, crossings |
+| peak stripe current (stripe_peak) | per emitter stripe of the core transistors, at most 2.55 mA over the three corners | 2.04 (slow_hot) | - | 2.95 (ff_slow_passives) | mA | CI, crossings |
+| base-emitter reverse voltage (vbe_reverse) | largest emitter-to-base voltage of the core and pair devices, negative while the junction stays forward, at most -0.55 V over the three corners | -0.69 (fast_cold) | - | -0.43 (ff_slow_passives) | V | CI, crossings |
+| base current | smallest mean base current of a core device, into the base, at least 6.1 uA over the three corners, at fast_hot | 2.5 (fast_cold) | - | 15.7 (slow_hot) | uA | CI, crossings |
+| pair stability (pair_stable) | worse decay of differential and common-mode kicks into the unbiased core, at the lowest and highest tail current | 142.5 (slow_hot) | 190 | 205 (fast_hot) | dB | CI, crossings |
+| reference stability (reference_stable) | decay of a kick into the VT cell over 20 ns, at least 59.3 dB over the three corners | 50.5 (fast_cold) | - | 75.2 (slow_hot) | dB | CI, crossings |
+| model agreement (model_agreement) | largest frequency error of the model against the extracted core over the vtune sweep of the recorded code | TO FILL model_agreement | | | % | |
+| phase noise, estimate (phase_noise) | at 1 MHz offset from the 122 GHz output, an estimate from the extracted tank's Q and swing and the noise factor from .noise, since ngspice has no periodic noise analysis | TO FILL phase_noise | | | dBc/Hz | |
+
+The specification's band_cover row is missed at slow_hot and fast_cold, where no code covers 122.0 to 123.0 GHz. Both misses stay listed in signoff/pending after three recorded attempts on the law (design notes, range short at the slow and hot and the fast and cold crossings). The tuning bench stops at those two crossings for the same reason, so the tuning rows there have no figure, and the output power of slow_hot above is read at its out-of-band frequency. The start-up row has no figure at ss_fast_passives, where the output at the low end of vtune reaches its final swing only after the 3.5 ns that the row reads (design notes, misses at the crossings outside CI).
+
+DC power is bounded by the specification at tt alone. At ss_fast_passives the same code 7 and vtune 1.2 V run 62.1 mA of tail current against 13.05 mA at tt (make sweep on commit ee38e69, records/band_sweep.csv), so a part at that crossing draws about twice the power of a typical part at the same setting. The cause has not been traced.
+
+The band and tuning benches run with a 0.2 ps time step, which reads the output frequency about 0.09% lower than the 0.1 ps step of the tran bench (design notes, CI on a two-core machine). The margins, spans, steps and gains above carry that offset.
+
+## Plots
+
+The model view comes from the real-number SystemVerilog model with its parameters from block simulations at the same corner. The plots are drawn by `python3 tools/plots.py` from the committed records.
+
+![Output frequency against vtune for every band code at tt, slow_cold and fast_hot, model view, records/model_maps.csv](tuning_curves.png)
+
+Output frequency against vtune for every band code at each corner's own temperature, model view (records/model_maps.csv). The grey band is 122.0 to 123.0 GHz.
+
+![Output power and tuning gain against vtune at each corner's recorded code, model view, records/model_maps.csv](power_and_gain.png)
+
+Output power and tuning gain dF/dVtune against vtune at the recorded code of each corner (records/band_code.spice), model view (records/model_maps.csv).
+
+![Start-up envelope at tt after the supply step, extracted core, records/startup_envelope.csv](startup_envelope.png)
+
+Peak-to-peak envelope of the differential base swing and of the output against time after the supply step, at tt for the low and high vtune runs at -20 and 85 C, extracted core (records/startup_envelope.csv, written by `python3 tools/plots.py envelope` from the startup bench on commit a98d3e1, whose seed and time step differ from those of the CI run above).
+
+## Layout
+
+| colpitts, 51.2 x 30.3 um | tuning_pair, 48.8 x 38.6 um |
+|---|---|
+| ![colpitts layout](colpitts_layout.png) | ![tuning_pair layout](tuning_pair_layout.png) |
+
+Each cell is mirror-symmetric about its centre line, with the 61 GHz nodes on the top metals. Both pass the kit's DRC decks with zero errors and match their schematics in LVS (CI).
