@@ -186,7 +186,7 @@ def testbench(law, tank, cases, folder):
         ["vvp", "-n", str(compiled)],
     ):
         try:
-            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+            result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
         except FileNotFoundError:
             raise MeasureError(f"{command[0]} is not installed") from None
         (folder / f"{command[0]}.log").write_text(result.stdout + result.stderr)

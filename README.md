@@ -15,7 +15,7 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of commit ee38e69 with an empty HOME. colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF OPEN for bowsprit_lo, with only model_agreement failing, SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold, both listed in signoff/pending, and SIGNOFF PASS for colpitts and tuning_pair. This revision is therefore not signed off. The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs).
+The figures below come from one run of .ci/run on a clean clone of commit 3f9518e with an empty HOME. colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF PASS for bowsprit_lo, colpitts and tuning_pair, and SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold, listed in signoff/pending. This revision is therefore not signed off as a whole. The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -29,14 +29,16 @@ The figures below come from one run of .ci/run on a clean clone of commit ee38e6
 | gain_ratio | at most 3 | 1.43 | 1.76 | 2.31 |
 | power_min from 122 to 123 GHz | at least -10 dBm | -4.53 dBm | -5.62 dBm | -6.44 dBm |
 | power_flat from 122 to 123 GHz | at most 2 dB | 0.35 dB | 0.32 dB | 0.75 dB |
-| startup t90, worse of -20 and 85 C | at most 2 ns | 0.89 ns | 1.95 ns | 0.86 ns |
+| startup t90, worse of -20 and 85 C | at most 2 ns | 0.89 ns | 1.91 ns | 0.86 ns |
 | fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 29.0 dB | | |
 | dc_power at code 7 and vtune 1.2 V | at most 60 mW | 57.1 mW | | |
 | pair_stable, worse decay | at least 0 dB | 190 dB | 177 dB | 205 dB |
-| model_agreement | at most 0.3% | open, the model is not built | | |
-| phase_noise (stretch) | at most -85 dBc/Hz | not built | | |
+| model_agreement, largest frequency error of the model over vtune 0.2 to 1.2 V | at most 0.3% | 0.039% | 0.060% | 0.037% |
+| phase_noise (stretch), an estimate from the tank's Q, the swing and .noise | at most -85 dBc/Hz | -76.23 dBc/Hz, not met | -74.62 dBc/Hz, not met | -76.55 dBc/Hz, not met |
 
-The project's own rows in the same run, worst over the three corners: output_in_band 122.46 GHz at tt, 122.59 GHz at slow_cold and 122.49 GHz at fast_hot (limits 122.0 and 123.0 GHz), tail_settled_band 0.034% and tail_settled_tuning 0.023% (limit 0.1%), startup_mode 59.9 dB (limit 20 dB), startup_antiphase 0.026 degrees (limit 10 degrees), reference_stable 59.3 dB (limit 20 dB), stripe_peak 2.55 mA (limit 3 mA) and vbe_reverse -0.55 V (limit 0.9 V). The planted circuit fault, the vbias replica feed drawn ten times too wide, was caught by dc_power at 92.9 mW.
+The project's own rows in the same run, worst over the three corners: output_in_band 122.46 GHz at tt, 122.59 GHz at slow_cold and 122.49 GHz at fast_hot (limits 122.0 and 123.0 GHz), tail_settled_band 0.034% and tail_settled_tuning 0.023% (limit 0.1%), startup_mode 56.3 dB (limit 20 dB), startup_antiphase 0.0059 degrees (limit 10 degrees), reference_stable 59.3 dB (limit 20 dB), stripe_peak 2.55 mA (limit 3 mA) and vbe_reverse -0.55 V (limit 0.9 V). Both planted circuit faults were caught. The vbias replica feed drawn ten times too wide was caught by dc_power at 92.9 mW. The band2 leg of band_dac drawn at the width of the band1 leg, which moves the model's law (its fit misses the law runs by 62% and the model misses the circuit by 1.19% at tt, signoff sim of model on a patched copy), was caught by output_in_band at 120.08 GHz at tt, and 120.08 to 121.34 GHz over the three corners.
+
+The phase-noise figure is an estimate from Leeson's formula, taken on the extracted core at the recorded code and vtune with the open-loop tank Q of 2.42 at tt (2.45 at slow_cold, 2.24 at fast_hot), the base swing of the whole circuit and the noise factor from .noise of the core, and it is not a simulated spectrum. The row is a stretch row and gates nothing. The plan's plain Colpitts tank with Q 8.8 would read -81.83 dBc/Hz at tt at the same swing and noise factor, so the row is out of reach for this core with or without the tuning pair (design notes, phase noise above the stretch limit).
 
 At the crossings the same run gives the band rows below (signoff/crossings.toml).
 
@@ -66,7 +68,7 @@ The two band_cover misses stay listed after three recorded attempts (see the des
 
 band and tuning run with a 0.2 ps step, which reads the output frequency about 0.09% lower than the 0.1 ps step of tran (hand runs of the tt band point at code 4 and vtune 0.7 V, extracted core, design notes). Their margins and spans carry that offset.
 
-CI took 19.3 minutes of wall time and 7,784 s of CPU (user plus system) on this 8-core machine in that run, against the 30 minutes and 8,000 s aimed at. A clean-clone run of commit 99c5b6d, which changes no simulation, took 20.0 minutes and 8,010 s, so the CPU time sits on its limit within the scatter between runs, and ci_time stays listed in signoff/pending. The workers' own ngspice runs took 7,007 s of it: 192 band points at 21.1 s each, 33 tuning points at 21.6 s, 18 start-up runs at 84.2 s, 3 tran runs at 62.0 s and 10 spur runs at 54.4 s (the cpu_s files of the run). The run before this round of savings took 16,100 s and 36.9 minutes (commit cc63281). The same commit ee38e69 on two cores (`taskset -c 0,1`, clean clone, empty HOME) passed in 73.0 minutes with 8,506 s of CPU, with make crossings running on the other six cores for its first 38 minutes.
+CI took 15.8 minutes of wall time and 6,795 s of CPU (user plus system) on this 8-core machine in that run, against the 30 minutes and 8,000 s aimed at. The workers' own ngspice runs took 6,267 s of it (the cpu_s files of the run): 192 band points at 19.1 s each at the corners and 20.0 s at the crossings, 33 tuning points at 19.7 s, 18 start-up runs at 21.5 s, 3 tran runs at 47.8 s, 10 spur runs at 48.7 s, the model bench's 24 law runs at 1.0 s, 36 tank runs at 6.5 s and 18 whole-circuit points at 19.6 s, the pn bench's 3 band points at 20.0 s, and the 3 tran runs of the band_dac fault at 49.0 s. The run of commit ee38e69, before the model bench and the startup and pair savings, took 7,784 s and 19.3 minutes, and the same commit on two cores (`taskset -c 0,1`, clean clone, empty HOME) passed in 73.0 minutes with 8,506 s of CPU. This revision was not run on two cores.
 
 ## Running
 

@@ -95,7 +95,7 @@ Every figure comes from the extracted core, which means that colpitts and tuning
 
 | run | what it is |
 |---|---|
-| CI | the run of .ci/run on a clean clone of commit ee38e69, with `signoff run` of bowsprit_lo at the three corners and of crossings at the five crossings |
+| CI | the run of .ci/run on a clean clone of commit 3f9518e, with `signoff run` of bowsprit_lo at the three corners and of crossings at the five crossings |
 | crossings | make crossings on commit ee38e69, the benches other than band run once at each crossing (records/crossings.csv) |
 | bad_inputs | the recorded case of make bad_inputs (records/bad_inputs.csv) |
 | recorded | make recorded on commit ee38e69 (records/recorded_runs.csv) |
@@ -118,9 +118,9 @@ Typical is the figure at tt. Min and max are the extremes over the three corners
 | power flatness (power_flat) | variation from 122 to 123 GHz at the recorded code | 0.26 (ff_slow_passives) | 0.35 | 0.76 (fast_hot_low) | dB | CI, crossings |
 | output steadiness (output_steady) | change of the second harmonic between the last two windows | 0 (slow_hot) | 0.005 | 0.018 (fast_cold) | dB | CI, crossings |
 | fundamental rejection (fundamental_rejection) | second harmonic over fundamental, worst of 10 fixed-seed mismatch samples at tt | 29.0 | - | - | dB | CI |
-| start-up time (startup) | supply step with 50 ps edges to 90% of the final output amplitude, worse of -20 and 85 C at the corners and the crossing's own temperature at the crossings | 0.52 (ff_slow_passives) | 0.89 | 1.95 (slow_cold) | ns | CI, crossings |
-| start-up mode (startup_mode) | second harmonic over fundamental at the end of every start-up run, worst over the three corners | 59.9 | - | - | dB | CI, crossings |
-| start-up antiphase (startup_antiphase) | distance of the bases from antiphase at the end of every start-up run, worst over the three corners | - | - | 0.026 | degree | CI, crossings |
+| start-up time (startup) | supply step with 50 ps edges to 90% of the final output amplitude, worse of -20 and 85 C at the corners and the crossing's own temperature at the crossings | 0.52 (ff_slow_passives) | 0.89 | 1.91 (slow_cold) | ns | CI, crossings |
+| start-up mode (startup_mode) | second harmonic over fundamental at the end of every start-up run, worst over the three corners | 56.3 | - | - | dB | CI, crossings |
+| start-up antiphase (startup_antiphase) | distance of the bases from antiphase at the end of every start-up run, worst over the three corners | - | - | 0.0059 | degree | CI, crossings |
 | frequency settling | from the supply step to within 0.1% of the final frequency, later of the low and high vtune runs, at -20 and 85 C | 4.97 (fast_hot, 85 C) | 5.68 | 6.99 (slow_cold, 85 C) | ns | recorded |
 | temperature drift | frequency change from 27 C over -20 to 85 C at code 4 and vtune 0.7 V | -0.73 (slow_cold, 85 C) | -0.35 to +0.12 | +0.38 (fast_hot, -20 C) | % | drift |
 | DC power (dc_power) | code 7 and vtune 1.2 V, not run at slow_cold and fast_hot | at tt | 57.1 | 119.3 (ss_fast_passives) | mW | CI, crossings |
@@ -130,8 +130,10 @@ Typical is the figure at tt. Min and max are the extremes over the three corners
 | base current | smallest mean base current of a core device, into the base, at least 6.1 uA over the three corners, at fast_hot | 2.5 (fast_cold) | - | 15.7 (slow_hot) | uA | CI, crossings |
 | pair stability (pair_stable) | worse decay of differential and common-mode kicks into the unbiased core, at the lowest and highest tail current | 142.5 (slow_hot) | 190 | 205 (fast_hot) | dB | CI, crossings |
 | reference stability (reference_stable) | decay of a kick into the VT cell over 20 ns, at least 59.3 dB over the three corners | 50.5 (fast_cold) | - | 75.2 (slow_hot) | dB | CI, crossings |
-| model agreement (model_agreement) | largest frequency error of the model against the extracted core over the vtune sweep of the recorded code | TO FILL model_agreement | | | % | |
-| phase noise, estimate (phase_noise) | at 1 MHz offset from the 122 GHz output, an estimate from the extracted tank's Q and swing and the noise factor from .noise, since ngspice has no periodic noise analysis | TO FILL phase_noise | | | dBc/Hz | |
+| model agreement (model_agreement) | largest frequency error of the model against the extracted core over vtune 0.2 to 1.2 V in 0.2 V steps at the recorded code, model fitted at the same corner | 0.037 (fast_hot) | 0.039 | 0.060 (slow_cold) | % | CI |
+| phase noise, estimate (phase_noise) | at 1 MHz offset from the 122 GHz output, an estimate from the extracted tank's open-loop Q (2.24 to 2.45), the base swing and the noise factor from .noise, since ngspice has no periodic noise analysis | -76.55 (fast_hot) | -76.23 | -74.62 (slow_cold) | dBc/Hz | CI |
+
+The phase-noise figure is an estimate from Leeson's formula with 6 dB for the second harmonic, not a simulated spectrum, and it misses the specification's stretch limit of -85 dBc/Hz by 8.5 to 10.4 dB. The same estimate for a plain Colpitts tank of Q 8.8 reads -81.83 dBc/Hz at tt, so the limit is out of reach for this core (design notes, phase noise above the stretch limit).
 
 The specification's band_cover row is missed at slow_hot and fast_cold, where no code covers 122.0 to 123.0 GHz. Both misses stay listed in signoff/pending after three recorded attempts on the law (design notes, range short at the slow and hot and the fast and cold crossings). The tuning bench stops at those two crossings for the same reason, so the tuning rows there have no figure, and the output power of slow_hot above is read at its out-of-band frequency. The start-up row has no figure at ss_fast_passives, where the output at the low end of vtune reaches its final swing only after the 3.5 ns that the row reads (design notes, misses at the crossings outside CI).
 
@@ -153,7 +155,7 @@ Output power and tuning gain dF/dVtune against vtune at the recorded code of eac
 
 ![Start-up envelope at tt after the supply step, extracted core, records/startup_envelope.csv](startup_envelope.png)
 
-Peak-to-peak envelope of the differential base swing and of the output against time after the supply step, at tt for the low and high vtune runs at -20 and 85 C, extracted core (records/startup_envelope.csv, written by `python3 tools/plots.py envelope` from the startup bench on commit a98d3e1, whose seed and time step differ from those of the CI run above).
+Peak-to-peak envelope of the differential base swing and of the output against time after the supply step, at tt for the low and high vtune runs at -20 and 85 C, extracted core (records/startup_envelope.csv, written by `python3 tools/plots.py envelope` from the startup bench on commit a98d3e1, whose deck the CI run above also ran).
 
 ## Layout
 

@@ -210,6 +210,8 @@ The model bench then added about 240 s of CPU at each corner (signoff sim model 
 
 pair now powers up once for each tail setting and kicks the core twice in the same transient, differentially at 10 ps and in common mode at 510 ps, when the first kick has decayed by at least 177 dB. The deck records the shape of each kick beside the two modes, and post.py reads each kick from the end of its shape to the start of the next or the end of the record, the same 0.499 ns that each separate run read before. The bench took 171 to 175 s of CPU at one corner with four power-ups and 89 to 91 s with two (signoff sim pair at tt, slow_cold and fast_hot, extracted core). pair_stable read 190.04, 177.28 and 204.80 dB at tt, slow_cold and fast_hot against 190.04, 177.28 and 204.82 dB before, and no single decay moved by more than 0.3 dB.
 
+The clean-clone CI run of commit 3f9518e, with the model and pn benches and the band_dac fault, took 6,795 s of CPU and 15.8 minutes on 8 cores. Its 18 start-up runs took 21.5 s each and the model bench 613 s over the three corners, of which 353 s were its 18 whole-circuit points. That revision was not run on two cores.
+
 ## Misses at the crossings outside CI
 
 make crossings ran tran, tuning, startup, dcpower, pair and reference once at each of the five crossings (records/crossings.csv, commit 51da7f1 for the benches, extracted core). tran, pair and reference ran everywhere. The run on commit ee38e69, with tran at each crossing's recorded vtune, met the same misses. Its stripe current peaked at 2.95 mA at ff_slow_passives, where vtune sits at 1.05 V, 1.8% under the 3 mA limit, against 2.79 mA at vtune 0.7 V before.
