@@ -139,6 +139,8 @@ The model bench fits every parameter at the corner from block runs that it makes
 
 `make model_maps` runs the law and tank runs alone (the model_fit bench) at tt, slow_cold and fast_hot at -20, 0, 27, 55 and 85 C, writes the fits into records/model_parameters.csv, and runs the model in Icarus over every code and vtune 0.2 to 1.2 V in 10 mV steps with each fit into records/model_maps.csv.
 
+doc/datasheet.md is the IP's datasheet. `make plots` redraws its plots from the records with tools/plots.py, and `make envelope` renews records/startup_envelope.csv from the startup bench at tt.
+
 bowsprit-lo has no logic, since its band pins are static, so it has no logic bench, no reset test and no OpenROAD flow.
 
 ## Ports
