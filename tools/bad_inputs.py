@@ -3,7 +3,6 @@ import csv
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -135,16 +134,8 @@ def run():
     code, tune = workers.corner_code(), workers.corner_tune()
     reference = reference_ua()
     levels = {case: inputs(case, vdd, code, tune, reference) for case in CASES}
-    folders = {}
-    for case in CASES:
-        folder = directory / f"{DECK}_{case}"
-        folder.mkdir(exist_ok=True)
-        (folder / ".spiceinit").write_text(workers.initialisation())
-        (folder / "run.sp").write_text(workers.deck(DECK, point(case, levels[case], code, reference), header, netlist))
-        folders[case] = folder
-    # one thread per ngspice run and one folder per case
-    with ThreadPoolExecutor(max_workers=min(CASE_WORKERS, workers.worker_count(len(folders)))) as pool:
-        list(pool.map(workers.simulate, folders.values()))
+    folders = {case: workers.prepare(directory / f"{DECK}_{case}", DECK, point(case, levels[case], code, reference), header, netlist) for case in CASES}
+    workers.simulate_all(list(folders.values()), CASE_WORKERS)
     figures = [("code", code)]
     for case, folder in folders.items():
         found = [*levels[case].items(), *case_figures(folder)]

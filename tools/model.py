@@ -220,15 +220,9 @@ def agreement(model_ghz, circuit_ghz):
 
 
 def _simulate(name, points, directory):
-    folders = []
-    for point in points:
-        folder = directory / f"{name}_{point.label}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(workers.initialisation())
-        (folder / "run.sp").write_text(workers.deck(name, point, workers.environment("SIGNOFF_HEADER"), workers.environment("SIGNOFF_NETLIST")))
-        folders.append(folder)
-    with ThreadPoolExecutor(max_workers=workers.worker_count(len(folders))) as pool:
-        list(pool.map(workers.simulate, folders))
+    header, netlist = workers.environment("SIGNOFF_HEADER"), workers.environment("SIGNOFF_NETLIST")
+    folders = [workers.prepare(directory / f"{name}_{point.label}", name, point, header, netlist) for point in points]
+    workers.simulate_all(folders)
     return folders
 
 

@@ -1,7 +1,6 @@
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -210,13 +209,6 @@ def view(netlist):
     return views[0]
 
 
-def prepare(folder, name, point, header, netlist):
-    folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text(workers.initialisation())
-    (folder / "run.sp").write_text(workers.deck(name, point, header, netlist))
-    return folder
-
-
 def run():
     header = workers.environment("SIGNOFF_HEADER")
     netlist = workers.environment("SIGNOFF_NETLIST")
@@ -226,16 +218,15 @@ def run():
     # whole circuit at the recorded code and vtune
     settings = {"code": workers.corner_code(), "tune_mv": workers.corner_tune(), **workers.fixture()}
     band_window = workers.window(post.POINT_RECORD_START_NS, post.POINT_WINDOW_NS[1])
-    band = prepare(directory / "band", "band", workers.Point("", settings, band_window), header, netlist)
+    band = workers.prepare(directory / "band", "band", workers.Point("", settings, band_window), header, netlist)
     workers.simulate(band)
     fundamental, amplitude, tail = band_point(band / "band.dat")
 
     # tank and core noise at the operating tail
     tail_setting = {"tail_current": f"{tail:.6e}"}
-    tank = prepare(directory / "pn_tank", "pn_tank", workers.Point("", tail_setting), header, netlist)
-    noise = prepare(directory / "pn_noise", "pn_noise", workers.Point("", tail_setting, {"frequency": f"{fundamental:.6e}"}), header, netlist)
-    with ThreadPoolExecutor(max_workers=workers.worker_count(2)) as pool:
-        list(pool.map(workers.simulate, (tank, noise)))
+    tank = workers.prepare(directory / "pn_tank", "pn_tank", workers.Point("", tail_setting), header, netlist)
+    noise = workers.prepare(directory / "pn_noise", "pn_noise", workers.Point("", tail_setting, {"frequency": f"{fundamental:.6e}"}), header, netlist)
+    workers.simulate_all([tank, noise])
     plain_operating_point(tank / "run.log")
     resonance, resistance, quality = tank_impedance(tank / "pn_tank_ac.dat")
     ring_quality, ring_frequency = ring_down(tank / "pn_tank_ring.dat")

@@ -257,6 +257,20 @@ def simulate(folder):
         raise WorkerError(f"ngspice failed in {folder}: {errors[:3] or code}")
 
 
+def prepare(folder, name, point, header, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(initialisation())
+    (folder / "run.sp").write_text(deck(name, point, header, netlist))
+    return folder
+
+
+def simulate_all(folders, limit=None):
+    # one thread per ngspice run and one folder per worker
+    count = worker_count(len(folders))
+    with ThreadPoolExecutor(max_workers=count if limit is None else min(limit, count)) as pool:
+        list(pool.map(simulate, folders))
+
+
 def deck_figures(name, log):
     found = [match.groups() for match in map(FIGURE.match, log.read_text().splitlines()) if match]
     missing = [figure for figure in DECK_FIGURES[name] if figure not in dict(found)]
@@ -281,16 +295,8 @@ def run(bench):
     netlist = environment("SIGNOFF_NETLIST")
     directory = Path(environment("SIGNOFF_DIR"))
     chosen = points(bench)
-    folders = []
-    for point in chosen:
-        folder = directory / "_".join(filter(None, (name, point.label)))
-        folder.mkdir(exist_ok=True)
-        (folder / ".spiceinit").write_text(initialisation())
-        (folder / "run.sp").write_text(deck(name, point, header, netlist))
-        folders.append(folder)
-    # one thread per ngspice run and one folder per worker
-    with ThreadPoolExecutor(max_workers=worker_count(len(folders))) as pool:
-        list(pool.map(simulate, folders))
+    folders = [prepare(directory / "_".join(filter(None, (name, point.label))), name, point, header, netlist) for point in chosen]
+    simulate_all(folders)
     for point, folder in zip(chosen, folders):
         record = folder / f"{name}.dat"
         if not record.is_file():
