@@ -68,7 +68,7 @@ The two band_cover misses stay listed after three recorded attempts (see the des
 
 band and tuning run with a 0.2 ps step, which reads the output frequency about 0.09% lower than the 0.1 ps step of tran (hand runs of the tt band point at code 4 and vtune 0.7 V, extracted core, design notes). Their margins and spans carry that offset.
 
-CI took 15.8 minutes of wall time and 6,795 s of CPU (user plus system) on this 8-core machine in that run, against the 30 minutes and 8,000 s aimed at. The workers' own ngspice runs took 6,267 s of it (the cpu_s files of the run): 192 band points at 19.1 s each at the corners and 20.0 s at the crossings, 33 tuning points at 19.7 s, 18 start-up runs at 21.5 s, 3 tran runs at 47.8 s, 10 spur runs at 48.7 s, the model bench's 24 law runs at 1.0 s, 36 tank runs at 6.5 s and 18 whole-circuit points at 19.6 s, the pn bench's 3 band points at 20.0 s, and the 3 tran runs of the band_dac fault at 49.0 s. The run of commit ee38e69, before the model bench and the startup and pair savings, took 7,784 s and 19.3 minutes, and the same commit on two cores (`taskset -c 0,1`, clean clone, empty HOME) passed in 73.0 minutes with 8,506 s of CPU. This revision was not run on two cores.
+CI took 15.8 minutes of wall time and 6,795 s of CPU (user plus system) on this 8-core machine in that run, against the 30 minutes and 8,000 s aimed at. The workers' own ngspice runs took 6,267 s of it (the cpu_s files of the run): 192 band points at 19.1 s each at the corners and 20.0 s at the crossings, 33 tuning points at 19.7 s, 18 start-up runs at 21.5 s, 3 tran runs at 47.8 s, 10 spur runs at 48.7 s, the model bench's 24 law runs at 1.0 s, 36 tank runs at 6.5 s and 18 whole-circuit points at 19.6 s, the pn bench's 3 band points at 20.0 s, and the 3 tran runs of the band_dac fault at 49.0 s. The run of commit ee38e69, before the model bench and the startup and pair savings, took 7,784 s and 19.3 minutes, and the same commit on two cores (`taskset -c 0,1`, clean clone, empty HOME) passed in 73.0 minutes with 8,506 s of CPU. A clean-clone run of commit 8ae7e7e, which changes only the tools' structure and no simulation, passed again in 15.8 minutes with 6,732 s of CPU. Neither revision was run on two cores.
 
 ## Running
 
