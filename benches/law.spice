@@ -3,9 +3,9 @@ bowsprit-lo law: tail current that core_bias, band_dac and vtoi set against vtun
 .param pin_high={vdd} pin_low=0
 
 * blocks as in bowsprit_lo, with a sense source in the tail
-xbias vdd iref vbias unit scale 0 core_bias
-xdac vdd band0 band1 band2 unit ctl 0 band_dac
-xvtoi vdd vtune unit scale ctl sink 0 vtoi
+xbias vdd iref vbias unit scale cascode 0 core_bias
+xdac vdd band0 band1 band2 unit cascode ctl 0 band_dac
+xvtoi vdd vtune unit scale cascode ctl sink 0 vtoi
 vsense tail sink 0
 xcore coll b1 b2 e1 e2 r1 r2 tap vbias dcb 0 colpitts
 xpair vdd s1 s2 bl1 bl2 pbias 0 tuning_pair

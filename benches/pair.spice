@@ -3,9 +3,9 @@ bowsprit-lo pair: kicks into the unbiased core with the tuning pair on its real 
 .param code=0 tune_level=0.2 pin_high={vdd} pin_low=0
 
 * blocks as in bowsprit_lo, with the colpitts base bias tied to ground
-xbias vdd iref vbias_unused unit scale 0 core_bias
-xdac vdd band0 band1 band2 unit ctl 0 band_dac
-xvtoi vdd vtune unit scale ctl tail 0 vtoi
+xbias vdd iref vbias_unused unit scale cascode 0 core_bias
+xdac vdd band0 band1 band2 unit cascode ctl 0 band_dac
+xvtoi vdd vtune unit scale cascode ctl tail 0 vtoi
 xcore coll b1 b2 e1 e2 r1 r2 tap 0 dcb 0 colpitts
 xpair vdd s1 s2 bl1 bl2 pbias 0 tuning_pair
 xcoils b1 b2 tap s1 s2 tail e1 r1 e2 r2 bl1 bl2 pbias vdd coll dcb out coils

@@ -1,9 +1,9 @@
 bowsprit-lo reference: current kick into the VT cell of core_bias, loaded by band_dac and vtoi
 .include ../spice/bowsprit_lo.spice
 .param code=4 pin_high={vdd} pin_low=0
-xbias vdd iref vbias unit scale 0 core_bias
-xdac vdd band0 band1 band2 unit ctl 0 band_dac
-xvtoi vdd vtune unit scale ctl tail 0 vtoi
+xbias vdd iref vbias unit scale cascode 0 core_bias
+xdac vdd band0 band1 band2 unit cascode ctl 0 band_dac
+xvtoi vdd vtune unit scale cascode ctl tail 0 vtoi
 
 * supply, pins and reference
 .include pins.spice

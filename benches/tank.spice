@@ -6,7 +6,7 @@ bowsprit-lo tank: output frequency, power and swing of the core, the tuning pair
 * This bench serves the model's parameter runs only, so an ideal current stands where vtoi sits in the product.
 * 3 pF stands for the drain and wiring of the vtoi sink.
 .subckt fixed_tail vdd iref out
-xbias vdd iref vbias unit scale 0 core_bias
+xbias vdd iref vbias unit scale cascode 0 core_bias
 xcore coll b1 b2 e1 e2 r1 r2 tap vbias dcb 0 colpitts
 xpair vdd s1 s2 bl1 bl2 pbias 0 tuning_pair
 xcoils b1 b2 tap s1 s2 tail e1 r1 e2 r2 bl1 bl2 pbias vdd coll dcb out coils

@@ -1,6 +1,6 @@
 * core bias, tuning pair and coils with the tail held by an ideal current
 * this fixture serves characterisation runs only, so the ideal tail source stands where vtoi sits in the product
-xbias vdd iref vbias unit scale 0 core_bias
+xbias vdd iref vbias unit scale cascode 0 core_bias
 xpair vdd s1 s2 bl1 bl2 pbias 0 tuning_pair
 xcoils b1 b2 tap s1 s2 tail e1 r1 e2 r2 bl1 bl2 pbias vdd coll dcb out coils
 rload out 0 50

@@ -1,4 +1,4 @@
-.subckt core_bias vdd iref vbias unit scale vss
+.subckt core_bias vdd iref vbias unit scale cascode vss
 
 * reference input
 * An npn diode takes iref instead of an hv NMOS diode, because the short hv NMOS mirror moved the unit current by about 10% between corners through channel-length modulation.
@@ -58,6 +58,11 @@ xscalefollower vdd scalefollower scale vss npn13G2 Nx=1
 xscalepulldown scale vss vss rppd w=1u l=7.2u ; 2 kohm
 xscalehold vdd scalefollower cap_cmim w=3.2u l=3.2u ; 16 fF, as in the unit loop
 
+* cascode gate
+* The law's current copies are cascoded from a gate a fixed drop under the unit gate, which leaves each copy about 0.3 V of drain voltage at every supply, so the supply does not enter their currents.
+xcascodesink cascode vb cascodeemitter vss npn13G2 Nx=8 ; about 100 uA from vb, as the unit sink
+xcascodeemitter cascodeemitter vss vss rsil w=1u l=38u ; 270 ohm
+xcascodelevel unit cascode vss rppd w=1u l=11.5u ; 3 kohm
 * wire loads
 * vbias runs about 100 um to the core centre tap, unit and scale about 300 um to the gates in vtoi and band_dac, all at 0.1 fF/um
 cw1 vbias vss 10f

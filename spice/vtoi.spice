@@ -1,36 +1,39 @@
-.subckt vtoi vdd vtune unit scale ctl tail vss
+.subckt vtoi vdd vtune unit scale cascode ctl tail vss
 * attenuator
 * 9 kohm over 3 kohm puts vtune 0.2 to 1.2 V at 0.05 to 0.3 V on the PMOS gates and presents 12 kohm
 xupper vtune atten vss rppd w=0.5u l=17.3u
 xlower atten vss vss rppd w=0.5u l=5.77u
 
 * fine pair
-* two sources of 20 cell units and 2.3 kohm between the sources move about 50 uA from one input to the other over the vtune range
-xtaila sourcea unit vdd vdd sg13_hv_pmos w=80u l=0.5u ng=20
-xtailb sourceb unit vdd vdd sg13_hv_pmos w=80u l=0.5u ng=20
-xdegeneration sourcea sourceb vss rppd w=1u l=8.5u
-* bulks at the sources avoid body effect, and the width keeps the sources low enough for the tail sources at 1.4 V
-xinputa fine atten sourcea sourcea sg13_hv_pmos w=40u l=0.5u ng=8
-xinputb vss vss sourceb sourceb sg13_hv_pmos w=40u l=0.5u ng=8
+* One source of 24 cell units feeds both inputs through 1.15 kohm each, and ctl takes the difference of the two input currents, so the source's own current, which follows the supply, cancels at ctl.
+xtail common unit vdd vdd sg13_hv_pmos w=96u l=0.5u ng=24
+xdegenerationa common sourcea vss rppd w=1u l=3.7u
+xdegenerationb common sourceb vss rppd w=1u l=3.7u
+* bulks at the sources avoid body effect, and the width keeps the sources low enough for the tail source at 1.4 V
+xinputa fine atten sourcea sourcea sg13_hv_pmos w=120u l=0.5u ng=24
+xinputb ctl vss sourceb sourceb sg13_hv_pmos w=120u l=0.5u ng=24
 
 * fine current
-* the input side falls as vtune rises, so twice its current is sunk from ctl; 0.45 um keeps the node fast
-* The diode is four times wider than its current needs, because at 20 um its 0.6 V drain held the input device near the triode edge at low vtune, which made the fine current steepen by 1.5 times over the range.
+* the input side falls as vtune rises and is sunk from ctl, while the other side flows into ctl, so ctl gets the difference
 xfinediode fine fine vss vss sg13_hv_nmos w=80u l=0.45u ng=16
-xfinemirror ctl fine vss vss sg13_hv_nmos w=160u l=0.45u ng=32
+xfinemirror ctl fine vss vss sg13_hv_nmos w=80u l=0.45u ng=16
 
 * centring
-* 16.5 cell units into ctl put the top of the highest code at tt near 13.4 mA, where DC power meets its limit, and leave the codes below it for the fast corners
-xcentre ctl unit vdd vdd sg13_hv_pmos w=64u l=0.5u ng=16
-xcentrehalf ctl unit vdd vdd sg13_hv_pmos w=2u l=0.5u ; half a unit
+* 21 cell units are sunk from ctl through an NMOS mirror, whose drains sit at ground-referred levels, so the sink does not follow the supply
+xcentrefeed centrecascode unit vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; four units
+xcentrefeedcascode centre cascode centrecascode vdd sg13_hv_pmos w=16u l=0.5u ng=4
+xcentrediode centre centre vss vss sg13_hv_nmos w=8u l=0.45u ng=4
+xcentresink ctl centre vss vss sg13_hv_nmos w=42u l=0.45u ng=21
 
 * temperature term
 * Seven units of the rppd scale add an exponent of 446 ohm x 7 x 8.3 uA / VT, near 1, that follows rsil over rppd, +2900 ppm/K, and lifts the tail by about 30% more from -20 to 85 C than the VT-proportional anchor alone, which made the frequency fall by about 2% over that range at ss.
-xtemperature ctl scale vdd vdd sg13_hv_pmos w=28u l=0.5u ng=7
+xtemperature temperaturecascode scale vdd vdd sg13_hv_pmos w=28u l=0.5u ng=7
+xtemperaturecascode ctl cascode temperaturecascode vdd sg13_hv_pmos w=28u l=0.5u ng=7
 
 * exponential converter
 * The output is a quarter of the anchor current times exp(446 ohm x the net ctl current / VT). Every current into ctl but the vtune part and the temperature term is a cell unit of VT ln 8 / rsil, so its exponent is a ratio of resistors.
-xreference anchor scale vdd vdd sg13_hv_pmos w=176u l=0.5u ng=44 ; 44 units of the scale diode, 360 uA at tt
+xreference referencecascode scale vdd vdd sg13_hv_pmos w=192u l=0.5u ng=48 ; 48 units of the scale diode, 390 uA at tt
+xreferencecascode anchor cascode referencecascode vdd sg13_hv_pmos w=96u l=0.5u ng=24
 xanchora anchor anchor vss vss npn13G2 Nx=4
 xanchorb anchor anchor vss vss npn13G2 Nx=4
 xspan ctl anchor vss rsil w=1u l=63u ; 446 ohm sets the exponent per unit of ctl current
@@ -38,9 +41,11 @@ xexponent sense ctl vss vss npn13G2 Nx=2
 
 * offset
 * A cell unit into sense is taken from the exponent's output, and a floor of 38 units at the tail gives half of it back, so above the floor the tail is the exponential less about 0.3 mA at tt. Its slope against vtune then follows the tail plus that offset, not the tail alone, which matches the tank, whose frequency moves about linearly with tail current below 2 mA and logarithmically above.
-xoffset sense unit vdd vdd sg13_hv_pmos w=4u l=0.5u
+xoffset offsetcascode unit vdd vdd sg13_hv_pmos w=4u l=0.5u
+xoffsetcascode sense cascode offsetcascode vdd sg13_hv_pmos w=4u l=0.5u
 * The floor keeps the pair conducting where the exponential falls below the unit, as at ff and -20 C with the lowest codes, because with no tail current the core does not oscillate.
-xfloorfeed floor unit vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; four units
+xfloorfeed floorcascode unit vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ; four units
+xfloorfeedcascode floor cascode floorcascode vdd sg13_hv_pmos w=16u l=0.5u ng=4
 xfloordiode floor floor vss vss sg13_hv_nmos w=8u l=0.45u ng=2
 xfloorsink tail floor vss vss sg13_hv_nmos w=76u l=0.45u ng=19 ; 9.5 times the diode, 38 units
 

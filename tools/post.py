@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -50,6 +51,10 @@ GROWTH_SHARES = (0.01, 0.1)
 # ngspice ends a record within a step of its stop time
 RECORD_TOLERANCE_NS = 1e-4
 
+# the specification's supply range, and the step of the pushing bench inside it
+SUPPLY_RANGE_V = (1.4, 1.6)
+PUSHING_STEP_V = 0.05
+PUSHING_FILE = re.compile(r"band_s(\d+)\.dat$")
 POINT_COLUMNS = ("time", "vbase", "vout", "itail")
 TRAN_COLUMNS = ("time", "vbase", "vout")
 BASE_CURRENT_COLUMNS = ("ibase_q1a", "ibase_q1b", "ibase_q2a", "ibase_q2b")
@@ -222,6 +227,31 @@ def _band_powers(out, power):
                 share = below / (below - above)
                 inside.append(power[index] + share * (power[index + 1] - power[index]))
     return inside
+
+
+def stepped_supply(nominal):
+    # step up from the corner's supply unless that leaves the specification's range
+    if nominal + PUSHING_STEP_V <= SUPPLY_RANGE_V[1] + 1e-9:
+        return round(nominal + PUSHING_STEP_V, 4)
+    return round(nominal - PUSHING_STEP_V, 4)
+
+
+def pushing(directory):
+    found = sorted((int(match.group(1)), path.name) for path in directory.iterdir() if (match := PUSHING_FILE.match(path.name)))
+    if len(found) != 2 or found[0][0] == found[1][0]:
+        raise MeasureError(f"pushing needs band records at two supplies, found {[name for _, name in found]}")
+    (low_mv, low_name), (high_mv, high_name) = found
+    low_frequency, _, _, low_tail = _point(directory, low_name)
+    high_frequency, _, _, high_tail = _point(directory, high_name)
+    step_v = (high_mv - low_mv) / 1000
+    slope = _ghz(high_frequency - low_frequency) / step_v
+    return [
+        ("pushing_ghz_per_v", abs(slope)),
+        ("pushing_signed_ghz_per_v", slope),
+        ("tail_pushing_pct_per_v", 100 * (high_tail - low_tail) / low_tail / step_v),
+        ("f_low_supply_ghz", _ghz(low_frequency)),
+        ("f_high_supply_ghz", _ghz(high_frequency)),
+    ]
 
 
 def tuning(directory):
@@ -555,6 +585,7 @@ BENCHES = {
     "band": band,
     "fixed": fixed,
     "tuning": tuning,
+    "pushing": pushing,
     "startup": startup,
     "settle": settle,
     "seed": seed,

@@ -19,7 +19,7 @@ BENCHES = ROOT / "benches"
 TOP = ROOT / "spice" / "bowsprit_lo.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # the deck that each bench runs, where it is another bench's
-DECKS = {"spur": "tran", "aim": "tran", "fixed": "band", "seed": "startup", "settle": "startup", "drift": "band", "pin_levels": "band"}
+DECKS = {"spur": "tran", "aim": "tran", "fixed": "band", "seed": "startup", "settle": "startup", "drift": "band", "pin_levels": "band", "pushing": "band"}
 # figures that a deck prints itself, beside those of post.py
 DECK_FIGURES = {"tran": ("vce_peak_v", "vbe_reverse_v", "stripe_peak_ma")}
 # Every ngspice run of the workers holds one of as many slot files as this process may use cores, so that the corners that signoff runs at once and their workers together never queue on the cores.
@@ -41,6 +41,7 @@ class Point:
     label: str
     parameters: dict
     variables: dict = field(default_factory=dict)
+    supply: float | None = None
 
 
 def environment(name):
@@ -63,6 +64,28 @@ def corner_code():
 
 def corner_tune():
     return _corner_record(records.recorded_tune)
+
+
+SUPPLY = re.compile(r"^\.param\s+vdd\s*=\s*([0-9.]+)\s*$", re.MULTILINE)
+
+
+def corner_supply():
+    header = Path(environment("SIGNOFF_HEADER")).read_text()
+    found = SUPPLY.findall(header)
+    if len(found) != 1:
+        raise WorkerError(f"the corner header sets vdd {len(found)} times, not once")
+    return float(found[0])
+
+
+def supply_header(header, folder, supply):
+    # The point runs the corner's own header with only its supply moved, written into the point's folder.
+    text = Path(header).read_text()
+    moved, count = SUPPLY.subn(f".param vdd={supply:.4f}", text)
+    if count != 1:
+        raise WorkerError(f"{header} sets vdd {count} times, not once")
+    path = folder / "header.spice"
+    path.write_text(moved)
+    return path
 
 
 def aim_setting(name, limit):
@@ -110,6 +133,12 @@ def points(bench):
         code, level = aim_setting("aim_code", post.BAND_CODES - 1), aim_setting("aim_tune_mv", post.VTUNE_HIGH_MV)
         return [Point("", {"code": code, "tune_mv": level, **fixture()}, window(*post.TRAN_WINDOW_NS))]
     code = corner_code()
+    if bench == "pushing":
+        nominal = corner_supply()
+        return [
+            Point(f"s{round(supply * 1000)}", {"code": code, "tune_mv": corner_tune(), **fixture()}, point_window, supply)
+            for supply in (nominal, post.stepped_supply(nominal))
+        ]
     if bench == "tuning":
         return [Point(f"v{level}", {"code": code, "tune_mv": level, **fixture()}, point_window) for level in post.TUNING_LEVELS_MV]
     if bench in ("tran", "spur"):
@@ -259,6 +288,8 @@ def simulate(folder):
 
 def prepare(folder, name, point, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
+    if point.supply is not None:
+        header = supply_header(header, folder, point.supply)
     (folder / ".spiceinit").write_text(initialisation())
     (folder / "run.sp").write_text(deck(name, point, header, netlist))
     return folder
@@ -308,7 +339,7 @@ def run(bench):
 
 def main():
     parser = argparse.ArgumentParser(description="Run a bench as parallel ngspice workers under signoff.")
-    parser.add_argument("bench", choices=["band", "fixed", "tuning", "tran", "spur", "aim", "startup", "seed", "settle", "drift", "pin_levels"])
+    parser.add_argument("bench", choices=["band", "fixed", "tuning", "tran", "spur", "aim", "startup", "seed", "settle", "drift", "pin_levels", "pushing"])
     options = parser.parse_args()
     try:
         printed, figures = run(options.bench)
