@@ -11,7 +11,8 @@ xshift follower pref vdd vdd sg13_hv_pmos w=12u l=0.5u ng=3 ; fourth sense unit,
 xlevel follower sense vss rppd w=1u l=21.6u ; 5.6 kohm drops 0.27 V, so the sense drains sit near the 0.8 V drains of the loads
 xfollower vdd follower pref vss npn13G2 Nx=4 ; pulls pref up, Nx 4 keeps its base current near 2 uA at 1.7 mA
 xpulldown pref vss vss rppd w=1u l=2.03u ; 600 ohm discharges the 0.5 pF of pref gates within 0.3 ns and biases the follower
-xhold vdd follower cap_cmim w=8u l=8u ; 100 fF dominant pole, on the follower base so that both sense paths integrate on it
+xhold vdd holdplate cap_cmim w=8u l=8u ; 100 fF dominant pole, on the follower base so that both sense paths integrate on it
+xholdzero holdplate follower vss rppd w=0.5u l=5u ; 2.6 kohm zero under the hold pole damps the ring of pref after power-up, which swung vbias from 0.13 V high to 0.03 V low within 1.7 ns at ss and -20 C
 
 * core replica
 xfeed vbias pref vdd vdd sg13_hv_pmos w=360u l=0.5u ng=90 ; 30 load units give 1.5 mA, a quarter of a 6 mA core side
@@ -63,6 +64,13 @@ xscalehold vdd scalefollower cap_cmim w=3.2u l=3.2u ; 16 fF, as in the unit loop
 xcascodesink cascode vb cascodeemitter vss npn13G2 Nx=8 ; about 100 uA from vb, as the unit sink
 xcascodeemitter cascodeemitter vss vss rsil w=1u l=38u ; 270 ohm
 xcascodelevel unit cascode vss rppd w=1u l=11.5u ; 3 kohm
+
+* cascode start-up
+* The supply edge couples the cascode gate up to about 1 V through the gates it drives, and every cascoded copy is starved until the gate has come down through the level resistor, about 2 ns at ss and -20 C. A pulse on release pulls the gate down while the law starts. A low cascode gate only gives the copies more drain voltage, so the pulse may outlast the start.
+xcascodestart cascode release vss vss sg13_hv_nmos w=16u l=0.5u ; wide enough to pull the gate to about 0.4 V within 0.5 ns at ss and -20 C against the level resistor
+xreleaseboot vdd release cap_cmim w=8u l=8u ; 100 fF lifts release to about 1.1 V with the supply edge
+xreleasebleed release vss vss rppd w=0.5u l=76.6u ; 40 kohm, a 4 ns decay, then holds xcascodestart off
+
 * wire loads
 * vbias runs about 100 um to the core centre tap, unit and scale about 300 um to the gates in vtoi and band_dac, all at 0.1 fF/um
 cw1 vbias vss 10f

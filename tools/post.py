@@ -65,6 +65,8 @@ FREQUENCY_TOLERANCE = 1e-3
 KV_RATIO_NOT_RISING = 1e9
 MINIMUM_SWING_V = 0.01
 MINIMUM_BASE_SWING_V = 0.1
+# two npn13G2 of Nx=10 in spice/tuning_pair.spice share the tail
+PAIR_STRIPES = 20
 
 
 def _ghz(hertz):
@@ -200,6 +202,7 @@ def band(directory):
         ("code_margin_mhz", margins[selected]),
         ("f_mid_ghz", _ghz(out[CENTRE_CODE, middle])),
         ("tail_move_pct", measure.worst(moves, "max")[0]),
+        ("tail_stripe_max_ma", measure.worst(list(tails.values()), "max")[0] * 1e3 / PAIR_STRIPES),
     ]
     for code in range(BAND_CODES):
         for level_mv in BAND_LEVELS_MV:

@@ -52,9 +52,9 @@ ATTEMPT_INDUCTANCES_PH = (80, 120, 160, 240, 360)
 CROSSING_CONFIGURATION = "signoff/crossings.toml"
 CROSSING_RECORD = "records/crossings.csv"
 # every bench of the whole circuit but band, which runs at the crossings in CI
-CROSSING_BENCHES = ("tran", "tuning", "startup", "dcpower", "pair", "reference")
+CROSSING_BENCHES = ("tran", "tuning", "startup", "pushing", "dcpower", "pair", "reference")
 # benches whose workers take the corner's code from records/band_code.spice
-CODED_BENCHES = ("tran", "tuning", "startup")
+CODED_BENCHES = ("tran", "tuning", "startup", "pushing")
 RECORDED_RUNS_RECORD = ROOT / "records" / "recorded_runs.csv"
 RECORDED_RUNS_HEADER = ["run", "corner", "figure", "value"]
 # the recorded runs of make recorded and their corners, each run's corners side by side in folders of their own
