@@ -294,7 +294,7 @@ def test_post_spur_with_drift(tmp_path, capsys):
     assert figures["drift_db"] == pytest.approx(20 * math.log10(0.16 / 0.15), abs=0.02)
 
 
-def point_record(path, out, amplitude, drift, length=0.4 * NS, seed=3, stop=post.POINT_WINDOW_NS[1] * NS):
+def point_record(path, out, amplitude, drift, length=0.4 * NS, seed=3, stop=post.POINT_WINDOW_NS[1] * NS, tail=3e-3):
     elapsed = grid(length, seed)
     time = stop - length + elapsed
     phase = np.pi * out * time
@@ -304,7 +304,7 @@ def point_record(path, out, amplitude, drift, length=0.4 * NS, seed=3, stop=post
             "time": time,
             "vbase": 0.3 * np.sin(phase),
             "vout": amplitude * np.sin(2 * phase) + 0.002 * np.sin(phase),
-            "itail": 3e-3 * (1 + 0.05 * np.sin(2 * phase) + drift * elapsed / length),
+            "itail": tail * (1 + 0.05 * np.sin(2 * phase) + drift * elapsed / length),
         },
     )
 
@@ -321,11 +321,67 @@ def band_frequency(code, level):
     return 118.6e9 + 0.75e9 * code + (4.0e9 - 0.1e9 * code) * (level - 0.2)
 
 
-def band_records(path, codes=range(8), levels=(0.2, 0.7, 1.2)):
+def band_records(path, codes=range(8), levels=(0.2, 0.7, 1.2), tails=None):
     for code in codes:
         for level in levels:
             name = f"band_c{code}_v{round(level * 1000)}.dat"
-            point_record(path / name, band_frequency(code, level), 0.15, 0.001 * (code + 1), seed=code)
+            tail = 3e-3 if tails is None else tails(code, level)
+            point_record(path / name, band_frequency(code, level), 0.15, 0.001 * (code + 1), seed=code, tail=tail)
+
+
+@pytest.mark.parametrize("top", [(7, 1.2), (0, 0.2)])
+def test_post_band_stripe_current_takes_the_largest_tail(tmp_path, capsys, top):
+    band_records(tmp_path, tails=lambda code, level: 40e-3 if (code, level) == top else 1e-3 * (code + level))
+    code, figures, _ = run_post(capsys, "band", tmp_path)
+    assert code == 0
+    # the drift of the record lifts the window mean of the 40 mA point by about a third of a percent
+    assert figures["tail_stripe_max_ma"] == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("nominal, stepped", [(1.5, 1.55), (1.6, 1.55), (1.4, 1.45)])
+def test_pushing_steps_inside_the_supply_range(nominal, stepped):
+    assert post.stepped_supply(nominal) == pytest.approx(stepped)
+
+
+def pushing_records(path, first, second, tails=(3e-3, 3e-3)):
+    for (supply_mv, frequency), tail in zip((first, second), tails):
+        point_record(path / f"band_s{supply_mv}.dat", frequency, 0.15, 0.0, seed=supply_mv, tail=tail)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_post_pushing(tmp_path, capsys, sign):
+    pushing_records(tmp_path, (1500, 122.5e9), (1550, 122.5e9 + sign * 0.1e9), tails=(3e-3, 3.03e-3))
+    code, figures, _ = run_post(capsys, "pushing", tmp_path)
+    assert code == 0
+    assert figures["pushing_ghz_per_v"] == pytest.approx(2.0, abs=0.01)
+    assert figures["pushing_signed_ghz_per_v"] == pytest.approx(2.0 * sign, abs=0.01)
+    assert figures["tail_pushing_pct_per_v"] == pytest.approx(20.0, abs=0.2)
+    assert figures["f_low_supply_ghz"] == pytest.approx(122.5, abs=1e-3)
+
+
+def test_post_pushing_orders_by_supply_not_by_file(tmp_path, capsys):
+    pushing_records(tmp_path, (1600, 122.5e9), (1550, 122.6e9))
+    code, figures, _ = run_post(capsys, "pushing", tmp_path)
+    assert code == 0
+    assert figures["pushing_signed_ghz_per_v"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["f_high_supply_ghz"] == pytest.approx(122.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("names", [["band_s1500.dat"], ["band_s1500.dat", "band_s1550.dat", "band_s1450.dat"], []])
+def test_post_pushing_needs_two_supplies(tmp_path, capsys, names):
+    for index, name in enumerate(names):
+        point_record(tmp_path / name, 122.5e9, 0.15, 0.0, seed=index)
+    code, _, error = run_post(capsys, "pushing", tmp_path)
+    assert code != 0
+    assert "two supplies" in error
+
+
+def test_post_pushing_fails_on_a_garbled_record(tmp_path, capsys):
+    point_record(tmp_path / "band_s1500.dat", 122.5e9, 0.15, 0.0)
+    (tmp_path / "band_s1550.dat").write_text("time vbase vout itail\n0 0.1 zero 3e-3\n")
+    code, _, error = run_post(capsys, "pushing", tmp_path)
+    assert code != 0
+    assert "band_s1550.dat" in error
 
 
 def test_post_band(tmp_path, capsys):

@@ -903,3 +903,29 @@ def test_q_attempt_keeps_the_order_of_the_values(tmp_path, monkeypatch):
         "stripe_peak_fast_hot_ma,decay_tt_db,decay_slow_cold_db,decay_fast_hot_db"
     )
     assert [line.split(",")[0] for line in lines[2:]] == ["160", "80", "240"]
+
+
+def test_supply_header_moves_only_the_supply(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text(".temp 85.0\n.param vdd=1.6\n.include models.lib\n")
+    folder = tmp_path / "point"
+    folder.mkdir()
+    moved = workers.supply_header(header, folder, 1.55)
+    assert moved.read_text() == ".temp 85.0\n.param vdd=1.5500\n.include models.lib\n"
+    assert header.read_text().count("vdd=1.6") == 1
+
+
+@pytest.mark.parametrize("text", [".temp 27\n", ".param vdd=1.5\n.param vdd=1.4\n"])
+def test_supply_header_needs_one_supply(tmp_path, text):
+    header = tmp_path / "corner.spice"
+    header.write_text(text)
+    with pytest.raises(workers.WorkerError, match="sets vdd"):
+        workers.supply_header(header, tmp_path, 1.45)
+
+
+@pytest.mark.parametrize("text, supply", [(".param vdd=1.4\n", 1.4), (".temp 27\n.param vdd=1.6\n", 1.6)])
+def test_corner_supply_reads_the_header(tmp_path, monkeypatch, text, supply):
+    header = tmp_path / "corner.spice"
+    header.write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert workers.corner_supply() == supply
