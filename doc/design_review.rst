@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-DR-1 to DR-10 come from a review of the plan before design work began, worked on paper against the specification and the kit's model files. SR-1 to SR-3 come from a second reading of the plan, also without simulation. DR-11 to DR-14 come from a review of the revised frequency plan against the first cut's records. CR-1 to CR-11 are faults that the corner, crossing and layout runs of the revised law and the CI runs found. The table keeps each failing case, its severity, the fix, and the run that covers it. "In place" means the run exists in this revision and is part of ``signoff run``. "With the corners" means it arrives when corners and mismatch are closed on the schematic.
+DR-1 to DR-10 come from a review of the plan before design work began, worked on paper against the specification and the kit's model files. SR-1 to SR-3 come from a second reading of the plan, also without simulation. DR-11 to DR-14 come from a review of the revised frequency plan against the first cut's records. CR-1 to CR-11 are faults that the corner, crossing and layout runs of the revised law and the CI runs found. LR-1 to LR-3 come from a review of the supply-independent law by a reviewer who had no part in it, given only the specification and the law's netlists, who reported only faults shown by a failing run. The table keeps each failing case, its severity, the fix, and the run that covers it. "In place" means the run exists in this revision and is part of ``signoff run``. "With the corners" means it arrives when corners and mismatch are closed on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,18 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
      - high
      - The 15 ns start-up runs moved to make recorded, every ngspice run of the workers holds one of as many slot files as the CPU affinity allows, and band and tuning run at a 0.2 ps step with a 50 ps power-up step and a seed burst that sets no breakpoints (design notes, CI on a two-core machine).
      - Not closed. The clean-clone CI run of commit ee38e69 took 7,784 s of CPU and 19.3 minutes on 8 cores, and 73.0 minutes on two, and that of commit 99c5b6d 8,010 s and 20.0 minutes (README). ci_time stays in signoff/pending.
+   * - LR-1
+     - startup at slow_cold read t90 of 2.24 ns at -20 C and 2.04 ns at 85 C against 2 ns, and at ss_fast_passives the kick run gave no t90 (signoff sim of startup, extracted core, before the cascode start-up). The currents sunk from ctl arrived after those sourced into it, so ctl rose to 0.867 V against 0.786 V and the sink gate climbed.
+     - high
+     - The cascode gate is pulled down at power-up and the pref hold has a zero (design notes, start-up slowed by the cascode gate).
+     - startup and startup_margin at the three corners and both temperature ends. make crossings reads 0.47 to 0.94 ns at four crossings, and ss_fast_passives still gives no t90 (signoff/pending).
+   * - LR-2
+     - With code 7 and vtune 1.2 V the tail overshot to 61.7 to 64.0 mA at tt, slow_cold, fast_cold, fast_hot and ss_fast_passives after power-up, up to 3.2 mA per pair stripe against 3 mA, for 0.1 to 0.5 ns (15 ns start-up runs, extracted core).
+     - high
+     - Not mended. After the cascode start-up the peak at tt reads 70.5 mA, and three attempts did not lower it (design notes, tail overshoot after power-up).
+     - None. No row reads the transient tail, and signoff/pending carries it. pair_stripe_current holds the settled tail of every band point.
+   * - LR-3
+     - band_cover at fast_cold reads -948.5 MHz, because the floor holds codes 0 to 5 at 0.536 mA at vtune 0.2 V, so no code reaches below 122.95 GHz (signoff sim of band at fast_cold).
+     - medium
+     - None beyond the listed miss, which three recorded attempts left out of reach (design notes, range short at the slow and hot and the fast and cold crossings).
+     - band at fast_cold in CI, listed in signoff/pending.

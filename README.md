@@ -15,7 +15,28 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of commit 3f9518e with an empty HOME. colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF PASS for bowsprit_lo, colpitts and tuning_pair, and SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold, listed in signoff/pending. This revision is therefore not signed off as a whole. The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, -20 C, res, cap and hbt wcs) and fast_hot (ff, 1.6 V, 85 C, res, cap and hbt bcs).
+The figures below come from one run of .ci/run on a clean clone of commit 4a3f483 with an empty HOME, on the law that takes the supply out of the tail current (design notes, supply entering the law through its current copies). colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF PASS for bowsprit_lo, colpitts and tuning_pair, and SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold as listed in signoff/pending. It took 20.8 minutes and 9,037 s of CPU on 8 cores, over the 8,000 s budget (signoff/pending, ci_time). The row startup_margin was added after that run and reads the same startup figures.
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| output_typical, h2 at the recorded code and vtune | at least -10 dBm | -4.35 dBm | | |
+| band_cover, margin of the best code | at least 0 MHz | 6395 MHz | 666 MHz | see CI table |
+| code_step, largest | at most 1.5% | | 1.04% | |
+| gain_ratio | at most 3 | | | 2.62 |
+| power_min from 122 to 123 GHz | at least -10 dBm | -4.54 dBm | | -6.45 dBm |
+| startup t90, worse of -20 and 85 C | at most 2 ns | 0.77 ns | 0.94 ns | 0.66 ns |
+| startup_margin, the same figure | at most 1.6 ns | 0.77 ns | 0.94 ns | 0.66 ns |
+| supply_pushing, worst of -20, 27 and 85 C | at most 2 GHz/V | 1.57 GHz/V | 1.71 GHz/V | 1.19 GHz/V |
+| pair_stripe_current, largest band tail over 20 stripes | at most 3 mA | | 0.81 mA | |
+| fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 28.3 dB | | |
+| dc_power at code 7 and vtune 1.2 V | at most 60 mW | 57.6 mW | | |
+| pair_stable, worse decay | at least 0 dB | | 181 dB | |
+| model_agreement | at most 0.3% | | 0.070% | |
+| phase_noise (stretch) | at most -85 dBc/Hz | | -74.61 dBc/Hz, not met | |
+
+Empty cells were not copied here from the run's table (build/signoff/bowsprit_lo/spec/table.md of that run), which holds every row at every corner. Every row met there. The figures further down this section come from earlier runs, as each says, and make drift and make recorded were not run on this law.
+
+Earlier results, from the clean-clone run of commit 3f9518e on the previous law:
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -162,7 +183,8 @@ Benches are plain ngspice decks in benches/ with one thread each. tools/workers.
 |---|---|---|
 | tran | whole circuit at the corner's recorded band code and the vtune recorded for 122.5 GHz, with a 0.1 ps step, read from 1.5 to 4 ns | h2_dbm, drift_db, vce_peak_v, vbe_reverse_v, stripe_peak_ma, f_out_ghz, base_current_min_ua |
 | spur | the tran deck at tt's recorded code and vtune, once for each of ten fixed-seed mismatch samples | h1_rejection_db |
-| band | every band code at vtune 0.2, 0.7 and 1.2 V, with a 0.2 ps step, read from 2.5 to 2.75 ns, 24 points as parallel workers, each from its own operating point | cover_mhz, span_min_pct, step_max_pct, f_mid_ghz, code, code_margin_mhz, tail_move_pct |
+| band | every band code at vtune 0.2, 0.7 and 1.2 V, with a 0.2 ps step, read from 2.5 to 2.75 ns, 24 points as parallel workers, each from its own operating point | cover_mhz, span_min_pct, step_max_pct, f_mid_ghz, code, code_margin_mhz, tail_move_pct, tail_stripe_max_ma (the largest tail over the pair's 20 emitter stripes) |
+| pushing | two band points at the corner's recorded code and vtune, one at the corner's vdd and one 50 mV above it, or below it where vdd is 1.6 V, at -20, 27 and 85 C | pushing_ghz_per_v, pushing_signed_ghz_per_v, tail_pushing_pct_per_v, f_low_supply_ghz, f_high_supply_ghz |
 | tuning | the corner's recorded code at vtune 0.2 to 1.2 V in 0.1 V steps, read as band, eleven points as parallel workers | rise_min_mhz, kv_ratio, p_min_dbm, p_var_db, tail_move_pct |
 | startup | vdd and iref stepped from 0 with 50 ps edges at the corner's recorded code and both ends of vtune, and once more with a common-mode kick at 0.6 ns, at -20 and 85 C, with a 0.2 ps step, three parallel workers, each run ending with the rows at 3.5 ns | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns |
 | dcpower | band code 7 and vtune 1.2 V, average supply power from 2 to 4 ns | pdc_mw |

@@ -257,3 +257,23 @@ The first version of the bench took its operating point from optran, as the othe
 
 make bad_inputs ran the whole circuit with each input outside its operating range at slow_cold and fast_hot (records/bad_inputs.csv, extracted core). Every case kept oscillating, the collector-emitter peak stayed at most 1.93 V and no base-emitter junction went into reverse by more than 0.69 V. With vtune at vdd (1.6 V) at fast_hot the tail runs so high that the core carries 4.23 mA per emitter stripe, 41% over the 3 mA of the kit's rule. The runs do not show at which vtune between 1.2 V and vdd the rule is first broken, so the datasheet limits vtune to its operating range for now. The law's top end is bounded in later work on the law.
 
+
+## Supply entering the law through its current copies
+
+At tt, code 4 and vtune 0.7 V the tail read 3.28 mA at 1.4 V and 2.50 mA at 1.6 V (DC sweep of vsupply on the law blocks loaded by the core, scratch deck, extracted core). Probes in series with each current into ctl showed why. Between 1.4 and 1.6 V the fine mirror's sink grew by 29.5 uA, against 7.8 uA for the centring units, 3.4 uA for the temperature term and 1.8 uA for the band legs, so the net current into ctl fell by 16.5 uA and the exponent by 0.29. The fine pair's two tail sources sat at 0.26 and 0.35 V of drain voltage at 1.4 V, on the edge of triode, and their 40 units were cancelled at ctl by 16.5 centring units and the band legs, which ran at twice that drain voltage. The same starved tails made the top end run away. At ss_fast_passives with code 7 and vtune 1.2 V the input source sat at 1.28 V, the tail source carried 170 uA against 204 uA at 1.5 V, and the tail read 62.3 mA against 16.1 mA at 1.5 V, so the runaway came from the supply headroom and not from self-heating.
+
+The fine pair now has one tail source for both inputs, each through its own 1 kohm, and ctl takes the difference of the two input currents, one side directly and the other through an NMOS mirror, so the source's own current cancels at ctl whatever the supply does to it. Every other PMOS copy into ctl, the anchor, the offset and the floor is cascoded from a gate 0.3 V under the unit gate, set by a copy of the cell's device through 3 kohm. The centring is now a sink of 21 units through an NMOS mirror, and the anchor 48 scale units. The band legs grew from 0.7 to 0.8 of a unit, because their copies now run at the drain voltage of the sense units and lost the excess that channel-length modulation had given them. On the same deck the tail at code 4 and vtune 0.7 V moves by 2.6% between 1.4 and 1.6 V at tt, 2.0% at slow_cold and 3.0% at fast_hot, and the top of code 7 at ss_fast_passives reads 15.6 mA at 1.4 V and 15.7 mA at 1.6 V. The pushing bench reads 0.93, 1.57 and 1.28 GHz/V at tt, slow_cold and fast_hot (signoff sim of pushing, extracted core, before make sweep).
+
+Two steps on the way were dropped. Sinks from vb for the unit and scale followers, which hold the followers' Vbe against the supply, added five Nx=8 bases to vb and slowed the VT cell's start until t90 read 3.14 ns at slow_cold and 85 C. Cascodes on the sense units of the unit and scale loops wound the unit loop down to 0.25 V after power-up, because the cascode gate started high. With 2 kohm pull-downs and uncascoded sense units the unit current still follows the supply by about 1.3%, and the centring sink, which is made of the same units, takes most of that back out of ctl.
+
+## Range at the slow corners without the supply runaway
+
+The old law ran its tail about 20% higher at 1.4 V than at 1.5 V, and slow_cold, slow_hot and ss_fast_passives run at 1.4 V. With the supply taken out, the band margins mapped through the model's tank fits fell at slow_cold from 1789 to 288 MHz, and the anchor went from 44 to 48 units, which lifts every tail by about 9% and dc_power at tt by about 1 mW. make sweep on this law reads margins of 6395 MHz at tt, 666 MHz at slow_cold and 1664 MHz at fast_hot. At the two crossings already listed, slow_hot went from -1886 to -3410 MHz and fast_cold from -1007 to -949 MHz (records/band_sweep.csv, extracted core), so the runaway had been lifting the top of slow_hot. The output power at slow_hot in tran at code 7 and vtune 1.2 V reads -8.94 dBm against -10.47 dBm before (make crossings). The tuning bench stops there, because the code does not reach the band, so no run reads the power over the part of the range that the code covers.
+
+## Start-up slowed by the cascode gate
+
+With the cascoded copies, startup at slow_cold read t90 of 2.24 ns at -20 C and 2.04 ns at 85 C, with the sink gate at 90% after 2.54 ns (signoff sim of startup, extracted core, codes of the earlier law). The supply edge coupled the cascode gate up to about 1 V through the gates it drives, so every cascoded copy was starved until the gate came down through its 3 kohm level, about 2 ns at ss and -20 C. The pref loop also rang after power-up and swung vbias from 0.13 V high to 0.03 V low within 1.7 ns. An NMOS now pulls the cascode gate down while a 100 fF capacitor from vdd holds its gate up after the supply edge, which a 40 kohm bleed releases over about 4 ns. A low cascode gate only gives the copies more drain voltage, so the pulse may outlast the start. A 2.6 kohm zero in series with the pref hold capacitor damps the ring. t90 then reads 0.91 and 0.94 ns at slow_cold, 0.77 and 0.58 ns at tt and 0.70 and 0.57 ns at fast_hot at -20 and 85 C (the same runs after the change). A pull-down gated by the cell's kick node loaded kick and slowed the cell (1.57 to 2.02 ns), and the zero alone or the pull-down alone each left t90 near 1.9 to 2.3 ns at slow_cold. The DC law moved by less than 0.0001%.
+
+## Tail overshoot after power-up
+
+After every power-up the tail runs far above its final value. At tt with code 7 and vtune 1.2 V it peaks at 70.5 mA near 2.4 ns and stays above 30 mA for 1.5 ns before it settles at 13.1 mA (scratch run of the startup deck over 5 ns, extracted core, averaged over 50 ps). That is 3.5 mA per pair emitter stripe against the kit's 3 mA. While the scale loop undershoots after power-up, its gate falls to 0.42 V against its final 0.60 V, the anchor and the temperature term run high, ctl rises to 0.88 V against 0.79 V, sense collapses and the shunt lets the sink gate climb. The same overshoot leaves the kick run at ss_fast_passives still falling at 3.5 ns, so startup gives no t90 there (make crossings). Three attempts did not lower it. A centring feed of eight units instead of four read 70.4 mA, and zeros of 10 and 40 kohm in series with the unit and scale hold capacitors read 68.5 and 68.2 mA (the same scratch deck). The mend still to be made is a scale loop that does not undershoot, or a bound on the sink gate during start-up. The pending list carries it.
