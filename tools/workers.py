@@ -69,22 +69,24 @@ def corner_tune():
 SUPPLY = re.compile(r"^\.param\s+vdd\s*=\s*([0-9.]+)\s*$", re.MULTILINE)
 
 
-def corner_supply():
-    header = Path(environment("SIGNOFF_HEADER")).read_text()
-    found = SUPPLY.findall(header)
+def _supply_line(header):
+    text = Path(header).read_text()
+    found = list(SUPPLY.finditer(text))
     if len(found) != 1:
-        raise WorkerError(f"the corner header sets vdd {len(found)} times, not once")
-    return float(found[0])
+        raise WorkerError(f"{header} sets vdd {len(found)} times, not once")
+    return text, found[0]
+
+
+def corner_supply():
+    _, line = _supply_line(environment("SIGNOFF_HEADER"))
+    return float(line.group(1))
 
 
 def supply_header(header, folder, supply):
     # The point runs the corner's own header with only its supply moved, written into the point's folder.
-    text = Path(header).read_text()
-    moved, count = SUPPLY.subn(f".param vdd={supply:.4f}", text)
-    if count != 1:
-        raise WorkerError(f"{header} sets vdd {count} times, not once")
+    text, line = _supply_line(header)
     path = folder / "header.spice"
-    path.write_text(moved)
+    path.write_text(text[: line.start()] + f".param vdd={supply:.4f}" + text[line.end() :])
     return path
 
 
