@@ -15,7 +15,7 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of commit 4a3f483 with an empty HOME, on the law that takes the supply out of the tail current (design notes, supply entering the law through its current copies). colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF PASS for bowsprit_lo, colpitts and tuning_pair, and SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold as listed in signoff/pending. It took 20.8 minutes and 9,037 s of CPU on 8 cores, over the 8,000 s budget (signoff/pending, ci_time). The row startup_margin was added after that run and reads the same startup figures.
+The figures below come from one run of .ci/run on a clean clone of commit 4a3f483 with an empty HOME, on the law that takes the supply out of the tail current (design notes, supply entering the law through its current copies). colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF PASS for bowsprit_lo, colpitts and tuning_pair, and SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold as listed in signoff/pending. It took 20.8 minutes and 9,037 s of CPU on 8 cores, over the 8,000 s budget (signoff/pending, ci_time). A clean-clone run of commit f08718b, which adds the row startup_margin and changes only the tools' structure besides, passed again with the same figures in 21.2 minutes and 9,251 s of CPU, bowsprit_lo at 26 of 26 rows.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
