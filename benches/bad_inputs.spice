@@ -3,7 +3,7 @@ bowsprit-lo bad_inputs: the tran deck with one input outside its operating range
 .param supply_start=1
 .include fixture.spice
 .include seed_burst.spice
-vtune_source vtune_drive 0 {tune_mv/1000}
+vtune_source vtune_level 0 {tune_mv/1000}
 
 * reference current change
 * A second source beside the fixture's moves iref by iref_change_ua, so the fixture's source and its 200 kohm stay as every bench has them.

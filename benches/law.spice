@@ -15,7 +15,7 @@ rload out 0 50
 * supply, pins and reference as in fixture.spice
 .include pins.spice
 vsupply vdd 0 {vdd}
-vtune_source vtune_drive 0 0
+vtune_source vtune_level 0 0
 iref_source vdd iref 100u
 rref_source vdd iref 200k
 .options method=gear reltol=1e-4

@@ -14,7 +14,7 @@ rload out 0 50
 * supply, pins and reference
 .include pins.spice
 vsupply vdd 0 {vdd}
-vtune_source vtune_drive 0 {tune_level}
+vtune_source vtune_level 0 {tune_level}
 iref_source vdd iref 100u
 rref_source vdd iref 200k
 

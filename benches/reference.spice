@@ -8,7 +8,7 @@ xvtoi vdd vtune unit scale cascode ctl tail 0 vtoi
 * supply, pins and reference
 .include pins.spice
 vsupply vdd 0 {vdd}
-vtune_source vtune_drive 0 0.7
+vtune_source vtune_level 0 0.7
 iref_source vdd iref 100u
 rref_source vdd iref 200k
 

@@ -9,7 +9,7 @@ bowsprit-lo startup: supply and reference stepped from 0 at the corner's recorde
 * The record is the pwl function of a B source, because a trrandom source sets a breakpoint at each of its steps, after which the runs at fast_hot stopped near 0.6 ns with a time step too small in the VT cell's npn13G2 unless the step was held to 0.05 ps.
 * seed_scale is 1 here, and the recorded seed runs set 0.1 and 10.
 .include seed_noise.spice
-vtune_source vtune_drive 0 {tune_mv/1000}
+vtune_source vtune_level 0 {tune_mv/1000}
 
 * common-mode kick
 * 10 mA for 1 ps into each base at 0.6 ns, once the core is biased, lifts both by about 0.1 V in phase, against which the differential mode must still win

@@ -3,7 +3,7 @@ bowsprit-lo tran: whole circuit at the corner's recorded band code and the centr
 .param supply_start=1
 .include fixture.spice
 .include seed_burst.spice
-vtune_source vtune_drive 0 {tune_mv/1000}
+vtune_source vtune_level 0 {tune_mv/1000}
 
 .control
 set num_threads=1
