@@ -277,3 +277,9 @@ With the cascoded copies, startup at slow_cold read t90 of 2.24 ns at -20 C and 
 ## Tail overshoot after power-up
 
 After every power-up the tail runs far above its final value. At tt with code 7 and vtune 1.2 V it peaks at 70.5 mA near 2.4 ns and stays above 30 mA for 1.5 ns before it settles at 13.1 mA (scratch run of the startup deck over 5 ns, extracted core, averaged over 50 ps). That is 3.5 mA per pair emitter stripe against the kit's 3 mA. While the scale loop undershoots after power-up, its gate falls to 0.42 V against its final 0.60 V, the anchor and the temperature term run high, ctl rises to 0.88 V against 0.79 V, sense collapses and the shunt lets the sink gate climb. The same overshoot leaves the kick run at ss_fast_passives still falling at 3.5 ns, so startup gives no t90 there (make crossings). Three attempts did not lower it. A centring feed of eight units instead of four read 70.4 mA, and zeros of 10 and 40 kohm in series with the unit and scale hold capacitors read 68.5 and 68.2 mA (the same scratch deck). The mend still to be made is a scale loop that does not undershoot, or a bound on the sink gate during start-up. The pending list carries it.
+
+## DC power over its limit with vtune on the pin
+
+Every bench drove vtune from a source behind the fixture's 1 kohm into the 12 kohm input, so a level of 1.2 V put 1.108 V on the pin, and no run reached the top of the pin's range. With the level on the pin, dcpower at tt read 62.54 mW against the 60 mW limit (signoff sim of dcpower, extracted core). The benches now set each level on the pin. The source behind 1 kohm adds the drop of the current that a copy of the attenuator draws at that level, so the pin sits at the level and still sees 1 kohm, and dcpower prints the pin level, which the row dc_power_pin holds at 1.2 V.
+
+The attenuator's tap moved from 3.07 kohm of 12.00 kohm to 2.84 kohm of 12.01 kohm, so that a level on the pin puts the same voltage on the PMOS gates at tt as the same level behind 1 kohm did before. dcpower then reads 57.57 mW at tt with 1.2 V on the pin. The old ratio followed the rppd corner through the input resistance and the new one does not, so at slow_cold the gate range is 0.65% narrower than before and at fast_hot 0.78% wider (scratch operating points of the attenuator alone). make sweep then moved the margins from 666 to 601 MHz at slow_cold, from 1664 to 1656 MHz at fast_hot, from -3410 to -3494 MHz at slow_hot and from -949 to -948 MHz at fast_cold, and left tt at 6396 MHz (records/band_code.spice, extracted core).
