@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-DR-1 to DR-10 come from a review of the plan before design work began, worked on paper against the specification and the kit's model files. SR-1 to SR-3 come from a second reading of the plan, also without simulation. DR-11 to DR-14 come from a review of the revised frequency plan against the first cut's records. CR-1 to CR-11 are faults that the corner, crossing and layout runs of the revised law and the CI runs found. LR-1 to LR-3 come from a review of the supply-independent law by a reviewer who had no part in it, given only the specification and the law's netlists, who reported only faults shown by a failing run. The table keeps each failing case, its severity, the fix, and the run that covers it. "In place" means the run exists in this revision and is part of ``signoff run``. "With the corners" means it arrives when corners and mismatch are closed on the schematic.
+DR-1 to DR-10 come from a review of the plan before design work began, worked on paper against the specification and the kit's model files. SR-1 to SR-3 come from a second reading of the plan, also without simulation. DR-11 to DR-14 come from a review of the revised frequency plan against the first cut's records. CR-1 to CR-12 are faults that the corner, crossing and layout runs of the revised law and the CI runs found. LR-1 to LR-3 come from a review of the supply-independent law by a reviewer who had no part in it, given only the specification and the law's netlists, who reported only faults shown by a failing run. The table keeps each failing case, its severity, the fix, and the run that covers it. "In place" means the run exists in this revision and is part of ``signoff run``. "With the corners" means it arrives when corners and mismatch are closed on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,11 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
      - high
      - The 15 ns start-up runs moved to make recorded, every ngspice run of the workers holds one of as many slot files as the CPU affinity allows, and band and tuning run at a 0.2 ps step with a 50 ps power-up step and a seed burst that sets no breakpoints (design notes, CI on a two-core machine).
      - Not closed. The clean-clone CI run of commit ee38e69 took 7,784 s of CPU and 19.3 minutes on 8 cores, and 73.0 minutes on two, and that of commit 99c5b6d 8,010 s and 20.0 minutes (README). ci_time stays in signoff/pending.
+   * - CR-12
+     - dcpower at tt read 62.54 mW with 1.2 V on the vtune pin, because every bench had set 1.2 V behind 1 kohm, 1.108 V on the pin.
+     - high
+     - Levels set on the pin, attenuator tap rescaled.
+     - dc_power and dc_power_pin.
    * - LR-1
      - startup at slow_cold read t90 of 2.24 ns at -20 C and 2.04 ns at 85 C against 2 ns, and at ss_fast_passives the kick run gave no t90 (signoff sim of startup, extracted core, before the cascode start-up). The currents sunk from ctl arrived after those sourced into it, so ctl rose to 0.867 V against 0.786 V and the sink gate climbed.
      - high

@@ -152,7 +152,7 @@ Both cells are signed off on their own by configurations of kind analog, signoff
 
 ## Model
 
-model/bowsprit_lo.sv is a real-number SystemVerilog model of the whole IP, which runs in Icarus Verilog. Its inputs are vtune in volts and the three band bits, and its outputs are the tail current, the output frequency and the second-harmonic power, with valid low when a band bit is unknown or the law has no solution. It reads as the two halves of the circuit.
+model/bowsprit_lo.sv is a real-number SystemVerilog model of the whole IP, which runs in Icarus Verilog. Its inputs are vtune in volts and the three band bits, and its outputs are the tail current, the output frequency and the second-harmonic power, with valid low when a band bit is unknown or the law has no solution. Every vtune level in the model and in this README is the voltage on the pin. It reads as the two halves of the circuit.
 
 The law follows vtoi, band_dac and core_bias. The exponent x = x0 + X code + k1 vtune + k2 vtune^2 + k3 vtune^3 sums the band legs, the centring and temperature currents and the fine pair's current at ctl. The converter's output T solves ln T + rho1 T + rho2 T^2 = x, where rho1 and rho2 carry the compression of the exponent device at high current. The tail is T less the offset, held up by the floor sink through a smooth knee. The tank gives the output frequency and power as sixth-degree polynomials in ln(tail / 1 mA).
 
@@ -177,7 +177,7 @@ bowsprit-lo has no logic, since its band pins are static, so it has no logic ben
 
 ## Benches
 
-Benches are plain ngspice decks in benches/ with one thread each. tools/workers.py runs the tran, spur, band, fixed, tuning and startup decks one point per worker, and writes into each worker's deck its band code, its vtune level, its reading window, the size of the seed and the levels of the band pins. Those values are stated once, in tools/post.py, which reads the same windows. Every whole-circuit bench drives vtune, and the band pins at vdd and 0 V, through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current across the bases, sized to the tank's kT/C noise of 0.15 mV rms, lets the oscillation grow from the noise floor. Both of its records are written by tools/seed_burst.py as the pwl function of a B source, which sets no breakpoints. In startup it runs all the time from a 15 ns record (benches/seed_noise.spice). All other benches start from the operating point, where the core has its gain at once, and take only its first 0.5 ns (benches/seed_burst.spice), so no seed step lies in a reading window. Every deck sets 15 digits before it writes a waveform file, so that the short steps that ngspice takes at the breakpoints of a source print as distinct times, since the reader refuses a time that does not increase. tools/post.py turns the waveform files into figures, tests/test_measure.py tests it, tests/test_workers.py tests the workers and the code record, tests/test_records.py tests the crossing and recorded-run records, and tests/test_model.py, tests/test_pn.py, tests/test_bad_inputs.py and tests/test_plots.py test the model bench, the phase-noise estimate, the bad-input record and the datasheet plots.
+Benches are plain ngspice decks in benches/ with one thread each. tools/workers.py runs the tran, spur, band, fixed, tuning and startup decks one point per worker, and writes into each worker's deck its band code, its vtune level, its reading window, the size of the seed and the levels of the band pins. Those values are stated once, in tools/post.py, which reads the same windows. Every whole-circuit bench sets vtune on the pin through 1 kohm, from a source that adds the drop of the current drawn by a copy of vtoi's attenuator (benches/pins.spice), drives the band pins at vdd and 0 V through 1 kohm, feeds iref from a vdd-referred source with 200 kohm output resistance, and loads out with 50 ohm. A gaussian noise current across the bases, sized to the tank's kT/C noise of 0.15 mV rms, lets the oscillation grow from the noise floor. Both of its records are written by tools/seed_burst.py as the pwl function of a B source, which sets no breakpoints. In startup it runs all the time from a 15 ns record (benches/seed_noise.spice). All other benches start from the operating point, where the core has its gain at once, and take only its first 0.5 ns (benches/seed_burst.spice), so no seed step lies in a reading window. Every deck sets 15 digits before it writes a waveform file, so that the short steps that ngspice takes at the breakpoints of a source print as distinct times, since the reader refuses a time that does not increase. tools/post.py turns the waveform files into figures, tests/test_measure.py tests it, tests/test_workers.py tests the workers and the code record, tests/test_records.py tests the crossing and recorded-run records, and tests/test_model.py, tests/test_pn.py, tests/test_bad_inputs.py and tests/test_plots.py test the model bench, the phase-noise estimate, the bad-input record and the datasheet plots.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -187,7 +187,7 @@ Benches are plain ngspice decks in benches/ with one thread each. tools/workers.
 | pushing | two band points at the corner's recorded code and vtune, one at the corner's vdd and one 50 mV above it, or below it where vdd is 1.6 V, at -20, 27 and 85 C | pushing_ghz_per_v, pushing_signed_ghz_per_v, tail_pushing_pct_per_v, f_low_supply_ghz, f_high_supply_ghz |
 | tuning | the corner's recorded code at vtune 0.2 to 1.2 V in 0.1 V steps, read as band, eleven points as parallel workers | rise_min_mhz, kv_ratio, p_min_dbm, p_var_db, tail_move_pct |
 | startup | vdd and iref stepped from 0 with 50 ps edges at the corner's recorded code and both ends of vtune, and once more with a common-mode kick at 0.6 ns, at -20 and 85 C, with a 0.2 ps step, three parallel workers, each run ending with the rows at 3.5 ns | t90_ns, h1_rejection_db, base_phase_error_deg, vbias_t90_ns, pref_t90_ns, tail_gate_t90_ns |
-| dcpower | band code 7 and vtune 1.2 V, average supply power from 2 to 4 ns | pdc_mw |
+| dcpower | band code 7 and vtune 1.2 V, average supply power and pin level from 2 to 4 ns | pdc_mw, vtune_pin_v |
 | pair | a differential kick and, 0.5 ns later, a common-mode kick into the unbiased core with the pair on its real tail, after one power-up at code 0 and 0.2 V and one at code 7 and 1.2 V | decay_db |
 | model | the law runs, the tank runs and the model in Icarus (see below), and the whole circuit at the corner's recorded code at vtune 0.2 to 1.2 V in 0.2 V steps, read as band | f_error_pct, law_fit_pct, tank_fit_pct and the model's parameters |
 | pn | a band point at the corner's recorded code and vtune, .ac and a ring-down of the tank with the core unbiased on an ideal tail at that point's current, and .noise of the biased core from the plain DC solution | pn_1mhz_dbc, q_tank, swing, psig, noise_factor, f0, pn_plain_tank_dbc |

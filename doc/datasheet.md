@@ -23,16 +23,16 @@ The code that covers 122.0 to 123.0 GHz differs between corners, so it must be c
 
 | corner | code | vtune for 122.5 GHz | output frequency there |
 |---|---|---|---|
-| tt | 7 | 770 mV | 122.460 GHz |
-| slow_cold | 7 | 1015 mV | 122.589 GHz |
-| fast_hot | 5 | 449 mV | 122.489 GHz |
-| slow_hot | 7 | 1200 mV, end of range | 121.266 GHz, below the band |
-| fast_cold | 5 | 200 mV, end of range | 123.098 GHz, above the band |
-| fast_hot_low | 4 | 426 mV | 122.475 GHz |
-| ss_fast_passives | 7 | 434 mV | 122.520 GHz |
-| ff_slow_passives | 7 | 1047 mV | 122.503 GHz |
+| tt | 7 | 715 mV | 122.458 GHz |
+| slow_cold | 7 | 1073 mV | 122.599 GHz |
+| fast_hot | 4 | 486 mV | 122.505 GHz |
+| slow_hot | 7 | 1200 mV, end of range | 119.654 GHz, below the band |
+| fast_cold | 5 | 200 mV, end of range | 123.039 GHz, above the band |
+| fast_hot_low | 5 | 426 mV | 122.484 GHz |
+| ss_fast_passives | 7 | 434 mV | 122.406 GHz |
+| ff_slow_passives | 7 | 1039 mV | 122.513 GHz |
 
-These come from make sweep on commit ee38e69 (records/band_code.spice, extracted core), where the output frequency is that of the tran bench at the recorded code and vtune. At slow_hot and fast_cold no code covers the band, as the electrical characteristics below state.
+These come from make sweep on commit d4c0c90 (records/band_code.spice, extracted core), where the output frequency is that of the tran bench at the recorded code and vtune. At slow_hot and fast_cold no code covers the band, as the electrical characteristics below state.
 
 ## Ports and operating conditions
 
@@ -45,7 +45,7 @@ These come from make sweep on commit ee38e69 (records/band_code.spice, extracted
 | iref | input | 100 uA into the pin | reference current from a vdd-referred source, the pin sits near 0.8 V on an npn diode |
 | out | output | into 50 ohm | second harmonic of the core, AC-coupled |
 
-The operating temperature is -20 to 85 C. The benches drive vtune and the band pins through 1 kohm, feed iref from a source with 200 kohm output resistance, and load out with 50 ohm. With the band pins at their logic limits instead of vdd and 0 V, the tail current at every code moved by at most 0.0002 of a code step at slow_cold and fast_hot (pin_levels of make recorded on commit ee38e69, records/recorded_runs.csv, extracted core).
+The operating temperature is -20 to 85 C. The benches set vtune on the pin through 1 kohm, drive the band pins through 1 kohm, feed iref from a source with 200 kohm output resistance, and load out with 50 ohm. Every vtune level here is the voltage on the pin. With the band pins at their logic limits instead of vdd and 0 V, the tail current at every code moved by at most 0.0002 of a code step at slow_cold and fast_hot (pin_levels of make recorded on commit ee38e69, records/recorded_runs.csv, extracted core).
 
 ## Absolute ratings
 
