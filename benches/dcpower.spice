@@ -15,13 +15,13 @@ tran 0.1p 4n 2n 0.1p
 let supply_power = -v(vdd) * vsupply#branch
 meas tran pdc avg supply_power from=2n to=4n
 meas tran vout_pp pp v(out) from=3n to=4n
-meas tran vtune_pin_v avg v(vtune) from=2n to=4n
+meas tran vpin avg v(vtune) from=2n to=4n
 if vout_pp < 0.05
   echo "dcpower: no oscillation at the output"
   quit 1
 end
 let pdc_mw = pdc * 1000
 echo "pdc_mw = $&pdc_mw"
-echo "vtune_pin_v = $&vtune_pin_v"
+echo "vtune_pin_v = $&vpin"
 .endc
 .end

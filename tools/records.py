@@ -556,8 +556,28 @@ def aim(configuration=CONFIGURATION, corners=CORNERS, run=aim_run):
     write_band_codes(records)
 
 
-def crossings(configuration=CROSSING_CONFIGURATION):
+CROSSING_HEADER = ["bench", "corner", "figure", "value", "failure"]
+
+
+def read_crossings(path=None):
+    path = ROOT / (path or CROSSING_RECORD)
+    if not path.exists():
+        return []
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    table = list(csv.reader(lines))
+    if not table or table[0] != CROSSING_HEADER:
+        raise RecordError(f"{path} does not start with the columns {','.join(CROSSING_HEADER)}")
+    for row in table[1:]:
+        if len(row) != len(CROSSING_HEADER) or row[0] not in CROSSING_BENCHES:
+            raise RecordError(f"{path}: {','.join(row)} is not a row of a crossing run")
+    return table[1:]
+
+
+def crossings(configuration=CROSSING_CONFIGURATION, benches=CROSSING_BENCHES):
     corners = configuration_corners(configuration)
+    unknown = [bench for bench in benches if bench not in CROSSING_BENCHES]
+    if unknown:
+        raise RecordError(f"{', '.join(unknown)} is not a bench of make crossings")
     codes = read_band_codes()
     missing = [corner for corner in corners if corner not in codes]
     if missing:
@@ -565,9 +585,10 @@ def crossings(configuration=CROSSING_CONFIGURATION):
             f"{BAND_CODE_RECORD.name} has no band code for {', '.join(missing)}, which {', '.join(CODED_BENCHES)} run; "
             f"run python3 tools/records.py sweep --configuration {configuration} --corners {' '.join(missing)} first"
         )
+    kept = [row for row in read_crossings() if row[0] not in benches]
     rows = []
     failures = []
-    for bench in CROSSING_BENCHES:
+    for bench in benches:
         for corner in corners:
             result = run_signoff(bench, corner, configuration=configuration)
             try:
@@ -578,7 +599,9 @@ def crossings(configuration=CROSSING_CONFIGURATION):
                 failures.append(f"{bench} at {corner}")
                 continue
             rows += [[bench, corner, name, value, ""] for name, value in found]
-    write_csv(CROSSING_RECORD, ["bench", "corner", "figure", "value", "failure"], rows, "crossings")
+    # the rows of the benches not named are kept, in the order of the benches
+    table = sorted(kept + rows, key=lambda row: CROSSING_BENCHES.index(row[0]))
+    write_csv(CROSSING_RECORD, CROSSING_HEADER, table, "crossings")
     if failures:
         raise RecordError(f"{len(failures)} runs failed ({', '.join(failures)}); {CROSSING_RECORD} holds their messages")
 
@@ -635,6 +658,7 @@ def main():
         "--inductances", nargs="+", type=float, default=ATTEMPT_INDUCTANCES_PH, help="base inductances in pH that q_attempt runs"
     )
     parser.add_argument("--runs", nargs="+", choices=list(RECORDED_RUNS), default=list(RECORDED_RUNS), help="runs that recorded renews")
+    parser.add_argument("--benches", nargs="+", choices=list(CROSSING_BENCHES), default=list(CROSSING_BENCHES), help="benches that crossings renews")
     options = parser.parse_args()
     try:
         if options.record == "sweep":
@@ -646,7 +670,7 @@ def main():
         elif options.record == "q_attempt":
             q_attempt(options.inductances)
         elif options.record == "crossings":
-            crossings()
+            crossings(benches=options.benches)
         elif options.record == "recorded":
             recorded(options.runs)
         else:
