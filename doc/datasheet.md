@@ -49,26 +49,26 @@ The operating temperature is -20 to 85 C. The benches set vtune on the pin throu
 
 ## Absolute ratings
 
-make bad_inputs ran the whole circuit with one input at a time outside its range, at slow_cold and fast_hot, each at the corner's recorded code and vtune (records/bad_inputs.csv, extracted core). Each case is a transient from the operating point, read from 1.5 to 4 ns as the tran bench reads it, so the figures are those of steady oscillation and not of the power-up step.
+make bad_inputs ran the whole circuit on commit 7c1a387 with one input at a time outside its range, at slow_cold and fast_hot, each at the corner's recorded code and vtune (records/bad_inputs.csv, extracted core). Each case is a transient from the operating point, read from 1.5 to 4 ns as the tran bench reads it, so the figures are those of steady oscillation and not of the power-up step.
 
 | case | applied | corner | output frequency | output power | peak Vce | peak stripe current |
 |---|---|---|---|---|---|---|
-| recorded | inputs in range | slow_cold | 122.589 GHz | -5.42 dBm | 1.496 V | 2.321 mA |
-| | | fast_hot | 122.489 GHz | -6.06 dBm | 1.698 V | 2.517 mA |
-| vtune_zero | vtune at 0 V | slow_cold | 103.729 GHz | -7.68 dBm | 1.492 V | 2.101 mA |
-| | | fast_hot | 119.571 GHz | -8.90 dBm | 1.651 V | 2.287 mA |
-| vtune_vdd | vtune at vdd | slow_cold | 127.264 GHz | -4.62 dBm | 1.504 V | 2.445 mA |
-| | | fast_hot | 137.399 GHz | +1.95 dBm | 1.933 V | 4.232 mA |
-| band2_half | band2 at 0.7 V | slow_cold | 122.404 GHz | -5.48 dBm | 1.495 V | 2.315 mA |
-| | | fast_hot | 122.482 GHz | -6.06 dBm | 1.698 V | 2.517 mA |
-| iref_low | iref at 80 uA | slow_cold | 122.622 GHz | -7.50 dBm | 1.468 V | 1.906 mA |
-| | | fast_hot | 122.974 GHz | -7.78 dBm | 1.673 V | 2.149 mA |
-| iref_high | iref at 120 uA | slow_cold | 122.463 GHz | -3.98 dBm | 1.519 V | 2.682 mA |
-| | | fast_hot | 121.984 GHz | -4.68 dBm | 1.722 V | 2.883 mA |
-| vdd_low | vdd at 1.35 V | slow_cold | 124.085 GHz | -5.32 dBm | 1.447 V | 2.304 mA |
-| | | fast_hot | 124.291 GHz | -6.11 dBm | 1.449 V | 2.375 mA |
-| vdd_high | vdd at 1.65 V | slow_cold | 119.979 GHz | -5.14 dBm | 1.751 V | 2.446 mA |
-| | | fast_hot | 122.384 GHz | -5.96 dBm | 1.749 V | 2.548 mA |
+| recorded | inputs in range | slow_cold | 122.599 GHz | -5.41 dBm | 1.496 V | 2.322 mA |
+|  |  | fast_hot | 122.504 GHz | -6.05 dBm | 1.698 V | 2.518 mA |
+| vtune_zero | vtune at 0 V | slow_cold | 105.073 GHz | -7.90 dBm | 1.485 V | 2.080 mA |
+|  |  | fast_hot | 119.637 GHz | -8.82 dBm | 1.653 V | 2.292 mA |
+| vtune_vdd | vtune at vdd | slow_cold | 125.441 GHz | -4.57 dBm | 1.508 V | 2.437 mA |
+|  |  | fast_hot | 136.918 GHz | +1.78 dBm | 1.923 V | 4.083 mA |
+| band2_half | band2 at 0.7 V | slow_cold | 122.599 GHz | -5.41 dBm | 1.496 V | 2.322 mA |
+|  |  | fast_hot | 122.504 GHz | -6.05 dBm | 1.698 V | 2.518 mA |
+| iref_low | iref at 80 uA | slow_cold | 122.632 GHz | -7.50 dBm | 1.468 V | 1.907 mA |
+|  |  | fast_hot | 122.991 GHz | -7.77 dBm | 1.673 V | 2.151 mA |
+| iref_high | iref at 120 uA | slow_cold | 122.473 GHz | -3.98 dBm | 1.519 V | 2.683 mA |
+|  |  | fast_hot | 121.999 GHz | -4.66 dBm | 1.722 V | 2.885 mA |
+| vdd_low | vdd at 1.35 V | slow_cold | 122.510 GHz | -5.82 dBm | 1.440 V | 2.242 mA |
+|  |  | fast_hot | 122.275 GHz | -7.54 dBm | 1.426 V | 2.246 mA |
+| vdd_high | vdd at 1.65 V | slow_cold | 122.981 GHz | -4.20 dBm | 1.766 V | 2.569 mA |
+|  |  | fast_hot | 122.552 GHz | -5.83 dBm | 1.752 V | 2.560 mA |
 
 Every case kept oscillating, and no base-emitter junction of the core or the tuning pair was driven into reverse. The peak collector-emitter voltage stayed well under the 3.8 V BVCBO of npn13G2 (SG13G2 process specification, section 3.1), which is the limit that applies because the base bias holds the bases at low impedance. band2 at 0.7 V was still read as set at both corners.
 
