@@ -15,81 +15,76 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of commit 4a3f483 with an empty HOME, on the law that takes the supply out of the tail current (design notes, supply entering the law through its current copies). colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF PASS for bowsprit_lo, colpitts and tuning_pair, and SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold as listed in signoff/pending. It took 20.8 minutes and 9,037 s of CPU on 8 cores, over the 8,000 s budget (signoff/pending, ci_time). A clean-clone run of commit f08718b, which adds the row startup_margin and changes only the tools' structure besides, passed again with the same figures in 21.2 minutes and 9,251 s of CPU, bowsprit_lo at 26 of 26 rows.
+The figures below come from one run of .ci/run on a clean clone of commit df30347 with an empty HOME, on two cores (`taskset -c 0,1`), with no copy of the locked files beside the clone, so signoff's comparison with the lock did not run. colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF PASS for bowsprit_lo, colpitts and tuning_pair, and SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold as listed in signoff/pending. It took 74.4 minutes and 8,699 s of CPU (user plus system), over the 8,000 s budget (signoff/pending, ci_time).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | output_typical, h2 at the recorded code and vtune | at least -10 dBm | -4.35 dBm | | |
-| band_cover, margin of the best code | at least 0 MHz | 6395 MHz | 666 MHz | see CI table |
-| code_step, largest | at most 1.5% | | 1.04% | |
-| gain_ratio | at most 3 | | | 2.62 |
-| power_min from 122 to 123 GHz | at least -10 dBm | -4.54 dBm | | -6.45 dBm |
-| startup t90, worse of -20 and 85 C | at most 2 ns | 0.77 ns | 0.94 ns | 0.66 ns |
-| startup_margin, the same figure | at most 1.6 ns | 0.77 ns | 0.94 ns | 0.66 ns |
-| supply_pushing, worst of -20, 27 and 85 C | at most 2 GHz/V | 1.57 GHz/V | 1.71 GHz/V | 1.19 GHz/V |
-| pair_stripe_current, largest band tail over 20 stripes | at most 3 mA | | 0.81 mA | |
+| output_steady, drift of h2 | at most 0.2 dB | 0.005 dB | 0.005 dB | 0.007 dB |
+| vce_peak | at most 3.8 V | 1.63 V | 1.50 V | 1.70 V |
+| band_cover, margin of the best code | at least 0 MHz | 6396 MHz | 601 MHz | 3146 MHz |
+| fine_span, smallest over the codes | at least 2.5% | 12.07% | 13.46% | 7.19% |
+| code_step, largest | at most 1.5% | 0.95% | 1.04% | 0.84% |
+| monotonic, smallest rise per 0.1 V | at least 0 MHz | 1131 MHz | 888 MHz | 585 MHz |
+| gain_ratio | at most 3 | 1.59 | 2.28 | 2.61 |
+| power_min from 122 to 123 GHz | at least -10 dBm | -4.54 dBm | -5.62 dBm | -6.45 dBm |
+| power_flat from 122 to 123 GHz | at most 2 dB | 0.36 dB | 0.32 dB | 0.75 dB |
+| startup t90, worse of -20 and 85 C | at most 2 ns | 0.76 ns | 0.94 ns | 0.66 ns |
 | fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 28.3 dB | | |
 | dc_power at code 7 and vtune 1.2 V | at most 60 mW | 57.6 mW | | |
-| pair_stable, worse decay | at least 0 dB | | 181 dB | |
-| model_agreement | at most 0.3% | | 0.070% | |
-| phase_noise (stretch) | at most -85 dBc/Hz | | -74.61 dBc/Hz, not met | |
+| pair_stable, worse decay | at least 0 dB | 189 dB | 182 dB | 203 dB |
+| model_agreement, largest frequency error of the model over vtune 0.2 to 1.2 V | at most 0.3% | 0.052% | 0.070% | 0.039% |
+| phase_noise (stretch), an estimate from the tank's Q, the swing and .noise | at most -85 dBc/Hz | -76.22 dBc/Hz, not met | -74.62 dBc/Hz, not met | -76.55 dBc/Hz, not met |
 
-Empty cells were not copied here from the run's table (build/signoff/bowsprit_lo/spec/table.md of that run), which holds every row at every corner. Every row met there. The figures further down this section come from earlier runs, as each says, and make drift and make recorded were not run on this law.
+The project's own rows in the same run follow, worst over the three corners where not split.
 
-Earlier results, from the clean-clone run of commit 3f9518e on the previous law:
+| row | limit | figure |
+|---|---|---|
+| output_in_band | 122.0 to 123.0 GHz | 122.46 GHz at tt, 122.60 GHz at slow_cold, 122.50 GHz at fast_hot |
+| dc_power_pin, vtune on the pin while dc_power is read | 1.199 to 1.201 V | 1.200 V |
+| startup_margin, the startup figure | at most 1.6 ns | 0.94 ns |
+| supply_pushing, worst of -20, 27 and 85 C | at most 2 GHz/V | 1.57 GHz/V at tt, 1.68 GHz/V at slow_cold, 1.19 GHz/V at fast_hot |
+| pair_stripe_current, largest band tail over 20 stripes | at most 3 mA | 0.80 mA |
+| tail_settled_band, tail_settled_tuning | at most 0.1% | 0.035%, 0.024% |
+| startup_mode | at least 20 dB | 53.2 dB |
+| startup_antiphase | at most 10 degrees | 0.013 degrees |
+| reference_stable | at least 20 dB | 57.0 dB |
+| stripe_peak | at most 3 mA | 2.55 mA |
+| vbe_reverse | at most 0.9 V | -0.55 V |
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| output_typical, h2 at the recorded code and vtune | at least -10 dBm | -4.35 dBm | | |
-| output_steady, drift of h2 | at most 0.2 dB | 0.005 dB | 0.005 dB | 0.008 dB |
-| vce_peak | at most 3.8 V | 1.63 V | 1.50 V | 1.70 V |
-| band_cover, margin of the best code | at least 0 MHz | 6192 MHz | 1830 MHz | 3171 MHz |
-| fine_span, smallest over the codes | at least 2.5% | 11.94% | 15.73% | 6.30% |
-| code_step, largest | at most 1.5% | 1.00% | 1.03% | 0.92% |
-| monotonic, smallest rise per 0.1 V | at least 0 MHz | 1287 MHz | 1274 MHz | 671 MHz |
-| gain_ratio | at most 3 | 1.43 | 1.76 | 2.31 |
-| power_min from 122 to 123 GHz | at least -10 dBm | -4.53 dBm | -5.62 dBm | -6.44 dBm |
-| power_flat from 122 to 123 GHz | at most 2 dB | 0.35 dB | 0.32 dB | 0.75 dB |
-| startup t90, worse of -20 and 85 C | at most 2 ns | 0.89 ns | 1.91 ns | 0.86 ns |
-| fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 29.0 dB | | |
-| dc_power at code 7 and vtune 1.2 V | at most 60 mW | 57.1 mW | | |
-| pair_stable, worse decay | at least 0 dB | 190 dB | 177 dB | 205 dB |
-| model_agreement, largest frequency error of the model over vtune 0.2 to 1.2 V | at most 0.3% | 0.039% | 0.060% | 0.037% |
-| phase_noise (stretch), an estimate from the tank's Q, the swing and .noise | at most -85 dBc/Hz | -76.23 dBc/Hz, not met | -74.62 dBc/Hz, not met | -76.55 dBc/Hz, not met |
-
-The project's own rows in the same run, worst over the three corners: output_in_band 122.46 GHz at tt, 122.59 GHz at slow_cold and 122.49 GHz at fast_hot (limits 122.0 and 123.0 GHz), tail_settled_band 0.034% and tail_settled_tuning 0.023% (limit 0.1%), startup_mode 56.3 dB (limit 20 dB), startup_antiphase 0.0059 degrees (limit 10 degrees), reference_stable 59.3 dB (limit 20 dB), stripe_peak 2.55 mA (limit 3 mA) and vbe_reverse -0.55 V (limit 0.9 V). Both planted circuit faults were caught. The vbias replica feed drawn ten times too wide was caught by dc_power at 92.9 mW. The band2 leg of band_dac drawn at the width of the band1 leg, which moves the model's law (its fit misses the law runs by 62% and the model misses the circuit by 1.19% at tt, signoff sim of model on a patched copy), was caught by output_in_band at 120.08 GHz at tt, and 120.08 to 121.34 GHz over the three corners.
+Both planted circuit faults were caught. The vbias replica feed drawn ten times too wide was caught by dc_power at 93.4 mW at tt. The band2 leg of band_dac drawn at the width of the band1 leg, which moves the model's law (an earlier signoff sim of model on a patched copy read a law fit of 62% and a model error of 1.19% at tt), was caught by output_in_band at 120.36 GHz at tt, and 120.36 to 121.43 GHz over the three corners.
 
 The phase-noise figure is an estimate from Leeson's formula, taken on the extracted core at the recorded code and vtune with the open-loop tank Q of 2.42 at tt (2.45 at slow_cold, 2.24 at fast_hot), the base swing of the whole circuit and the noise factor from .noise of the core, and it is not a simulated spectrum. The row is a stretch row and gates nothing. The plan's plain Colpitts tank with Q 8.8 would read -81.83 dBc/Hz at tt at the same swing and noise factor, so the row is out of reach for this core with or without the tuning pair (design notes, phase noise above the stretch limit).
 
 At the crossings the same run gives the band rows below (signoff/crossings.toml).
 
-| crossing | band_cover | fine_span | code_step | tail_settled_band |
-|---|---|---|---|---|
-| slow_hot (ss, 1.4 V, 85 C, wcs) | -1886 MHz, missed | 11.16% | 0.81% | 0.016% |
-| fast_cold (ff, 1.6 V, -20 C, bcs) | -1007 MHz, missed | 3.39% | 0.79% | 0.031% |
-| fast_hot_low (ff, 1.4 V, 85 C, bcs) | 3410 MHz | 9.73% | 0.90% | 0.047% |
-| ss_fast_passives (ss, 1.4 V, -20 C, hbt wcs, res and cap bcs) | 7019 MHz | 12.83% | 0.77% | 0.032% |
-| ff_slow_passives (ff, 1.6 V, 85 C, hbt bcs, res and cap wcs) | 2132 MHz | 8.43% | 1.34% | 0.037% |
+| crossing | band_cover | fine_span | code_step | tail_settled_band | pair_stripe_current |
+|---|---|---|---|---|---|
+| slow_hot (ss, 1.4 V, 85 C, wcs) | -3494 MHz, missed | 9.33% | 0.80% | 0.015% | 0.90 mA |
+| fast_cold (ff, 1.6 V, -20 C, bcs) | -948 MHz, missed | 4.15% | 0.76% | 0.035% | 0.46 mA |
+| fast_hot_low (ff, 1.4 V, 85 C, bcs) | 3485 MHz | 7.45% | 0.81% | 0.041% | 0.55 mA |
+| ss_fast_passives (ss, 1.4 V, -20 C, hbt wcs, res and cap bcs) | 5939 MHz | 10.19% | 0.78% | 0.062% | 0.82 mA |
+| ff_slow_passives (ff, 1.6 V, 85 C, hbt bcs, res and cap wcs) | 2150 MHz | 9.85% | 1.18% | 0.021% | 0.47 mA |
 
-The two band_cover misses stay listed after three recorded attempts (see the design notes). make crossings ran the other benches once at the crossings on commit ee38e69 (records/crossings.csv, extracted core), with tran at each crossing's recorded vtune. tran read 122.48 to 122.52 GHz at fast_hot_low, ss_fast_passives and ff_slow_passives, and 121.27 GHz at slow_hot and 123.10 GHz at fast_cold, whose vtune stops at the end of its range. tran, pair and reference ran at all five, with vce_peak at most 1.72 V, stripe_peak at most 2.95 mA at ff_slow_passives, 1.8% under its 3 mA limit, the smallest mean base current 2.5 uA at fast_cold, pair decay at least 142 dB and reference decay at least 50.5 dB. startup read t90 of 0.52 to 1.89 ns at four crossings and gave no t90 at ss_fast_passives, where the output at the low end of vtune overshoots while the law settles and reaches its final 0.18 V peak to peak only after the rows' 3.5 ns (see the design notes). tuning stops at slow_hot and fast_cold, where the band is not covered. dcpower, held only at tt, read 57.5 to 68.1 mW at four crossings and 119.3 mW at ss_fast_passives. The misses are listed in signoff/pending.
+The two band_cover misses stay listed after three recorded attempts (see the design notes). make crossings ran the other benches once at the crossings on commit bce4da2, and its dcpower runs again on commit d8e8bf6 (records/crossings.csv, extracted core), with tran at each crossing's recorded vtune. tran read 122.41 to 122.51 GHz at fast_hot_low, ss_fast_passives and ff_slow_passives, and 119.65 GHz at slow_hot and 123.04 GHz at fast_cold, whose vtune stops at the end of its range. tran, pushing, pair and reference ran at all five, with vce_peak at most 1.71 V, stripe_peak at most 2.95 mA at ff_slow_passives, 1.8% under its 3 mA limit, the smallest mean base current 2.5 uA at fast_cold, supply pushing at most 1.36 GHz/V, pair decay at least 142 dB and reference decay at least 49.5 dB. startup read t90 of 0.47 to 0.94 ns at four crossings and gave no t90 at ss_fast_passives, where the kick run is still falling toward its final swing at the rows' 3.5 ns (design notes, tail overshoot after power-up). tuning stops at slow_hot and fast_cold, where the band is not covered. dcpower, held by the specification only at tt, read 51.3 to 68.8 mW at the five crossings, the most at fast_cold. The misses are listed in signoff/pending.
 
 | reported figure | value | run |
 |---|---|---|
-| selected band code | 7 at tt, 7 at slow_cold, 5 at fast_hot | band in the CI run above |
-| vtune for 122.5 GHz at the selected code | 770 mV at tt, 1015 mV at slow_cold, 449 mV at fast_hot, where tran read 122.460, 122.589 and 122.489 GHz | make sweep, recorded in commit ee38e69, records/band_code.spice, extracted core |
-| total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 18.8% at tt (108.72 to 129.19 GHz) | band in the CI run above |
-| f_settle_ns, frequency within 0.1% of its final value after power-up | 4.97 to 6.99 ns, the latest at slow_cold and 85 C | settle runs of make recorded, recorded in commit ee38e69, records/recorded_runs.csv, extracted core |
+| selected band code | 7 at tt, 7 at slow_cold, 4 at fast_hot | make sweep on commit d4c0c90, records/band_code.spice, extracted core |
+| vtune for 122.5 GHz at the selected code | 715 mV at tt, 1073 mV at slow_cold, 486 mV at fast_hot, where tran read 122.458, 122.599 and 122.505 GHz | the same make sweep |
+| total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 18.4% at tt (109.27 to 129.40 GHz) | the same make sweep, records/band_sweep.csv |
+| S = d ln f / d ln Itail within a code | 0.024 (fast_cold, code 0) to 0.068 (ff_slow_passives, code 7) | the same make sweep, records/band_sweep.csv |
 | base_current_min_ua, smallest mean base current of a core device | 6.1 uA at fast_hot, into the base at every corner | tran in the CI run above |
-| S = d ln f / d ln Itail within a code | 0.023 (fast_cold, code 0) to 0.067 (ff_slow_passives, code 7) | make sweep, recorded in commit ee38e69, records/band_sweep.csv, extracted core |
-| frequency at code 4 and vtune 0.7 V from -20 to 85 C, change from 27 C | -0.35 to +0.12% at tt, -0.73 to +0.16% at slow_cold, -0.11 to +0.38% at fast_hot, against the plan's 1% | make drift on commit 04a16aa, records/drift.csv, extracted core |
-| frequency against tail current with the tail held | records/tail_table.csv and records/tail_table_slow_cold.csv, from an earlier law (these benches hold the tail with an ideal source, so the law does not enter) | make records, extracted core |
-| tank Q with the pair loaded, ring-down with the core unbiased | 2.1 to 2.4 from 0.3 to 20 mA | make records, records/tail_table.csv, extracted core |
+| f_settle_ns, frequency within 0.1% of its final value after power-up | 4.64 to 6.91 ns, the latest at slow_cold and -20 C | settle runs of make recorded on commit d8e8bf6, records/recorded_runs.csv, extracted core |
+| seed at 0.1 and 10 times its size, slow_cold | t90 moves by at most 0.072 ns, 0.67 of ln 10 growth time constants | seed runs of the same make recorded |
+| frequency at code 4 and vtune 0.7 V from -20 to 85 C, change from 27 C | -0.39 to -0.17% at tt, -1.21 to +0.56% at slow_cold, -0.15 to +0.20% at fast_hot, against the plan's 1%, missed at slow_cold and 85 C (design notes, temperature drift over the plan's 1% at slow_cold) | make drift on commit d8e8bf6, records/drift.csv, extracted core |
+| frequency against tail current with the tail held | records/tail_table.csv and records/tail_table_slow_cold.csv (these benches hold the tail with an ideal source, so the law does not enter) | make records on an earlier law, extracted core |
+| tank Q with the pair loaded, ring-down with the core unbiased | 2.1 to 2.4 from 0.3 to 20 mA | the same make records, records/tail_table.csv |
 | base inductor attempt for more Q | 80 pH kept, see records/q_attempt.csv and the design notes | make q_attempt on an earlier law, extracted core |
-| seed at 0.1 and 10 times its size, slow_cold | t90 moves by at most 0.080 ns, 0.79 of ln 10 growth time constants | make recorded on commit 51da7f1, records/recorded_runs.csv, extracted core |
 
 band and tuning run with a 0.2 ps step, which reads the output frequency about 0.09% lower than the 0.1 ps step of tran (hand runs of the tt band point at code 4 and vtune 0.7 V, extracted core, design notes). Their margins and spans carry that offset.
 
-CI took 15.8 minutes of wall time and 6,795 s of CPU (user plus system) on this 8-core machine in that run, against the 30 minutes and 8,000 s aimed at. The workers' own ngspice runs took 6,267 s of it (the cpu_s files of the run): 192 band points at 19.1 s each at the corners and 20.0 s at the crossings, 33 tuning points at 19.7 s, 18 start-up runs at 21.5 s, 3 tran runs at 47.8 s, 10 spur runs at 48.7 s, the model bench's 24 law runs at 1.0 s, 36 tank runs at 6.5 s and 18 whole-circuit points at 19.6 s, the pn bench's 3 band points at 20.0 s, and the 3 tran runs of the band_dac fault at 49.0 s. The run of commit ee38e69, before the model bench and the startup and pair savings, took 7,784 s and 19.3 minutes, and the same commit on two cores (`taskset -c 0,1`, clean clone, empty HOME) passed in 73.0 minutes with 8,506 s of CPU. A clean-clone run of commit 8ae7e7e, which changes only the tools' structure and no simulation, passed again in 15.8 minutes with 6,732 s of CPU. Neither revision was run on two cores.
+The workers' own ngspice runs took 8,088 s of the run's CPU (the cpu_s files of the run): 192 band points at 24.6 s each, 33 tuning points at 23.2 s, 18 start-up runs at 23.7 s, 18 pushing points at 23.6 s, 3 tran runs at 59.2 s, 10 spur runs at 58.6 s, the model bench's 78 runs in 715 s, the pn bench's 9 runs in 80 s and the 3 tran runs of the band_dac fault in 185 s. The run was not repeated on eight cores.
 
 ## Running
 

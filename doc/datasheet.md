@@ -45,7 +45,7 @@ These come from make sweep on commit d4c0c90 (records/band_code.spice, extracted
 | iref | input | 100 uA into the pin | reference current from a vdd-referred source, the pin sits near 0.8 V on an npn diode |
 | out | output | into 50 ohm | second harmonic of the core, AC-coupled |
 
-The operating temperature is -20 to 85 C. The benches set vtune on the pin through 1 kohm, drive the band pins through 1 kohm, feed iref from a source with 200 kohm output resistance, and load out with 50 ohm. Every vtune level here is the voltage on the pin. With the band pins at their logic limits instead of vdd and 0 V, the tail current at every code moved by at most 0.0002 of a code step at slow_cold and fast_hot (pin_levels of make recorded on commit ee38e69, records/recorded_runs.csv, extracted core).
+The operating temperature is -20 to 85 C. The benches set vtune on the pin through 1 kohm, drive the band pins through 1 kohm, feed iref from a source with 200 kohm output resistance, and load out with 50 ohm. Every vtune level here is the voltage on the pin. With the band pins at their logic limits instead of vdd and 0 V, the tail current at every code moved by at most 0.000015 of a code step and the frequency by at most 0.00013 of a step at slow_cold and fast_hot (pin_levels of make recorded on commit d8e8bf6, records/recorded_runs.csv, extracted core).
 
 ## Absolute ratings
 
@@ -91,53 +91,54 @@ The corners are those of the specification's sign-off, and the crossings are the
 | ss_fast_passives | ss | 1.4 V | -20 C | bcs | wcs |
 | ff_slow_passives | ff | 1.6 V | 85 C | wcs | bcs |
 
-Every figure comes from the extracted core, which means that colpitts and tuning_pair were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. The runs are named as follows.
+Every figure comes from the extracted core, which means that colpitts and tuning_pair were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. Every run below set vtune on the pin. The runs are named as follows.
 
 | run | what it is |
 |---|---|
-| CI | the run of .ci/run on a clean clone of commit 3f9518e, with `signoff run` of bowsprit_lo at the three corners and of crossings at the five crossings |
-| crossings | make crossings on commit ee38e69, the benches other than band run once at each crossing (records/crossings.csv) |
-| bad_inputs | the recorded case of make bad_inputs (records/bad_inputs.csv) |
-| recorded | make recorded on commit ee38e69 (records/recorded_runs.csv) |
-| drift | make drift on commit 04a16aa (records/drift.csv) |
-| records | make records (records/spread.csv) |
+| CI | the run of .ci/run on a clean clone of commit df30347, with `signoff run` of bowsprit_lo at the three corners and of crossings at the five crossings |
+| crossings | make crossings on commit bce4da2, with its dcpower runs made again on commit d8e8bf6, the benches other than band run once at each crossing (records/crossings.csv) |
+| bad_inputs | the recorded case of make bad_inputs on commit 7c1a387 (records/bad_inputs.csv) |
+| sweep | make sweep on commit d4c0c90 (records/band_sweep.csv) |
+| recorded | make recorded on commit d8e8bf6 (records/recorded_runs.csv) |
+| drift | make drift on commit d8e8bf6 (records/drift.csv) |
+| records | make records on an earlier law, whose benches hold the tail with an ideal source so that the law does not enter (records/spread.csv) |
 
 Typical is the figure at tt. Min and max are the extremes over the three corners and the crossings wherever a run reads them, each with its corner. "At tt" marks an extreme that is the typical figure itself, and a dash marks a figure that no run gives. The name in parentheses is the row of the sign-off that holds the figure.
 
 | parameter | condition | min | typical | max | unit | runs |
 |---|---|---|---|---|---|---|
-| band cover margin (band_cover) | best code over 122.0 to 123.0 GHz, vtune 0.2 to 1.2 V | -1886 (slow_hot) | 6192 | 7019 (ss_fast_passives) | MHz | CI |
-| fine-tuning span (fine_span) | smallest over the codes, as a share of the centre | 3.39 (fast_cold) | 11.94 | 15.73 (slow_cold) | % | CI |
-| code step (code_step) | largest between adjacent codes at vtune 0.7 V | 0.77 (ss_fast_passives) | 1.00 | 1.34 (ff_slow_passives) | % | CI |
-| total range | f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1, from 108.72 to 129.19 GHz at tt | - | 18.8 | - | % | CI |
+| band cover margin (band_cover) | best code over 122.0 to 123.0 GHz, vtune 0.2 to 1.2 V | -3494 (slow_hot) | 6396 | at tt | MHz | CI |
+| fine-tuning span (fine_span) | smallest over the codes, as a share of the centre | 4.15 (fast_cold) | 12.07 | 13.46 (slow_cold) | % | CI |
+| code step (code_step) | largest between adjacent codes at vtune 0.7 V | 0.76 (fast_cold) | 0.95 | 1.18 (ff_slow_passives) | % | CI |
+| total range | f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1, from 109.27 to 129.40 GHz at tt | - | 18.4 | - | % | sweep |
 | centre frequency, untrimmed | tail held at 4 mA by an ideal source, core, pair and coils alone, 17.57% spread over the lowest | 110.996 (slow_hot) | 120.664 | 130.499 (fast_cold) | GHz | records |
-| frequency rise (monotonic) | smallest rise per 0.1 V of vtune at the recorded code | 671 (fast_hot) | 1287 | at tt | MHz | CI, crossings |
-| tuning gain ratio (gain_ratio) | largest over smallest tuning gain at the recorded code | at tt | 1.43 | 2.31 (fast_hot) | | CI, crossings |
-| output power (output_typical) | second harmonic at the recorded code and vtune | -8.57 (slow_hot) | -4.35 | -1.81 (ff_slow_passives) | dBm | CI, bad_inputs, crossings |
-| output power in band (power_min) | lowest from 122 to 123 GHz at the recorded code | -8.66 (ss_fast_passives) | -4.53 | -1.96 (ff_slow_passives) | dBm | CI, crossings |
-| power flatness (power_flat) | variation from 122 to 123 GHz at the recorded code | 0.26 (ff_slow_passives) | 0.35 | 0.76 (fast_hot_low) | dB | CI, crossings |
-| output steadiness (output_steady) | change of the second harmonic between the last two windows | 0 (slow_hot) | 0.005 | 0.018 (fast_cold) | dB | CI, crossings |
-| fundamental rejection (fundamental_rejection) | second harmonic over fundamental, worst of 10 fixed-seed mismatch samples at tt | 29.0 | - | - | dB | CI |
-| start-up time (startup) | supply step with 50 ps edges to 90% of the final output amplitude, worse of -20 and 85 C at the corners and the crossing's own temperature at the crossings | 0.52 (ff_slow_passives) | 0.89 | 1.91 (slow_cold) | ns | CI, crossings |
-| start-up mode (startup_mode) | second harmonic over fundamental at the end of every start-up run, worst over the three corners | 56.3 | - | - | dB | CI, crossings |
-| start-up antiphase (startup_antiphase) | distance of the bases from antiphase at the end of every start-up run, worst over the three corners | - | - | 0.0059 | degree | CI, crossings |
-| frequency settling | from the supply step to within 0.1% of the final frequency, later of the low and high vtune runs, at -20 and 85 C | 4.97 (fast_hot, 85 C) | 5.68 | 6.99 (slow_cold, 85 C) | ns | recorded |
-| temperature drift | frequency change from 27 C over -20 to 85 C at code 4 and vtune 0.7 V | -0.73 (slow_cold, 85 C) | -0.35 to +0.12 | +0.38 (fast_hot, -20 C) | % | drift |
-| DC power (dc_power) | code 7 and vtune 1.2 V, not run at slow_cold and fast_hot | at tt | 57.1 | 119.3 (ss_fast_passives) | mW | CI, crossings |
-| peak Vce (vce_peak) | core transistors at the recorded code and vtune | 1.38 (slow_hot) | 1.63 | 1.72 (fast_cold) | V | CI, crossings |
-| peak stripe current (stripe_peak) | per emitter stripe of the core transistors, at most 2.55 mA over the three corners | 2.04 (slow_hot) | - | 2.95 (ff_slow_passives) | mA | CI, crossings |
-| base-emitter reverse voltage (vbe_reverse) | largest emitter-to-base voltage of the core and pair devices, negative while the junction stays forward, at most -0.55 V over the three corners | -0.69 (fast_cold) | - | -0.43 (ff_slow_passives) | V | CI, crossings |
-| base current | smallest mean base current of a core device, into the base, at least 6.1 uA over the three corners, at fast_hot | 2.5 (fast_cold) | - | 15.7 (slow_hot) | uA | CI, crossings |
-| pair stability (pair_stable) | worse decay of differential and common-mode kicks into the unbiased core, at the lowest and highest tail current | 142.5 (slow_hot) | 190 | 205 (fast_hot) | dB | CI, crossings |
-| reference stability (reference_stable) | decay of a kick into the VT cell over 20 ns, at least 59.3 dB over the three corners | 50.5 (fast_cold) | - | 75.2 (slow_hot) | dB | CI, crossings |
-| model agreement (model_agreement) | largest frequency error of the model against the extracted core over vtune 0.2 to 1.2 V in 0.2 V steps at the recorded code, model fitted at the same corner | 0.037 (fast_hot) | 0.039 | 0.060 (slow_cold) | % | CI |
-| phase noise, estimate (phase_noise) | at 1 MHz offset from the 122 GHz output, an estimate from the extracted tank's open-loop Q (2.24 to 2.45), the base swing and the noise factor from .noise, since ngspice has no periodic noise analysis | -76.55 (fast_hot) | -76.23 | -74.62 (slow_cold) | dBc/Hz | CI |
+| frequency rise (monotonic) | smallest rise per 0.1 V of vtune at the recorded code | 585 (fast_hot) | 1131 | at tt | MHz | CI, crossings |
+| tuning gain ratio (gain_ratio) | largest over smallest tuning gain at the recorded code | at tt | 1.59 | 2.61 (fast_hot) | | CI, crossings |
+| output power (output_typical) | second harmonic at the recorded code and vtune | -8.97 (slow_hot) | -4.35 | -1.81 (ff_slow_passives) | dBm | CI, crossings |
+| output power in band (power_min) | lowest from 122 to 123 GHz at the recorded code | -8.66 (ss_fast_passives) | -4.54 | -1.96 (ff_slow_passives) | dBm | CI, crossings |
+| power flatness (power_flat) | variation from 122 to 123 GHz at the recorded code | 0.26 (ff_slow_passives) | 0.36 | 0.76 (fast_hot_low) | dB | CI, crossings |
+| output steadiness (output_steady) | change of the second harmonic between the last two windows | 0.0005 (slow_hot) | 0.005 | 0.017 (fast_cold) | dB | CI, crossings |
+| fundamental rejection (fundamental_rejection) | second harmonic over fundamental, worst of 10 fixed-seed mismatch samples at tt | 28.3 | - | - | dB | CI |
+| start-up time (startup, startup_margin) | supply step with 50 ps edges to 90% of the final output amplitude, worse of -20 and 85 C at the corners and the crossing's own temperature at the crossings | 0.47 (ff_slow_passives) | 0.76 | 0.94 (slow_cold, 85 C) | ns | CI, crossings |
+| start-up mode (startup_mode) | second harmonic over fundamental at the end of every start-up run, worst over the three corners | 53.2 | - | - | dB | CI, crossings |
+| start-up antiphase (startup_antiphase) | distance of the bases from antiphase at the end of every start-up run, worst over the three corners | - | - | 0.013 | degree | CI, crossings |
+| frequency settling | from the supply step to within 0.1% of the final frequency, later of the low and high vtune runs, at -20 and 85 C | 4.64 (fast_hot, -20 C) | 5.84 | 6.91 (slow_cold, -20 C) | ns | recorded |
+| temperature drift | frequency change from 27 C over -20 to 85 C at code 4 and vtune 0.7 V | -1.21 (slow_cold, 85 C) | -0.39 to -0.17 | +0.56 (slow_cold, -20 C) | % | drift |
+| supply pushing (supply_pushing) | output-frequency change per volt of supply at the recorded code and vtune, at -20, 27 and 85 C at the corners | 0.66 (tt, -20 C) | 1.00 | 1.68 (slow_cold, 85 C) | GHz/V | CI, crossings |
+| DC power (dc_power) | code 7 and vtune 1.2 V, not run at slow_cold and fast_hot | 51.3 (slow_hot) | 57.6 | 68.8 (fast_cold) | mW | CI, crossings |
+| pair stripe current (pair_stripe_current) | largest tail current of the band points over the pair's 20 emitter stripes | 0.46 (fast_cold) | 0.68 | 0.90 (slow_hot) | mA | CI |
+| peak Vce (vce_peak) | core transistors at the recorded code and vtune | 1.38 (slow_hot) | 1.63 | 1.71 (fast_cold) | V | CI, crossings |
+| peak stripe current (stripe_peak) | per emitter stripe of the core transistors | 2.01 (slow_hot) | 2.55 | 2.95 (ff_slow_passives) | mA | CI, crossings |
+| base-emitter reverse voltage (vbe_reverse) | largest emitter-to-base voltage of the core and pair devices, negative while the junction stays forward | -0.69 (fast_cold) | -0.55 | -0.43 (ff_slow_passives) | V | CI, crossings |
+| base current | smallest mean base current of a core device, into the base | 2.5 (fast_cold) | 8.1 | 15.5 (slow_hot) | uA | CI, crossings |
+| pair stability (pair_stable) | worse decay of differential and common-mode kicks into the unbiased core, at the lowest and highest tail current | 142.5 (slow_hot) | 189 | 204 (fast_hot_low) | dB | CI, crossings |
+| reference stability (reference_stable) | decay of a kick into the VT cell over 20 ns | 49.5 (fast_cold) | 63.8 | 69.9 (slow_hot) | dB | CI, crossings |
+| model agreement (model_agreement) | largest frequency error of the model against the extracted core over vtune 0.2 to 1.2 V in 0.2 V steps at the recorded code, model fitted at the same corner | 0.039 (fast_hot) | 0.052 | 0.070 (slow_cold) | % | CI |
+| phase noise, estimate (phase_noise) | at 1 MHz offset from the 122 GHz output, an estimate from the extracted tank's open-loop Q (2.24 to 2.45), the base swing and the noise factor from .noise, since ngspice has no periodic noise analysis | -76.55 (fast_hot) | -76.22 | -74.62 (slow_cold) | dBc/Hz | CI |
 
-The phase-noise figure is an estimate from Leeson's formula with 6 dB for the second harmonic, not a simulated spectrum, and it misses the specification's stretch limit of -85 dBc/Hz by 8.5 to 10.4 dB. The same estimate for a plain Colpitts tank of Q 8.8 reads -81.83 dBc/Hz at tt, so the limit is out of reach for this core (design notes, phase noise above the stretch limit).
+The phase-noise figure is an estimate from Leeson's formula with 6 dB for the second harmonic, not a simulated spectrum, and it misses the specification's stretch limit of -85 dBc/Hz by 8.4 to 10.4 dB. The same estimate for a plain Colpitts tank of Q 8.8 reads -81.83 dBc/Hz at tt, so the limit is out of reach for this core (design notes, phase noise above the stretch limit).
 
-The specification's band_cover row is missed at slow_hot and fast_cold, where no code covers 122.0 to 123.0 GHz. Both misses stay listed in signoff/pending after three recorded attempts on the law (design notes, range short at the slow and hot and the fast and cold crossings). The tuning bench stops at those two crossings for the same reason, so the tuning rows there have no figure, and the output power of slow_hot above is read at its out-of-band frequency. The start-up row has no figure at ss_fast_passives, where the output at the low end of vtune reaches its final swing only after the 3.5 ns that the row reads (design notes, misses at the crossings outside CI).
-
-DC power is bounded by the specification at tt alone. At ss_fast_passives the same code 7 and vtune 1.2 V run 62.1 mA of tail current against 13.05 mA at tt (make sweep on commit ee38e69, records/band_sweep.csv), so a part at that crossing draws about twice the power of a typical part at the same setting. The cause has not been traced.
+The specification's band_cover row is missed at slow_hot and fast_cold, where no code covers 122.0 to 123.0 GHz. Both misses stay listed in signoff/pending after three recorded attempts on the law (design notes, range short at the slow and hot and the fast and cold crossings). The tuning bench stops at those two crossings for the same reason, so the tuning rows there have no figure, and the output power of slow_hot above is read at its out-of-band frequency. The start-up row has no figure at ss_fast_passives, where the kick run is still falling toward its final swing at the 3.5 ns that the row reads, because the law's tail overshoots after power-up (design notes, tail overshoot after power-up).
 
 The band and tuning benches run with a 0.2 ps time step, which reads the output frequency about 0.09% lower than the 0.1 ps step of the tran bench (design notes, CI on a two-core machine). The margins, spans, steps and gains above carry that offset.
 

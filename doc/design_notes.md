@@ -283,3 +283,7 @@ After every power-up the tail runs far above its final value. At tt with code 7 
 Every bench drove vtune from a source behind the fixture's 1 kohm into the 12 kohm input, so a level of 1.2 V put 1.108 V on the pin, and no run reached the top of the pin's range. With the level on the pin, dcpower at tt read 62.54 mW against the 60 mW limit (signoff sim of dcpower, extracted core). The benches now set each level on the pin. The source behind 1 kohm adds the drop of the current that a copy of the attenuator draws at that level, so the pin sits at the level and still sees 1 kohm, and dcpower prints the pin level, which the row dc_power_pin holds at 1.2 V.
 
 The attenuator's tap moved from 3.07 kohm of 12.00 kohm to 2.84 kohm of 12.01 kohm, so that a level on the pin puts the same voltage on the PMOS gates at tt as the same level behind 1 kohm did before. dcpower then reads 57.57 mW at tt with 1.2 V on the pin. The old ratio followed the rppd corner through the input resistance and the new one does not, so at slow_cold the gate range is 0.65% narrower than before and at fast_hot 0.78% wider (scratch operating points of the attenuator alone). make sweep then moved the margins from 666 to 601 MHz at slow_cold, from 1664 to 1656 MHz at fast_hot, from -3410 to -3494 MHz at slow_hot and from -949 to -948 MHz at fast_cold, and left tt at 6396 MHz (records/band_code.spice, extracted core).
+
+## Temperature drift over the plan's 1% at slow_cold
+
+make drift on the supply-independent law, with vtune on the pin, reads the frequency at code 4 and vtune 0.7 V 1.21% lower at 85 C than at 27 C at slow_cold, against the plan's 1% and against -0.73% for the law before it (records/drift.csv at commit 5969035 and at commit c39814f, extracted core). The tail there rises by 14% from 27 to 85 C, where the law before it raised it by 23%. tt and fast_hot stay within 0.39%. No row of the specification holds the drift at a fixed code and vtune, and the cause has not been traced or mended.
