@@ -156,7 +156,7 @@ Output power and tuning gain dF/dVtune against vtune at the recorded code of eac
 
 ![Start-up envelope at tt after the supply step, extracted core, records/startup_envelope.csv](startup_envelope.png)
 
-Peak-to-peak envelope of the differential base swing and of the output against time after the supply step, at tt for the low and high vtune runs at -20 and 85 C, extracted core (records/startup_envelope.csv, written by `python3 tools/plots.py envelope` from the startup bench on commit a98d3e1, whose deck the CI run above also ran).
+Peak-to-peak envelope of the differential base swing and of the output against time after the supply step, at tt for the low and high vtune runs at -20 and 85 C, extracted core (records/startup_envelope.csv, written by `python3 tools/plots.py envelope` from the startup bench on commit 99789fe, whose deck is that of the CI run above). After about 2 ns the swings fall toward their final values while the law's tail settles from its overshoot after power-up (design notes, tail overshoot after power-up), and at 3.5 ns, where the start-up rows read the final amplitude, the swings have not all settled.
 
 ## Layout
 
