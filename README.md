@@ -109,7 +109,7 @@ tran, spur, tuning, startup, seed, settle and drift run the code that records/ba
 
 tools/workers.py runs these benches, band and pin_levels as parallel ngspice workers, one thread and one folder each, as many at a time as the CPU affinity allows. Each run holds one of that many slot files under build/slots while it runs, so the corners that signoff starts at once and their workers together never run more ngspice than there are cores. Each worker's folder keeps the run's CPU time in cpu_s beside run.log. On a shared machine, BOWSPRIT_WORKERS bounds the number of workers of one bench, for example `BOWSPRIT_WORKERS=2 signoff sim -j 1 signoff/bowsprit_lo.toml band --corner tt`.
 
-Two more targets record runs that CI does not make. `make crossings` runs tran, tuning, startup, dcpower, pair and reference once at each of the five crossings of signoff/crossings.toml and writes every figure that they print into records/crossings.csv, one row per bench, corner and figure. A run that fails gets a row with its message, and the command exits non-zero once the record is written. The command stops before any run when a crossing has no code in records/band_code.spice, so the crossing part of `make sweep` comes first. `make recorded` runs the four benches below through signoff/bowsprit_lo.toml, the corners of each side by side, and writes their figures into records/recorded_runs.csv, and `python3 tools/records.py recorded --runs drift` renews one of them and keeps the others.
+Two more targets record runs that CI does not make. `make crossings` runs tran, tuning, startup, dcpower, pair and reference once at each of the five crossings of signoff/crossings.toml and writes every figure that they print into records/crossings.csv, one row per bench, corner and figure. A run that fails gets a row with its message, and the command exits non-zero once the record is written. `python3 tools/records.py crossings --benches dcpower` renews the rows of the named benches and keeps the others. The command stops before any run when a crossing has no code in records/band_code.spice, so the crossing part of `make sweep` comes first. `make recorded` runs the four benches below through signoff/bowsprit_lo.toml, the corners of each side by side, and writes their figures into records/recorded_runs.csv, and `python3 tools/records.py recorded --runs drift` renews one of them and keeps the others.
 
 | run | corners | what it runs | main figures |
 |---|---|---|---|
