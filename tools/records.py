@@ -559,18 +559,21 @@ def aim(configuration=CONFIGURATION, corners=CORNERS, run=aim_run):
 CROSSING_HEADER = ["bench", "corner", "figure", "value", "failure"]
 
 
-def read_crossings(path=None):
-    path = ROOT / (path or CROSSING_RECORD)
+def read_rows(path, header, names, kind):
     if not path.exists():
         return []
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     table = list(csv.reader(lines))
-    if not table or table[0] != CROSSING_HEADER:
-        raise RecordError(f"{path} does not start with the columns {','.join(CROSSING_HEADER)}")
+    if not table or table[0] != header:
+        raise RecordError(f"{path} does not start with the columns {','.join(header)}")
     for row in table[1:]:
-        if len(row) != len(CROSSING_HEADER) or row[0] not in CROSSING_BENCHES:
-            raise RecordError(f"{path}: {','.join(row)} is not a row of a crossing run")
+        if len(row) != len(header) or row[0] not in names:
+            raise RecordError(f"{path}: {','.join(row)} is not a row of a {kind} run")
     return table[1:]
+
+
+def read_crossings(path=None):
+    return read_rows(ROOT / (path or CROSSING_RECORD), CROSSING_HEADER, CROSSING_BENCHES, "crossing")
 
 
 def crossings(configuration=CROSSING_CONFIGURATION, benches=CROSSING_BENCHES):
@@ -607,17 +610,7 @@ def crossings(configuration=CROSSING_CONFIGURATION, benches=CROSSING_BENCHES):
 
 
 def read_recorded_runs(path=None):
-    path = Path(path or RECORDED_RUNS_RECORD)
-    if not path.exists():
-        return []
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    table = list(csv.reader(lines))
-    if not table or table[0] != RECORDED_RUNS_HEADER:
-        raise RecordError(f"{path} does not start with the columns {','.join(RECORDED_RUNS_HEADER)}")
-    for row in table[1:]:
-        if len(row) != len(RECORDED_RUNS_HEADER) or row[0] not in RECORDED_RUNS:
-            raise RecordError(f"{path}: {','.join(row)} is not a row of a recorded run")
-    return table[1:]
+    return read_rows(Path(path or RECORDED_RUNS_RECORD), RECORDED_RUNS_HEADER, RECORDED_RUNS, "recorded")
 
 
 def recorded_value(value):
