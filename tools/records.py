@@ -572,10 +572,6 @@ def read_rows(path, header, names, kind):
     return table[1:]
 
 
-def read_crossings(path=None):
-    return read_rows(ROOT / (path or CROSSING_RECORD), CROSSING_HEADER, CROSSING_BENCHES, "crossing")
-
-
 def crossings(configuration=CROSSING_CONFIGURATION, benches=CROSSING_BENCHES):
     corners = configuration_corners(configuration)
     unknown = [bench for bench in benches if bench not in CROSSING_BENCHES]
@@ -588,7 +584,7 @@ def crossings(configuration=CROSSING_CONFIGURATION, benches=CROSSING_BENCHES):
             f"{BAND_CODE_RECORD.name} has no band code for {', '.join(missing)}, which {', '.join(CODED_BENCHES)} run; "
             f"run python3 tools/records.py sweep --configuration {configuration} --corners {' '.join(missing)} first"
         )
-    kept = [row for row in read_crossings() if row[0] not in benches]
+    kept = [row for row in read_rows(ROOT / CROSSING_RECORD, CROSSING_HEADER, CROSSING_BENCHES, "crossing") if row[0] not in benches]
     rows = []
     failures = []
     for bench in benches:
@@ -607,10 +603,6 @@ def crossings(configuration=CROSSING_CONFIGURATION, benches=CROSSING_BENCHES):
     write_csv(CROSSING_RECORD, CROSSING_HEADER, table, "crossings")
     if failures:
         raise RecordError(f"{len(failures)} runs failed ({', '.join(failures)}); {CROSSING_RECORD} holds their messages")
-
-
-def read_recorded_runs(path=None):
-    return read_rows(Path(path or RECORDED_RUNS_RECORD), RECORDED_RUNS_HEADER, RECORDED_RUNS, "recorded")
 
 
 def recorded_value(value):
@@ -636,7 +628,7 @@ def recorded(runs=tuple(RECORDED_RUNS)):
         cases = RECORDED_RUNS[run]
         with ThreadPoolExecutor(max_workers=len(cases)) as pool:
             rows = [row for found in pool.map(lambda case: recorded_case(run, case), cases) for row in found]
-        kept = [row for row in read_recorded_runs() if row[0] != run]
+        kept = [row for row in read_rows(RECORDED_RUNS_RECORD, RECORDED_RUNS_HEADER, RECORDED_RUNS, "recorded") if row[0] != run]
         order = list(RECORDED_RUNS)
         table = sorted(kept + rows, key=lambda row: order.index(row[0]))
         write_csv(RECORDED_RUNS_RECORD, RECORDED_RUNS_HEADER, table, "recorded")
