@@ -5,8 +5,8 @@
 
 * vtune through 1 kohm
 * Each bench sets the pin level on vtune_level. The drive behind 1 kohm adds the drop of the current that a copy of the vtoi attenuator draws at that level, so the pin sits at the level and still sees 1 kohm of source.
-xtune_upper vtune_level tune_copy 0 rppd w=0.5u l=17.78u
-xtune_lower tune_copy 0 0 rppd w=0.5u l=5.31u
+xtune_upper vtune_level tune_copy 0 rppd w=0.5u l=17.3u
+xtune_lower tune_copy 0 0 rppd w=0.5u l=5.77u
 btune vtune_drive 0 v = v(vtune_level) - 1k*i(vtune_source)
 rtune vtune_drive vtune 1k
 

@@ -1,8 +1,8 @@
 .subckt vtoi vdd vtune unit scale cascode ctl tail vss
 * attenuator
-* 9.17 kohm over 2.84 kohm puts vtune of 0.2 to 1.2 V at 47 to 284 mV on the PMOS gates and presents 12 kohm. The ratio puts the tail at code 7 and 1.2 V, the top of the law, under the 60 mW DC power limit at tt.
-xupper vtune atten vss rppd w=0.5u l=17.78u
-xlower atten vss vss rppd w=0.5u l=5.31u
+* 9 kohm over 3 kohm puts vtune of 0.2 to 1.2 V at 0.05 to 0.3 V on the PMOS gates and presents 12 kohm
+xupper vtune atten vss rppd w=0.5u l=17.3u
+xlower atten vss vss rppd w=0.5u l=5.77u
 
 * fine pair
 * One source of 24 cell units feeds both inputs through 1.15 kohm each, and ctl takes the difference of the two input currents, so the source's own current, which follows the supply, cancels at ctl.
