@@ -9,15 +9,15 @@ xsink sense iref vss vss npn13G2 Nx=2 ; twice iref for four sense units, 189 V E
 xsense sense pref vdd vdd sg13_hv_pmos w=36u l=0.5u ng=9 ; three sense units of the 50 uA load unit on pref, wide enough that pref stays 0.25 V above vss at ss, 1.4 V and -20 C
 xshift follower pref vdd vdd sg13_hv_pmos w=12u l=0.5u ng=3 ; fourth sense unit, its current through xlevel lifts the follower base
 xlevel follower sense vss rppd w=1u l=21.6u ; 5.6 kohm drops 0.27 V, so the sense drains sit near the 0.8 V drains of the loads
-xfollower vdd follower pref vss npn13G2 Nx=4 ; pulls pref up, Nx 4 keeps its base current near 2 uA at 1.7 mA
-xpulldown pref vss vss rppd w=1u l=2.03u ; 600 ohm discharges the 0.5 pF of pref gates within 0.3 ns and biases the follower
+xfollower vdd follower pref vss npn13G2 Nx=4 ; pulls pref up, Nx 4 keeps its base current near 1 uA at 0.4 mA
+xpulldown pref vss vss rppd w=1u l=4.3u ; 1.2 kohm discharges the 0.3 pF of pref gates within 0.35 ns and biases the follower
 xhold vdd holdplate cap_cmim w=8u l=8u ; 100 fF dominant pole, on the follower base so that both sense paths integrate on it
 xholdzero holdplate follower vss rppd w=0.5u l=5u ; 2.6 kohm zero under the hold pole damps the ring of pref after power-up, which swung vbias from 0.13 V high to 0.03 V low within 1.7 ns at ss and -20 C
 
 * core replica
-xfeed vbias pref vdd vdd sg13_hv_pmos w=360u l=0.5u ng=90 ; 30 load units give 1.5 mA, a quarter of a 6 mA core side
-xreplica vbias vbias emitter vss npn13G2 Nx=2 ; 2 of the 8 stripes of a core side, at the core current density
-xdegeneration emitter vss vss rsil w=2u l=30.4u ; 111 ohm, four times the 27.7 ohm core emitter path at a quarter of its current, tracks its 20 ohm rsil
+xfeed vbias pref vdd vdd sg13_hv_pmos w=180u l=0.5u ng=45 ; 15 load units give 0.75 mA, an eighth of a 6 mA core side
+xreplica vbias vbias emitter vss npn13G2 Nx=1 ; 1 of the 8 stripes of a core side, at the core current density
+xdegeneration emitter vss vss rsil w=1u l=30.4u ; 222 ohm, eight times the 27.7 ohm core emitter path at an eighth of its current, tracks its 20 ohm rsil
 xbypass vbias vss cap_cmim w=8u l=8u ; 100 fF keeps base current spikes local
 
 * vt cell
