@@ -284,7 +284,7 @@ Every bench drove vtune from a source behind the fixture's 1 kohm into the 12 ko
 
 A first mend moved the attenuator's tap from 3.07 to 2.84 kohm of 12 kohm (commit d4c0c90). It met 60 mW at tt, but it scales the top of the law at every corner by the same ratio, so code 7 at slow_hot topped out at 119.51 GHz against 120.40 GHz, and the listed band_cover miss there grew from -2595 to -3494 MHz (signoff sim of band at slow_hot in the crossings configuration on both attenuators, extracted core). That attempt is left out, and the attenuator is back at 17.3u over 5.77u.
 
-With a sense source in each block's supply, the dcpower deck at tt split the 41.7 mA as 16.5 mA of tail, 18.6 mA of core, 3.6 mA of core_bias and 2.9 mA of vtoi (scratch run, extracted core). The vbias replica now runs at an eighth of a core side, 15 feed units into one stripe over 222 ohm, and the pref follower at 1.2 kohm, where the gates it discharges are half as wide. dcpower reads 59.40 mW at tt, 54.18 mW at slow_cold and 67.69 mW at fast_hot, and startup reads t90 of 0.74 and 0.74 ns at tt, 1.08 and 1.13 ns at slow_cold and 0.64 and 0.54 ns at fast_hot at -20 and 85 C (signoff sim of dcpower and startup, extracted core). The core's mean current under oscillation falls by about 4.6%, because the core's base current is now a larger share of the feed.
+With a sense source in each block's supply, the dcpower deck at tt split the 41.7 mA as 16.5 mA of tail, 18.6 mA of core, 3.6 mA of core_bias and 2.9 mA of vtoi (scratch run, extracted core). The vbias replica now runs at an eighth of a core side, 15 feed units into one stripe over 222 ohm, and the pref pull-down is 1.2 kohm, since the gates that it discharges are now about half as wide. dcpower reads 59.40 mW at tt, 54.18 mW at slow_cold and 67.69 mW at fast_hot, and startup reads t90 of 0.74 and 0.74 ns at tt, 1.08 and 1.13 ns at slow_cold and 0.64 and 0.54 ns at fast_hot at -20 and 85 C (signoff sim of dcpower and startup, extracted core). In the scratch deck the core's mean current under oscillation falls by about 4.6%, from 18.57 to 17.72 mA, because the core's base current is now a larger share of the feed.
 
 Three cuts in vtoi's sink-gate pull-up were tried in scratch copies and dropped. 1.2 kohm with a one-stripe shunt read t90 of 2.65 ns at tt and 85 C, and its -20 C kick run did not reach its threshold. 600 ohm with a three-stripe shunt read 59.22 mW but t90 of 1.96 ns at slow_cold, against the 1.6 ns of startup_margin. 800 ohm with a diode-connected PMOS of 40 or 80 um to charge the gate at power-up read 2.46 to 2.49 ns there. Unit and scale pull-downs of 3 kohm with the replica change read 58.73 mW and 1.72 ns at slow_cold and -20 C. The sink gate and the law's loops set the start-up at slow_cold, so their standing currents stay.
 
