@@ -155,8 +155,8 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
    * - CR-12
      - dcpower at tt read 62.54 mW with 1.2 V on the vtune pin, because every bench had set 1.2 V behind 1 kohm, 1.108 V on the pin.
      - high
-     - Levels set on the pin, attenuator tap rescaled.
-     - dc_power and dc_power_pin.
+     - Levels set on the pin. The vbias replica in core_bias runs at half its feed current and size, and the pref follower's pull-down at 1.2 kohm (design notes, DC power over its limit with vtune on the pin).
+     - dc_power and dc_power_pin. signoff sim of dcpower reads 59.40 mW at tt (extracted core).
    * - LR-1
      - startup at slow_cold read t90 of 2.24 ns at -20 C and 2.04 ns at 85 C against 2 ns, and at ss_fast_passives the kick run gave no t90 (signoff sim of startup, extracted core, before the cascode start-up). The currents sunk from ctl arrived after those sourced into it, so ctl rose to 0.867 V against 0.786 V and the sink gate climbed.
      - high
