@@ -288,7 +288,7 @@ With a sense source in each block's supply, the dcpower deck at tt split the 41.
 
 Three cuts in vtoi's sink-gate pull-up were tried in scratch copies and dropped. 1.2 kohm with a one-stripe shunt read t90 of 2.65 ns at tt and 85 C, and its -20 C kick run did not reach its threshold. 600 ohm with a three-stripe shunt read 59.22 mW but t90 of 1.96 ns at slow_cold, against the 1.6 ns of startup_margin. 800 ohm with a diode-connected PMOS of 40 or 80 um to charge the gate at power-up read 2.46 to 2.49 ns there. Unit and scale pull-downs of 3 kohm with the replica change read 58.73 mW and 1.72 ns at slow_cold and -20 C. The sink gate and the law's loops set the start-up at slow_cold, so their standing currents stay.
 
-make sweep, make crossings, make recorded, make drift, make model_maps and make envelope have not been run on this circuit, so the records and the figures of the README and the datasheet still come from the 17.78u over 5.31u attenuator, and no clean-clone CI run has been made on it.
+make sweep on this circuit reads band_cover -2588 MHz at slow_hot and -944 MHz at fast_cold, against -2595 and -949 MHz before it, and every other corner and crossing keeps a positive margin (records/band_sweep.csv, extracted core).
 
 ## Temperature drift over the plan's 1% at slow_cold
 
