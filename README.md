@@ -70,10 +70,10 @@ The two band_cover misses stay listed after three recorded attempts (see the des
 
 | reported figure | value | run |
 |---|---|---|
-| selected band code | 7 at tt, 7 at slow_cold, 4 at fast_hot | make sweep on commit d4c0c90, records/band_code.spice, extracted core |
-| vtune for 122.5 GHz at the selected code | 715 mV at tt, 1073 mV at slow_cold, 486 mV at fast_hot, where tran read 122.458, 122.599 and 122.505 GHz | the same make sweep |
-| total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 18.4% at tt (109.27 to 129.40 GHz) | the same make sweep, records/band_sweep.csv |
-| S = d ln f / d ln Itail within a code | 0.024 (fast_cold, code 0) to 0.068 (ff_slow_passives, code 7) | the same make sweep, records/band_sweep.csv |
+| selected band code | 7 at tt, 7 at slow_cold, 4 at fast_hot | make sweep on commit 136e044, records/band_code.spice, extracted core |
+| vtune for 122.5 GHz at the selected code | 658 mV at tt, 988 mV at slow_cold, 429 mV at fast_hot, where tran read 122.586, 122.589 and 122.471 GHz | the same make sweep |
+| total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 19.2% at tt (109.46 to 130.43 GHz) | the same make sweep, records/band_sweep.csv |
+| S = d ln f / d ln Itail within a code | 0.028 (fast_cold, code 0) to 0.067 (ff_slow_passives, code 7) | the same make sweep, records/band_sweep.csv |
 | base_current_min_ua, smallest mean base current of a core device | 6.1 uA at fast_hot, into the base at every corner | tran in the CI run above |
 | f_settle_ns, frequency within 0.1% of its final value after power-up | 4.64 to 6.91 ns, the latest at slow_cold and -20 C | settle runs of make recorded on commit d8e8bf6, records/recorded_runs.csv, extracted core |
 | seed at 0.1 and 10 times its size, slow_cold | t90 moves by at most 0.072 ns, 0.67 of ln 10 growth time constants | seed runs of the same make recorded |

@@ -23,16 +23,16 @@ The code that covers 122.0 to 123.0 GHz differs between corners, so it must be c
 
 | corner | code | vtune for 122.5 GHz | output frequency there |
 |---|---|---|---|
-| tt | 7 | 715 mV | 122.458 GHz |
-| slow_cold | 7 | 1073 mV | 122.599 GHz |
-| fast_hot | 4 | 486 mV | 122.505 GHz |
-| slow_hot | 7 | 1200 mV, end of range | 119.654 GHz, below the band |
-| fast_cold | 5 | 200 mV, end of range | 123.039 GHz, above the band |
-| fast_hot_low | 5 | 426 mV | 122.484 GHz |
-| ss_fast_passives | 7 | 434 mV | 122.406 GHz |
-| ff_slow_passives | 7 | 1039 mV | 122.513 GHz |
+| tt | 7 | 658 mV | 122.586 GHz |
+| slow_cold | 7 | 988 mV | 122.589 GHz |
+| fast_hot | 4 | 429 mV | 122.471 GHz |
+| slow_hot | 7 | 1200 mV, end of range | 120.564 GHz, below the band |
+| fast_cold | 5 | 200 mV, end of range | 123.037 GHz, above the band |
+| fast_hot_low | 4 | 451 mV | 122.485 GHz |
+| ss_fast_passives | 7 | 398 mV | 122.465 GHz |
+| ff_slow_passives | 7 | 947 mV | 122.486 GHz |
 
-These come from make sweep on commit d4c0c90 (records/band_code.spice, extracted core), where the output frequency is that of the tran bench at the recorded code and vtune. At slow_hot and fast_cold no code covers the band, as the electrical characteristics below state.
+These come from make sweep on commit 136e044 (records/band_code.spice, extracted core), where the output frequency is that of the tran bench at the recorded code and vtune. At slow_hot and fast_cold no code covers the band, as the electrical characteristics below state.
 
 ## Ports and operating conditions
 
@@ -98,7 +98,7 @@ Every figure comes from the extracted core, which means that colpitts and tuning
 | CI | the run of .ci/run on a clean clone of commit df30347, with `signoff run` of bowsprit_lo at the three corners and of crossings at the five crossings |
 | crossings | make crossings on commit bce4da2, with its dcpower runs made again on commit d8e8bf6, the benches other than band run once at each crossing (records/crossings.csv) |
 | bad_inputs | the recorded case of make bad_inputs on commit 7c1a387 (records/bad_inputs.csv) |
-| sweep | make sweep on commit d4c0c90 (records/band_sweep.csv) |
+| sweep | make sweep on commit 136e044 (records/band_sweep.csv) |
 | recorded | make recorded on commit d8e8bf6 (records/recorded_runs.csv) |
 | drift | make drift on commit d8e8bf6 (records/drift.csv) |
 | records | make records on an earlier law, whose benches hold the tail with an ideal source so that the law does not enter (records/spread.csv) |
@@ -110,7 +110,7 @@ Typical is the figure at tt. Min and max are the extremes over the three corners
 | band cover margin (band_cover) | best code over 122.0 to 123.0 GHz, vtune 0.2 to 1.2 V | -3494 (slow_hot) | 6396 | at tt | MHz | CI |
 | fine-tuning span (fine_span) | smallest over the codes, as a share of the centre | 4.15 (fast_cold) | 12.07 | 13.46 (slow_cold) | % | CI |
 | code step (code_step) | largest between adjacent codes at vtune 0.7 V | 0.76 (fast_cold) | 0.95 | 1.18 (ff_slow_passives) | % | CI |
-| total range | f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1, from 109.27 to 129.40 GHz at tt | - | 18.4 | - | % | sweep |
+| total range | f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1, from 109.46 to 130.43 GHz at tt | - | 19.2 | - | % | sweep |
 | centre frequency, untrimmed | tail held at 4 mA by an ideal source, core, pair and coils alone, 17.57% spread over the lowest | 110.996 (slow_hot) | 120.664 | 130.499 (fast_cold) | GHz | records |
 | frequency rise (monotonic) | smallest rise per 0.1 V of vtune at the recorded code | 585 (fast_hot) | 1131 | at tt | MHz | CI, crossings |
 | tuning gain ratio (gain_ratio) | largest over smallest tuning gain at the recorded code | at tt | 1.59 | 2.61 (fast_hot) | | CI, crossings |
