@@ -161,7 +161,7 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
      - startup at slow_cold read t90 of 2.24 ns at -20 C and 2.04 ns at 85 C against 2 ns, and at ss_fast_passives the kick run gave no t90 (signoff sim of startup, extracted core, before the cascode start-up). The currents sunk from ctl arrived after those sourced into it, so ctl rose to 0.867 V against 0.786 V and the sink gate climbed.
      - high
      - The cascode gate is pulled down at power-up and the pref hold has a zero (design notes, start-up slowed by the cascode gate).
-     - startup and startup_margin at the three corners and both temperature ends. make crossings reads 0.47 to 0.94 ns at four crossings, and ss_fast_passives still gives no t90 (signoff/pending).
+     - startup and startup_margin at the three corners and both temperature ends. make crossings on commit 001374e reads 0.64 to 1.13 ns at four crossings, and ss_fast_passives still gives no t90 (signoff/pending).
    * - LR-2
      - With code 7 and vtune 1.2 V the tail overshot to 61.7 to 64.0 mA at tt, slow_cold, fast_cold, fast_hot and ss_fast_passives after power-up, up to 3.2 mA per pair stripe against 3 mA, for 0.1 to 0.5 ns (15 ns start-up runs, extracted core).
      - high

@@ -66,7 +66,7 @@ At the crossings the same run gives the band rows below (signoff/crossings.toml)
 | ss_fast_passives (ss, 1.4 V, -20 C, hbt wcs, res and cap bcs) | 5939 MHz | 10.19% | 0.78% | 0.062% | 0.82 mA |
 | ff_slow_passives (ff, 1.6 V, 85 C, hbt bcs, res and cap wcs) | 2150 MHz | 9.85% | 1.18% | 0.021% | 0.47 mA |
 
-The two band_cover misses stay listed after three recorded attempts (see the design notes). make crossings ran the other benches once at the crossings on commit bce4da2, and its dcpower runs again on commit d8e8bf6 (records/crossings.csv, extracted core), with tran at each crossing's recorded vtune. tran read 122.41 to 122.51 GHz at fast_hot_low, ss_fast_passives and ff_slow_passives, and 119.65 GHz at slow_hot and 123.04 GHz at fast_cold, whose vtune stops at the end of its range. tran, pushing, pair and reference ran at all five, with vce_peak at most 1.71 V, stripe_peak at most 2.95 mA at ff_slow_passives, 1.8% under its 3 mA limit, the smallest mean base current 2.5 uA at fast_cold, supply pushing at most 1.36 GHz/V, pair decay at least 142 dB and reference decay at least 49.5 dB. startup read t90 of 0.47 to 0.94 ns at four crossings and gave no t90 at ss_fast_passives, where the kick run is still falling toward its final swing at the rows' 3.5 ns (design notes, tail overshoot after power-up). tuning stops at slow_hot and fast_cold, where the band is not covered. dcpower, held by the specification only at tt, read 51.3 to 68.8 mW at the five crossings, the most at fast_cold. The misses are listed in signoff/pending.
+The two band_cover misses stay listed after three recorded attempts (see the design notes). make crossings ran the other benches once at the crossings on commit 001374e (records/crossings.csv, extracted core), with tran at each crossing's recorded vtune. tran read 122.47 to 122.49 GHz at fast_hot_low, ss_fast_passives and ff_slow_passives, and 120.56 GHz at slow_hot and 123.04 GHz at fast_cold, whose vtune stops at the end of its range. tran, pushing, pair and reference ran at all five, with vce_peak at most 1.71 V, stripe_peak at most 2.80 mA at ff_slow_passives, 6.7% under its 3 mA limit, the smallest mean base current 2.4 uA at fast_cold, supply pushing at most 1.44 GHz/V, pair decay at least 142 dB and reference decay at least 49.5 dB. startup read t90 of 0.64 to 1.13 ns at four crossings and gave no t90 at ss_fast_passives, where the kick run is still falling toward its final swing at the rows' 3.5 ns (design notes, tail overshoot after power-up). tuning stops at slow_hot and fast_cold, where the band is not covered. dcpower, held by the specification only at tt, read 54.9 to 72.0 mW at the five crossings, the most at fast_cold. The misses are listed in signoff/pending.
 
 | reported figure | value | run |
 |---|---|---|

@@ -96,7 +96,7 @@ Every figure comes from the extracted core, which means that colpitts and tuning
 | run | what it is |
 |---|---|
 | CI | the run of .ci/run on a clean clone of commit df30347, with `signoff run` of bowsprit_lo at the three corners and of crossings at the five crossings |
-| crossings | make crossings on commit bce4da2, with its dcpower runs made again on commit d8e8bf6, the benches other than band run once at each crossing (records/crossings.csv) |
+| crossings | make crossings on commit 001374e, the benches other than band run once at each crossing (records/crossings.csv) |
 | bad_inputs | the recorded case of make bad_inputs on commit 7c1a387 (records/bad_inputs.csv) |
 | sweep | make sweep on commit 136e044 (records/band_sweep.csv) |
 | recorded | make recorded on commit d8e8bf6 (records/recorded_runs.csv) |
