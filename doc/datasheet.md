@@ -49,30 +49,30 @@ The operating temperature is -20 to 85 C. The benches set vtune on the pin throu
 
 ## Absolute ratings
 
-make bad_inputs ran the whole circuit on commit 7c1a387 with one input at a time outside its range, at slow_cold and fast_hot, each at the corner's recorded code and vtune (records/bad_inputs.csv, extracted core). Each case is a transient from the operating point, read from 1.5 to 4 ns as the tran bench reads it, so the figures are those of steady oscillation and not of the power-up step.
+make bad_inputs ran the whole circuit on commit 37ba5b7 with one input at a time outside its range, at slow_cold and fast_hot, each at the corner's recorded code and vtune (records/bad_inputs.csv, extracted core). Each case is a transient from the operating point, read from 1.5 to 4 ns as the tran bench reads it, so the figures are those of steady oscillation and not of the power-up step.
 
 | case | applied | corner | output frequency | output power | peak Vce | peak stripe current |
 |---|---|---|---|---|---|---|
-| recorded | inputs in range | slow_cold | 122.599 GHz | -5.41 dBm | 1.496 V | 2.322 mA |
-|  |  | fast_hot | 122.504 GHz | -6.05 dBm | 1.698 V | 2.518 mA |
-| vtune_zero | vtune at 0 V | slow_cold | 105.073 GHz | -7.90 dBm | 1.485 V | 2.080 mA |
-|  |  | fast_hot | 119.637 GHz | -8.82 dBm | 1.653 V | 2.292 mA |
-| vtune_vdd | vtune at vdd | slow_cold | 125.441 GHz | -4.57 dBm | 1.508 V | 2.437 mA |
-|  |  | fast_hot | 136.918 GHz | +1.78 dBm | 1.923 V | 4.083 mA |
-| band2_half | band2 at 0.7 V | slow_cold | 122.599 GHz | -5.41 dBm | 1.496 V | 2.322 mA |
-|  |  | fast_hot | 122.504 GHz | -6.05 dBm | 1.698 V | 2.518 mA |
-| iref_low | iref at 80 uA | slow_cold | 122.632 GHz | -7.50 dBm | 1.468 V | 1.907 mA |
-|  |  | fast_hot | 122.991 GHz | -7.77 dBm | 1.673 V | 2.151 mA |
-| iref_high | iref at 120 uA | slow_cold | 122.473 GHz | -3.98 dBm | 1.519 V | 2.683 mA |
-|  |  | fast_hot | 121.999 GHz | -4.66 dBm | 1.722 V | 2.885 mA |
-| vdd_low | vdd at 1.35 V | slow_cold | 122.510 GHz | -5.82 dBm | 1.440 V | 2.242 mA |
-|  |  | fast_hot | 122.275 GHz | -7.54 dBm | 1.426 V | 2.246 mA |
-| vdd_high | vdd at 1.65 V | slow_cold | 122.981 GHz | -4.20 dBm | 1.766 V | 2.569 mA |
-|  |  | fast_hot | 122.552 GHz | -5.83 dBm | 1.752 V | 2.560 mA |
+| recorded | inputs in range | slow_cold | 122.589 GHz | -5.77 dBm | 1.491 V | 2.243 mA |
+|  |  | fast_hot | 122.471 GHz | -6.71 dBm | 1.687 V | 2.384 mA |
+| vtune_zero | vtune at 0 V | slow_cold | 105.200 GHz | -8.29 dBm | 1.479 V | 2.010 mA |
+|  |  | fast_hot | 119.714 GHz | -9.43 dBm | 1.646 V | 2.178 mA |
+| vtune_vdd | vtune at vdd | slow_cold | 126.690 GHz | -4.74 dBm | 1.505 V | 2.383 mA |
+|  |  | fast_hot | 138.311 GHz | +2.00 dBm | 1.933 V | 4.129 mA |
+| band2_half | band2 at 0.7 V | slow_cold | 122.589 GHz | -5.77 dBm | 1.491 V | 2.243 mA |
+|  |  | fast_hot | 122.471 GHz | -6.71 dBm | 1.687 V | 2.384 mA |
+| iref_low | iref at 80 uA | slow_cold | 122.602 GHz | -7.92 dBm | 1.464 V | 1.834 mA |
+|  |  | fast_hot | 122.955 GHz | -8.70 dBm | 1.661 V | 2.000 mA |
+| iref_high | iref at 120 uA | slow_cold | 122.485 GHz | -4.28 dBm | 1.514 V | 2.600 mA |
+|  |  | fast_hot | 121.977 GHz | -5.19 dBm | 1.712 V | 2.757 mA |
+| vdd_low | vdd at 1.35 V | slow_cold | 122.497 GHz | -6.15 dBm | 1.435 V | 2.170 mA |
+|  |  | fast_hot | 122.204 GHz | -8.17 dBm | 1.417 V | 2.141 mA |
+| vdd_high | vdd at 1.65 V | slow_cold | 122.975 GHz | -4.61 dBm | 1.759 V | 2.466 mA |
+|  |  | fast_hot | 122.523 GHz | -6.50 dBm | 1.741 V | 2.422 mA |
 
 Every case kept oscillating, and no base-emitter junction of the core or the tuning pair was driven into reverse. The peak collector-emitter voltage stayed well under the 3.8 V BVCBO of npn13G2 (SG13G2 process specification, section 3.1), which is the limit that applies because the base bias holds the bases at low impedance. band2 at 0.7 V was still read as set at both corners.
 
-The same specification allows at most 3 mA per emitter stripe. With vtune at vdd, fast_hot drives the core over that rule (case vtune_vdd above), so the vtune rating must stop below vdd at fast_hot. The runs do not show where. At fast_hot the stripe current has been read with vtune at 0 V, at the recorded vtune and at vdd only, so no run shows either that the top of the operating range keeps the rule there. At slow_cold vtune at vdd stays within it. iref at 120 uA brings fast_hot within 4% of the rule, so no run covers iref above that.
+The same specification allows at most 3 mA per emitter stripe. With vtune at vdd, fast_hot drives the core over that rule (case vtune_vdd above), so the vtune rating must stop below vdd at fast_hot. The runs do not show where. At fast_hot the stripe current has been read with vtune at 0 V, at the recorded vtune and at vdd only, so no run shows either that the top of the operating range keeps the rule there. At slow_cold vtune at vdd stays within it. iref at 120 uA brings fast_hot within 9% of the rule, so no run covers iref above that.
 
 These runs are the only ones outside the operating range. No run covers ESD, latch-up or ageing.
 
@@ -97,7 +97,7 @@ Every figure comes from the extracted core, which means that colpitts and tuning
 |---|---|
 | CI | the run of .ci/run on a clean clone of commit df30347, with `signoff run` of bowsprit_lo at the three corners and of crossings at the five crossings |
 | crossings | make crossings on commit 001374e, the benches other than band run once at each crossing (records/crossings.csv) |
-| bad_inputs | the recorded case of make bad_inputs on commit 7c1a387 (records/bad_inputs.csv) |
+| bad_inputs | the recorded case of make bad_inputs on commit 37ba5b7 (records/bad_inputs.csv) |
 | sweep | make sweep on commit 136e044 (records/band_sweep.csv) |
 | recorded | make recorded on commit d8e8bf6 (records/recorded_runs.csv) |
 | drift | make drift on commit d8e8bf6 (records/drift.csv) |
