@@ -77,7 +77,7 @@ The two band_cover misses stay listed after three recorded attempts (see the des
 | base_current_min_ua, smallest mean base current of a core device | 6.1 uA at fast_hot, into the base at every corner | tran in the CI run above |
 | f_settle_ns, frequency within 0.1% of its final value after power-up | 4.64 to 6.91 ns, the latest at slow_cold and -20 C | settle runs of make recorded on commit d8e8bf6, records/recorded_runs.csv, extracted core |
 | seed at 0.1 and 10 times its size, slow_cold | t90 moves by at most 0.072 ns, 0.67 of ln 10 growth time constants | seed runs of the same make recorded |
-| frequency at code 4 and vtune 0.7 V from -20 to 85 C, change from 27 C | -0.39 to -0.17% at tt, -1.21 to +0.56% at slow_cold, -0.15 to +0.20% at fast_hot, against the plan's 1%, missed at slow_cold and 85 C (design notes, temperature drift over the plan's 1% at slow_cold) | make drift on commit d8e8bf6, records/drift.csv, extracted core |
+| frequency at code 4 and vtune 0.7 V from -20 to 85 C, change from 27 C | -0.55 to -0.07% at tt, -1.37 to +0.76% at slow_cold, -0.11 to +0.07% at fast_hot, against the plan's 1%, missed at slow_cold and 85 C (design notes, temperature drift over the plan's 1% at slow_cold) | make drift on commit e5580df, records/drift.csv, extracted core |
 | frequency against tail current with the tail held | records/tail_table.csv and records/tail_table_slow_cold.csv (these benches hold the tail with an ideal source, so the law does not enter) | make records on an earlier law, extracted core |
 | tank Q with the pair loaded, ring-down with the core unbiased | 2.1 to 2.4 from 0.3 to 20 mA | the same make records, records/tail_table.csv |
 | base inductor attempt for more Q | 80 pH kept, see records/q_attempt.csv and the design notes | make q_attempt on an earlier law, extracted core |

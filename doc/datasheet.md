@@ -100,7 +100,7 @@ Every figure comes from the extracted core, which means that colpitts and tuning
 | bad_inputs | the recorded case of make bad_inputs on commit 37ba5b7 (records/bad_inputs.csv) |
 | sweep | make sweep on commit 136e044 (records/band_sweep.csv) |
 | recorded | make recorded on commit d8e8bf6 (records/recorded_runs.csv) |
-| drift | make drift on commit d8e8bf6 (records/drift.csv) |
+| drift | make drift on commit e5580df (records/drift.csv) |
 | records | make records on an earlier law, whose benches hold the tail with an ideal source so that the law does not enter (records/spread.csv) |
 
 Typical is the figure at tt. Min and max are the extremes over the three corners and the crossings wherever a run reads them, each with its corner. "At tt" marks an extreme that is the typical figure itself, and a dash marks a figure that no run gives. The name in parentheses is the row of the sign-off that holds the figure.
@@ -123,7 +123,7 @@ Typical is the figure at tt. Min and max are the extremes over the three corners
 | start-up mode (startup_mode) | second harmonic over fundamental at the end of every start-up run, worst over the three corners | 53.2 | - | - | dB | CI, crossings |
 | start-up antiphase (startup_antiphase) | distance of the bases from antiphase at the end of every start-up run, worst over the three corners | - | - | 0.013 | degree | CI, crossings |
 | frequency settling | from the supply step to within 0.1% of the final frequency, later of the low and high vtune runs, at -20 and 85 C | 4.64 (fast_hot, -20 C) | 5.84 | 6.91 (slow_cold, -20 C) | ns | recorded |
-| temperature drift | frequency change from 27 C over -20 to 85 C at code 4 and vtune 0.7 V | -1.21 (slow_cold, 85 C) | -0.39 to -0.17 | +0.56 (slow_cold, -20 C) | % | drift |
+| temperature drift | frequency change from 27 C over -20 to 85 C at code 4 and vtune 0.7 V | -1.37 (slow_cold, 85 C) | -0.55 to -0.07 | +0.76 (slow_cold, -20 C) | % | drift |
 | supply pushing (supply_pushing) | output-frequency change per volt of supply at the recorded code and vtune, at -20, 27 and 85 C at the corners | 0.66 (tt, -20 C) | 1.00 | 1.68 (slow_cold, 85 C) | GHz/V | CI, crossings |
 | DC power (dc_power) | code 7 and vtune 1.2 V, not run at slow_cold and fast_hot | 51.3 (slow_hot) | 57.6 | 68.8 (fast_cold) | mW | CI, crossings |
 | pair stripe current (pair_stripe_current) | largest tail current of the band points over the pair's 20 emitter stripes | 0.46 (fast_cold) | 0.68 | 0.90 (slow_hot) | mA | CI |

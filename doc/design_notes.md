@@ -292,4 +292,4 @@ make sweep on this circuit reads band_cover -2588 MHz at slow_hot and -944 MHz a
 
 ## Temperature drift over the plan's 1% at slow_cold
 
-make drift on the supply-independent law, with vtune on the pin, reads the frequency at code 4 and vtune 0.7 V 1.21% lower at 85 C than at 27 C at slow_cold, against the plan's 1% and against -0.73% for the law before it (records/drift.csv at commit 5969035 and at commit c39814f, extracted core). The tail there rises by 14% from 27 to 85 C, where the law before it raised it by 23%. tt and fast_hot stay within 0.39%. No row of the specification holds the drift at a fixed code and vtune, and the cause has not been traced or mended.
+make drift on the supply-independent law, with vtune on the pin, reads the frequency at code 4 and vtune 0.7 V 1.21% lower at 85 C than at 27 C at slow_cold, against the plan's 1% and against -0.73% for the law before it (records/drift.csv at commit 5969035 and at commit c39814f, extracted core). The tail there rises by 14% from 27 to 85 C, where the law before it raised it by 23%. tt and fast_hot stay within 0.39%. With the vbias replica halved in core_bias, make drift on commit e5580df reads -1.37% there, with the tail rising by 12%, and tt and fast_hot stay within 0.55% (records/drift.csv, extracted core). No row of the specification holds the drift at a fixed code and vtune, and the cause has not been traced or mended.
