@@ -75,8 +75,8 @@ The two band_cover misses stay listed after three recorded attempts (see the des
 | total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 19.2% at tt (109.46 to 130.43 GHz) | the same make sweep, records/band_sweep.csv |
 | S = d ln f / d ln Itail within a code | 0.028 (fast_cold, code 0) to 0.067 (ff_slow_passives, code 7) | the same make sweep, records/band_sweep.csv |
 | base_current_min_ua, smallest mean base current of a core device | 6.1 uA at fast_hot, into the base at every corner | tran in the CI run above |
-| f_settle_ns, frequency within 0.1% of its final value after power-up | 4.64 to 6.91 ns, the latest at slow_cold and -20 C | settle runs of make recorded on commit d8e8bf6, records/recorded_runs.csv, extracted core |
-| seed at 0.1 and 10 times its size, slow_cold | t90 moves by at most 0.072 ns, 0.67 of ln 10 growth time constants | seed runs of the same make recorded |
+| f_settle_ns, frequency within 0.1% of its final value after power-up | 4.82 to 7.26 ns, the latest at slow_cold and -20 C | settle runs of make recorded on commit e5580df, records/recorded_runs.csv, extracted core |
+| seed at 0.1 and 10 times its size, slow_cold | t90 moves by at most 0.068 ns, 0.83 of ln 10 growth time constants | seed runs of the same make recorded |
 | frequency at code 4 and vtune 0.7 V from -20 to 85 C, change from 27 C | -0.55 to -0.07% at tt, -1.37 to +0.76% at slow_cold, -0.11 to +0.07% at fast_hot, against the plan's 1%, missed at slow_cold and 85 C (design notes, temperature drift over the plan's 1% at slow_cold) | make drift on commit e5580df, records/drift.csv, extracted core |
 | frequency against tail current with the tail held | records/tail_table.csv and records/tail_table_slow_cold.csv (these benches hold the tail with an ideal source, so the law does not enter) | make records on an earlier law, extracted core |
 | tank Q with the pair loaded, ring-down with the core unbiased | 2.1 to 2.4 from 0.3 to 20 mA | the same make records, records/tail_table.csv |

@@ -45,7 +45,7 @@ These come from make sweep on commit 136e044 (records/band_code.spice, extracted
 | iref | input | 100 uA into the pin | reference current from a vdd-referred source, the pin sits near 0.8 V on an npn diode |
 | out | output | into 50 ohm | second harmonic of the core, AC-coupled |
 
-The operating temperature is -20 to 85 C. The benches set vtune on the pin through 1 kohm, drive the band pins through 1 kohm, feed iref from a source with 200 kohm output resistance, and load out with 50 ohm. Every vtune level here is the voltage on the pin. With the band pins at their logic limits instead of vdd and 0 V, the tail current at every code moved by at most 0.000015 of a code step and the frequency by at most 0.00013 of a step at slow_cold and fast_hot (pin_levels of make recorded on commit d8e8bf6, records/recorded_runs.csv, extracted core).
+The operating temperature is -20 to 85 C. The benches set vtune on the pin through 1 kohm, drive the band pins through 1 kohm, feed iref from a source with 200 kohm output resistance, and load out with 50 ohm. Every vtune level here is the voltage on the pin. With the band pins at their logic limits instead of vdd and 0 V, the tail current at every code moved by at most 0.00007 of a code step and the frequency by at most 0.00023 of a step at slow_cold and fast_hot (pin_levels of make recorded on commit e5580df, records/recorded_runs.csv, extracted core).
 
 ## Absolute ratings
 
@@ -99,7 +99,7 @@ Every figure comes from the extracted core, which means that colpitts and tuning
 | crossings | make crossings on commit 001374e, the benches other than band run once at each crossing (records/crossings.csv) |
 | bad_inputs | the recorded case of make bad_inputs on commit 37ba5b7 (records/bad_inputs.csv) |
 | sweep | make sweep on commit 136e044 (records/band_sweep.csv) |
-| recorded | make recorded on commit d8e8bf6 (records/recorded_runs.csv) |
+| recorded | make recorded on commit e5580df (records/recorded_runs.csv) |
 | drift | make drift on commit e5580df (records/drift.csv) |
 | records | make records on an earlier law, whose benches hold the tail with an ideal source so that the law does not enter (records/spread.csv) |
 
@@ -122,7 +122,7 @@ Typical is the figure at tt. Min and max are the extremes over the three corners
 | start-up time (startup, startup_margin) | supply step with 50 ps edges to 90% of the final output amplitude, worse of -20 and 85 C at the corners and the crossing's own temperature at the crossings | 0.47 (ff_slow_passives) | 0.76 | 0.94 (slow_cold, 85 C) | ns | CI, crossings |
 | start-up mode (startup_mode) | second harmonic over fundamental at the end of every start-up run, worst over the three corners | 53.2 | - | - | dB | CI, crossings |
 | start-up antiphase (startup_antiphase) | distance of the bases from antiphase at the end of every start-up run, worst over the three corners | - | - | 0.013 | degree | CI, crossings |
-| frequency settling | from the supply step to within 0.1% of the final frequency, later of the low and high vtune runs, at -20 and 85 C | 4.64 (fast_hot, -20 C) | 5.84 | 6.91 (slow_cold, -20 C) | ns | recorded |
+| frequency settling | from the supply step to within 0.1% of the final frequency, later of the low and high vtune runs, at -20 and 85 C | 4.82 (fast_hot, -20 C) | 5.87 | 7.26 (slow_cold, -20 C) | ns | recorded |
 | temperature drift | frequency change from 27 C over -20 to 85 C at code 4 and vtune 0.7 V | -1.37 (slow_cold, 85 C) | -0.55 to -0.07 | +0.76 (slow_cold, -20 C) | % | drift |
 | supply pushing (supply_pushing) | output-frequency change per volt of supply at the recorded code and vtune, at -20, 27 and 85 C at the corners | 0.66 (tt, -20 C) | 1.00 | 1.68 (slow_cold, 85 C) | GHz/V | CI, crossings |
 | DC power (dc_power) | code 7 and vtune 1.2 V, not run at slow_cold and fast_hot | 51.3 (slow_hot) | 57.6 | 68.8 (fast_cold) | mW | CI, crossings |
@@ -156,7 +156,7 @@ Output power and tuning gain dF/dVtune against vtune at the recorded code of eac
 
 ![Start-up envelope at tt after the supply step, extracted core, records/startup_envelope.csv](startup_envelope.png)
 
-Peak-to-peak envelope of the differential base swing and of the output against time after the supply step, at tt for the low and high vtune runs at -20 and 85 C, extracted core (records/startup_envelope.csv, written by `python3 tools/plots.py envelope` from the startup bench on commit 99789fe, whose deck is that of the CI run above). After about 2 ns the swings fall toward their final values while the law's tail settles from its overshoot after power-up (design notes, tail overshoot after power-up), and at 3.5 ns, where the start-up rows read the final amplitude, the swings have not all settled.
+Peak-to-peak envelope of the differential base swing and of the output against time after the supply step, at tt for the low and high vtune runs at -20 and 85 C, extracted core (records/startup_envelope.csv, written by `python3 tools/plots.py envelope` from the startup bench on commit df9d37c, whose deck is that of the CI run above). After about 2 ns the swings fall toward their final values while the law's tail settles from its overshoot after power-up (design notes, tail overshoot after power-up), and at 3.5 ns, where the start-up rows read the final amplitude, the swings have not all settled.
 
 ## Layout
 
