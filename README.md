@@ -19,40 +19,40 @@ The figures below come from one run of .ci/run on a clean clone of commit df3034
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| output_typical, h2 at the recorded code and vtune | at least -10 dBm | -4.35 dBm | | |
-| output_steady, drift of h2 | at most 0.2 dB | 0.005 dB | 0.005 dB | 0.007 dB |
-| vce_peak | at most 3.8 V | 1.63 V | 1.50 V | 1.70 V |
-| band_cover, margin of the best code | at least 0 MHz | 6396 MHz | 601 MHz | 3146 MHz |
-| fine_span, smallest over the codes | at least 2.5% | 12.07% | 13.46% | 7.19% |
-| code_step, largest | at most 1.5% | 0.95% | 1.04% | 0.84% |
-| monotonic, smallest rise per 0.1 V | at least 0 MHz | 1131 MHz | 888 MHz | 585 MHz |
-| gain_ratio | at most 3 | 1.59 | 2.28 | 2.61 |
-| power_min from 122 to 123 GHz | at least -10 dBm | -4.54 dBm | -5.62 dBm | -6.45 dBm |
-| power_flat from 122 to 123 GHz | at most 2 dB | 0.36 dB | 0.32 dB | 0.75 dB |
-| startup t90, worse of -20 and 85 C | at most 2 ns | 0.76 ns | 0.94 ns | 0.66 ns |
-| fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 28.3 dB | | |
-| dc_power at code 7 and vtune 1.2 V | at most 60 mW | 57.6 mW | | |
-| pair_stable, worse decay | at least 0 dB | 189 dB | 182 dB | 203 dB |
-| model_agreement, largest frequency error of the model over vtune 0.2 to 1.2 V | at most 0.3% | 0.052% | 0.070% | 0.039% |
-| phase_noise (stretch), an estimate from the tank's Q, the swing and .noise | at most -85 dBc/Hz | -76.22 dBc/Hz, not met | -74.62 dBc/Hz, not met | -76.55 dBc/Hz, not met |
+| output_typical, h2 at the recorded code and vtune | at least -10 dBm | -4.75 dBm | | |
+| output_steady, drift of h2 | at most 0.2 dB | 0.004 dB | 0.005 dB | 0.007 dB |
+| vce_peak | at most 3.8 V | 1.62 V | 1.49 V | 1.69 V |
+| band_cover, margin of the best code | at least 0 MHz | 7425 MHz | 1420 MHz | 3051 MHz |
+| fine_span, smallest over the codes | at least 2.5% | 13.01% | 13.66% | 8.51% |
+| code_step, largest | at most 1.5% | 0.95% | 1.04% | 0.86% |
+| monotonic, smallest rise per 0.1 V | at least 0 MHz | 1042 MHz | 883 MHz | 684 MHz |
+| gain_ratio | at most 3 | 1.85 | 2.46 | 2.43 |
+| power_min from 122 to 123 GHz | at least -10 dBm | -4.97 dBm | -5.97 dBm | -7.09 dBm |
+| power_flat from 122 to 123 GHz | at most 2 dB | 0.35 dB | 0.32 dB | 0.77 dB |
+| startup t90, worse of -20 and 85 C | at most 2 ns | 0.74 ns | 1.13 ns | 0.64 ns |
+| fundamental_rejection, worst of 10 mismatch samples | at least 20 dB | 28.4 dB | | |
+| dc_power at code 7 and vtune 1.2 V | at most 60 mW | 59.4 mW | | |
+| pair_stable, worse decay | at least 0 dB | 185 dB | 179 dB | 197 dB |
+| model_agreement, largest frequency error of the model over vtune 0.2 to 1.2 V | at most 0.3% | 0.053% | 0.066% | 0.031% |
+| phase_noise (stretch), an estimate from the tank's Q, the swing and .noise | at most -85 dBc/Hz | -75.87 dBc/Hz, not met | -74.32 dBc/Hz, not met | -76.12 dBc/Hz, not met |
 
 The project's own rows in the same run follow, worst over the three corners where not split.
 
 | row | limit | figure |
 |---|---|---|
-| output_in_band | 122.0 to 123.0 GHz | 122.46 GHz at tt, 122.60 GHz at slow_cold, 122.50 GHz at fast_hot |
+| output_in_band | 122.0 to 123.0 GHz | 122.59 GHz at tt, 122.59 GHz at slow_cold, 122.47 GHz at fast_hot |
 | dc_power_pin, vtune on the pin while dc_power is read | 1.199 to 1.201 V | 1.200 V |
-| startup_margin, the startup figure | at most 1.6 ns | 0.94 ns |
-| supply_pushing, worst of -20, 27 and 85 C | at most 2 GHz/V | 1.57 GHz/V at tt, 1.68 GHz/V at slow_cold, 1.19 GHz/V at fast_hot |
-| pair_stripe_current, largest band tail over 20 stripes | at most 3 mA | 0.80 mA |
-| tail_settled_band, tail_settled_tuning | at most 0.1% | 0.035%, 0.024% |
-| startup_mode | at least 20 dB | 53.2 dB |
-| startup_antiphase | at most 10 degrees | 0.013 degrees |
+| startup_margin, the startup figure | at most 1.6 ns | 1.13 ns |
+| supply_pushing, worst of -20, 27 and 85 C | at most 2 GHz/V | 1.68 GHz/V at tt, 1.67 GHz/V at slow_cold, 1.23 GHz/V at fast_hot |
+| pair_stripe_current, largest band tail over 20 stripes | at most 3 mA | 1.01 mA |
+| tail_settled_band, tail_settled_tuning | at most 0.1% | 0.033%, 0.022% |
+| startup_mode | at least 20 dB | 50.7 dB |
+| startup_antiphase | at most 10 degrees | 0.023 degrees |
 | reference_stable | at least 20 dB | 57.0 dB |
-| stripe_peak | at most 3 mA | 2.55 mA |
-| vbe_reverse | at most 0.9 V | -0.55 V |
+| stripe_peak | at most 3 mA | 2.45 mA |
+| vbe_reverse | at most 0.9 V | -0.56 V |
 
-Both planted circuit faults were caught. The vbias replica feed drawn ten times too wide was caught by dc_power at 93.4 mW at tt. The band2 leg of band_dac drawn at the width of the band1 leg, which moves the model's law (an earlier signoff sim of model on a patched copy read a law fit of 62% and a model error of 1.19% at tt), was caught by output_in_band at 120.36 GHz at tt, and 120.36 to 121.43 GHz over the three corners.
+Both planted circuit faults were caught. The vbias replica feed drawn ten times too wide was caught by dc_power at 93.6 mW at tt. The band2 leg of band_dac drawn at the width of the band1 leg, which moves the model's law (an earlier signoff sim of model on a patched copy read a law fit of 62% and a model error of 1.19% at tt), was caught by output_in_band at 120.50 GHz at tt, and 120.50 to 121.42 GHz over the three corners.
 
 The phase-noise figure is an estimate from Leeson's formula, taken on the extracted core at the recorded code and vtune with the open-loop tank Q of 2.42 at tt (2.45 at slow_cold, 2.24 at fast_hot), the base swing of the whole circuit and the noise factor from .noise of the core, and it is not a simulated spectrum. The row is a stretch row and gates nothing. The plan's plain Colpitts tank with Q 8.8 would read -81.83 dBc/Hz at tt at the same swing and noise factor, so the row is out of reach for this core with or without the tuning pair (design notes, phase noise above the stretch limit).
 
@@ -74,7 +74,7 @@ The two band_cover misses stay listed after three recorded attempts (see the des
 | vtune for 122.5 GHz at the selected code | 658 mV at tt, 988 mV at slow_cold, 429 mV at fast_hot, where tran read 122.586, 122.589 and 122.471 GHz | the same make sweep |
 | total range, f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1 | 19.2% at tt (109.46 to 130.43 GHz) | the same make sweep, records/band_sweep.csv |
 | S = d ln f / d ln Itail within a code | 0.028 (fast_cold, code 0) to 0.067 (ff_slow_passives, code 7) | the same make sweep, records/band_sweep.csv |
-| base_current_min_ua, smallest mean base current of a core device | 6.1 uA at fast_hot, into the base at every corner | tran in the CI run above |
+| base_current_min_ua, smallest mean base current of a core device | 5.6 uA at fast_hot, into the base at every corner | tran in the CI run above |
 | f_settle_ns, frequency within 0.1% of its final value after power-up | 4.82 to 7.26 ns, the latest at slow_cold and -20 C | settle runs of make recorded on commit e5580df, records/recorded_runs.csv, extracted core |
 | seed at 0.1 and 10 times its size, slow_cold | t90 moves by at most 0.068 ns, 0.83 of ln 10 growth time constants | seed runs of the same make recorded |
 | frequency at code 4 and vtune 0.7 V from -20 to 85 C, change from 27 C | -0.55 to -0.07% at tt, -1.37 to +0.76% at slow_cold, -0.11 to +0.07% at fast_hot, against the plan's 1%, missed at slow_cold and 85 C (design notes, temperature drift over the plan's 1% at slow_cold) | make drift on commit e5580df, records/drift.csv, extracted core |

@@ -112,31 +112,31 @@ Typical is the figure at tt. Min and max are the extremes over the three corners
 | code step (code_step) | largest between adjacent codes at vtune 0.7 V | 0.76 (fast_cold) | 0.95 | 1.18 (ff_slow_passives) | % | CI |
 | total range | f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1, from 109.46 to 130.43 GHz at tt | - | 19.2 | - | % | sweep |
 | centre frequency, untrimmed | tail held at 4 mA by an ideal source, core, pair and coils alone, 17.57% spread over the lowest | 110.996 (slow_hot) | 120.664 | 130.499 (fast_cold) | GHz | records |
-| frequency rise (monotonic) | smallest rise per 0.1 V of vtune at the recorded code | 585 (fast_hot) | 1131 | at tt | MHz | CI, crossings |
-| tuning gain ratio (gain_ratio) | largest over smallest tuning gain at the recorded code | at tt | 1.59 | 2.61 (fast_hot) | | CI, crossings |
-| output power (output_typical) | second harmonic at the recorded code and vtune | -8.97 (slow_hot) | -4.35 | -1.81 (ff_slow_passives) | dBm | CI, crossings |
-| output power in band (power_min) | lowest from 122 to 123 GHz at the recorded code | -8.66 (ss_fast_passives) | -4.54 | -1.96 (ff_slow_passives) | dBm | CI, crossings |
-| power flatness (power_flat) | variation from 122 to 123 GHz at the recorded code | 0.26 (ff_slow_passives) | 0.36 | 0.76 (fast_hot_low) | dB | CI, crossings |
-| output steadiness (output_steady) | change of the second harmonic between the last two windows | 0.0005 (slow_hot) | 0.005 | 0.017 (fast_cold) | dB | CI, crossings |
-| fundamental rejection (fundamental_rejection) | second harmonic over fundamental, worst of 10 fixed-seed mismatch samples at tt | 28.3 | - | - | dB | CI |
-| start-up time (startup, startup_margin) | supply step with 50 ps edges to 90% of the final output amplitude, worse of -20 and 85 C at the corners and the crossing's own temperature at the crossings | 0.47 (ff_slow_passives) | 0.76 | 0.94 (slow_cold, 85 C) | ns | CI, crossings |
-| start-up mode (startup_mode) | second harmonic over fundamental at the end of every start-up run, worst over the three corners | 53.2 | - | - | dB | CI, crossings |
-| start-up antiphase (startup_antiphase) | distance of the bases from antiphase at the end of every start-up run, worst over the three corners | - | - | 0.013 | degree | CI, crossings |
+| frequency rise (monotonic) | smallest rise per 0.1 V of vtune at the recorded code | 684 (fast_hot) | 1042 | 1196 (ff_slow_passives) | MHz | CI, crossings |
+| tuning gain ratio (gain_ratio) | largest over smallest tuning gain at the recorded code | 1.75 (ff_slow_passives) | 1.85 | 2.46 (slow_cold) | | CI, crossings |
+| output power (output_typical) | second harmonic at the recorded code and vtune | -9.46 (slow_hot) | -4.75 | -2.35 (ff_slow_passives) | dBm | CI, crossings |
+| output power in band (power_min) | lowest from 122 to 123 GHz at the recorded code | -9.00 (ss_fast_passives) | -4.97 | -2.49 (ff_slow_passives) | dBm | CI, crossings |
+| power flatness (power_flat) | variation from 122 to 123 GHz at the recorded code | 0.26 (ff_slow_passives) | 0.35 | 0.78 (fast_hot_low) | dB | CI, crossings |
+| output steadiness (output_steady) | change of the second harmonic between the last two windows | 0.0001 (slow_hot) | 0.004 | 0.016 (ss_fast_passives) | dB | CI, crossings |
+| fundamental rejection (fundamental_rejection) | second harmonic over fundamental, worst of 10 fixed-seed mismatch samples at tt | 28.4 | - | - | dB | CI |
+| start-up time (startup, startup_margin) | supply step with 50 ps edges to 90% of the final output amplitude, worse of -20 and 85 C at the corners and the crossing's own temperature at the crossings | 0.64 (fast_hot) | 0.74 | 1.13 (slow_cold at 85 C, and slow_hot) | ns | CI, crossings |
+| start-up mode (startup_mode) | second harmonic over fundamental at the end of every start-up run, worst over the three corners | 50.7 | - | - | dB | CI, crossings |
+| start-up antiphase (startup_antiphase) | distance of the bases from antiphase at the end of every start-up run, worst over the three corners | - | - | 0.023 | degree | CI, crossings |
 | frequency settling | from the supply step to within 0.1% of the final frequency, later of the low and high vtune runs, at -20 and 85 C | 4.82 (fast_hot, -20 C) | 5.87 | 7.26 (slow_cold, -20 C) | ns | recorded |
 | temperature drift | frequency change from 27 C over -20 to 85 C at code 4 and vtune 0.7 V | -1.37 (slow_cold, 85 C) | -0.55 to -0.07 | +0.76 (slow_cold, -20 C) | % | drift |
-| supply pushing (supply_pushing) | output-frequency change per volt of supply at the recorded code and vtune, at -20, 27 and 85 C at the corners | 0.66 (tt, -20 C) | 1.00 | 1.68 (slow_cold, 85 C) | GHz/V | CI, crossings |
-| DC power (dc_power) | code 7 and vtune 1.2 V, not run at slow_cold and fast_hot | 51.3 (slow_hot) | 57.6 | 68.8 (fast_cold) | mW | CI, crossings |
+| supply pushing (supply_pushing) | output-frequency change per volt of supply at the recorded code and vtune, at -20, 27 and 85 C at the corners | 0.82 (tt, -20 C) | 1.16 | 1.68 (tt, 85 C) | GHz/V | CI, crossings |
+| DC power (dc_power) | code 7 and vtune 1.2 V, not run at slow_cold and fast_hot | 54.9 (fast_hot_low) | 59.4 | 72.0 (fast_cold) | mW | CI, crossings |
 | pair stripe current (pair_stripe_current) | largest tail current of the band points over the pair's 20 emitter stripes | 0.46 (fast_cold) | 0.68 | 0.90 (slow_hot) | mA | CI |
-| peak Vce (vce_peak) | core transistors at the recorded code and vtune | 1.38 (slow_hot) | 1.63 | 1.71 (fast_cold) | V | CI, crossings |
-| peak stripe current (stripe_peak) | per emitter stripe of the core transistors | 2.01 (slow_hot) | 2.55 | 2.95 (ff_slow_passives) | mA | CI, crossings |
-| base-emitter reverse voltage (vbe_reverse) | largest emitter-to-base voltage of the core and pair devices, negative while the junction stays forward | -0.69 (fast_cold) | -0.55 | -0.43 (ff_slow_passives) | V | CI, crossings |
-| base current | smallest mean base current of a core device, into the base | 2.5 (fast_cold) | 8.1 | 15.5 (slow_hot) | uA | CI, crossings |
-| pair stability (pair_stable) | worse decay of differential and common-mode kicks into the unbiased core, at the lowest and highest tail current | 142.5 (slow_hot) | 189 | 204 (fast_hot_low) | dB | CI, crossings |
-| reference stability (reference_stable) | decay of a kick into the VT cell over 20 ns | 49.5 (fast_cold) | 63.8 | 69.9 (slow_hot) | dB | CI, crossings |
-| model agreement (model_agreement) | largest frequency error of the model against the extracted core over vtune 0.2 to 1.2 V in 0.2 V steps at the recorded code, model fitted at the same corner | 0.039 (fast_hot) | 0.052 | 0.070 (slow_cold) | % | CI |
-| phase noise, estimate (phase_noise) | at 1 MHz offset from the 122 GHz output, an estimate from the extracted tank's open-loop Q (2.24 to 2.45), the base swing and the noise factor from .noise, since ngspice has no periodic noise analysis | -76.55 (fast_hot) | -76.22 | -74.62 (slow_cold) | dBc/Hz | CI |
+| peak Vce (vce_peak) | core transistors at the recorded code and vtune | 1.38 (slow_hot) | 1.62 | 1.71 (fast_cold) | V | CI, crossings |
+| peak stripe current (stripe_peak) | per emitter stripe of the core transistors | 1.91 (slow_hot) | 2.45 | 2.80 (ff_slow_passives) | mA | CI, crossings |
+| base-emitter reverse voltage (vbe_reverse) | largest emitter-to-base voltage of the core and pair devices, negative while the junction stays forward | -0.69 (ss_fast_passives) | -0.57 | -0.45 (ff_slow_passives) | V | CI, crossings |
+| base current | smallest mean base current of a core device, into the base | 2.4 (fast_cold) | 7.6 | 14.4 (slow_hot) | uA | CI, crossings |
+| pair stability (pair_stable) | worse decay of differential and common-mode kicks into the unbiased core, at the lowest and highest tail current | 142.5 (slow_hot) | 185 | 197 (fast_hot_low) | dB | CI, crossings |
+| reference stability (reference_stable) | decay of a kick into the VT cell over 20 ns | 49.5 (fast_cold) | 63.8 | 70.2 (slow_hot) | dB | CI, crossings |
+| model agreement (model_agreement) | largest frequency error of the model against the extracted core over vtune 0.2 to 1.2 V in 0.2 V steps at the recorded code, model fitted at the same corner | 0.031 (fast_hot) | 0.053 | 0.066 (slow_cold) | % | CI |
+| phase noise, estimate (phase_noise) | at 1 MHz offset from the 122 GHz output, an estimate from the extracted tank's open-loop Q (2.24 to 2.45), the base swing and the noise factor from .noise, since ngspice has no periodic noise analysis | -76.12 (fast_hot) | -75.87 | -74.32 (slow_cold) | dBc/Hz | CI |
 
-The phase-noise figure is an estimate from Leeson's formula with 6 dB for the second harmonic, not a simulated spectrum, and it misses the specification's stretch limit of -85 dBc/Hz by 8.4 to 10.4 dB. The same estimate for a plain Colpitts tank of Q 8.8 reads -81.83 dBc/Hz at tt, so the limit is out of reach for this core (design notes, phase noise above the stretch limit).
+The phase-noise figure is an estimate from Leeson's formula with 6 dB for the second harmonic, not a simulated spectrum, and it misses the specification's stretch limit of -85 dBc/Hz by 8.9 to 10.7 dB. The same estimate for a plain Colpitts tank of Q 8.8 reads -81.83 dBc/Hz at tt, so the limit is out of reach for this core (design notes, phase noise above the stretch limit).
 
 The specification's band_cover row is missed at slow_hot and fast_cold, where no code covers 122.0 to 123.0 GHz. Both misses stay listed in signoff/pending after three recorded attempts on the law (design notes, range short at the slow and hot and the fast and cold crossings). The tuning bench stops at those two crossings for the same reason, so the tuning rows there have no figure, and the output power of slow_hot above is read at its out-of-band frequency. The start-up row has no figure at ss_fast_passives, where the kick run is still falling toward its final swing at the 3.5 ns that the row reads, because the law's tail overshoots after power-up (design notes, tail overshoot after power-up).
 
