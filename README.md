@@ -15,7 +15,7 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of commit df30347 with an empty HOME, on two cores (`taskset -c 0,1`), with no copy of the locked files beside the clone, so signoff's comparison with the lock did not run. colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF PASS for bowsprit_lo, colpitts and tuning_pair, and SIGNOFF OPEN for crossings, with band_cover failing at slow_hot and fast_cold as listed in signoff/pending. It took 74.4 minutes and 8,699 s of CPU (user plus system), over the 8,000 s budget (signoff/pending, ci_time). A second run of .ci/run on a clean clone of commit 704b840, in the same way but with the locked files beside the clone, passed the lock comparison, gave the same figures in every table below and the same two faults caught, and took 93.8 minutes and 11,004 s of CPU.
+The figures below come from one run of .ci/run on a clean clone of commit 37ba5b7 with an empty HOME, on two cores (`taskset -c 0,1`), with the locked files beside the clone, so signoff's comparison with the lock ran and passed. colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF PASS for bowsprit_lo, colpitts and tuning_pair, with both planted faults caught, and SIGNOFF FAIL for crossings, so it exited with 2. In crossings the band bench at fast_cold had not finished after signoff's 30 minutes, so every band row there gave no value. The band points of that run took 50 to 61 s of CPU each on average, against 24.6 s in the run of commit df30347, and one band point with the core_bias of this revision and of the revision before it took the same 64 s on this machine, so the change in core_bias did not slow the points. The record targets make crossings, bad_inputs, drift, recorded and envelope ran on the machine's other six cores during the first 80 minutes. The run took 164.9 minutes and 19,198 s of CPU (user plus system), over the 8,000 s budget (signoff/pending, ci_time). `signoff run` of crossings alone on the same clone, on eight cores, gives the crossing figures below (CROSS8).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|

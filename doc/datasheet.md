@@ -95,7 +95,7 @@ Every figure comes from the extracted core, which means that colpitts and tuning
 
 | run | what it is |
 |---|---|
-| CI | the run of .ci/run on a clean clone of commit df30347, with `signoff run` of bowsprit_lo at the three corners and of crossings at the five crossings |
+| CI | the run of .ci/run on a clean clone of commit 37ba5b7, with `signoff run` of bowsprit_lo at the three corners, and `signoff run` of crossings at the five crossings on the same clone on eight cores, since the band bench at fast_cold timed out in the two-core run (README) |
 | crossings | make crossings on commit 001374e, the benches other than band run once at each crossing (records/crossings.csv) |
 | bad_inputs | the recorded case of make bad_inputs on commit 37ba5b7 (records/bad_inputs.csv) |
 | sweep | make sweep on commit 136e044 (records/band_sweep.csv) |
