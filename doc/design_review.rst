@@ -151,7 +151,7 @@ DR-1 to DR-10 come from a review of the plan before design work began, worked on
      - CI took 16,100 s of CPU, so a two-core machine needed 125 minutes, past the 120 minutes after which a run does not land, and signoff's corners and the workers together ran three simulations per core.
      - high
      - The 15 ns start-up runs moved to make recorded, every ngspice run of the workers holds one of as many slot files as the CPU affinity allows, and band and tuning run at a 0.2 ps step with a 50 ps power-up step and a seed burst that sets no breakpoints (design notes, CI on a two-core machine).
-     - Not closed. The clean-clone CI run of commit ee38e69 took 7,784 s of CPU and 19.3 minutes on 8 cores, and 73.0 minutes on two, and that of commit 99c5b6d 8,010 s and 20.0 minutes. The two-core run of commit 37ba5b7 took 164.9 minutes and 19,198 s, and its band bench at fast_cold in crossings passed signoff's 30-minute time-out (README). ci_time stays in signoff/pending.
+     - Not closed. The clean-clone CI run of commit ee38e69 took 7,784 s of CPU and 19.3 minutes on 8 cores, and 73.0 minutes on two, and that of commit 99c5b6d 8,010 s and 20.0 minutes. The two-core run of commit 37ba5b7 took 164.9 minutes and 19,198 s, and its band bench at fast_cold in crossings ran past signoff's 30-minute time-out (README). ci_time stays in signoff/pending.
    * - CR-12
      - dcpower at tt read 62.54 mW with 1.2 V on the vtune pin, because every bench had set 1.2 V behind 1 kohm, 1.108 V on the pin.
      - high
