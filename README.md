@@ -15,7 +15,7 @@ bowsprit-lo is a 122 GHz signal source for a wearable vital-sign radar in IHP SG
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of commit 37ba5b7 with an empty HOME, on two cores (`taskset -c 0,1`), with the locked files beside the clone, so signoff's comparison with the lock ran and passed. colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF PASS for bowsprit_lo, colpitts and tuning_pair, with both planted faults caught, and SIGNOFF FAIL for crossings, so it exited with 2. In crossings the band bench at fast_cold had not finished after signoff's 30 minutes, so every band row there gave no value. The band points of that run took 50 to 61 s of CPU each on average, against 24.6 s in the run of commit df30347, and one band point with the core_bias of this revision and of the revision before it took the same 64 s on this machine, so the change in core_bias did not slow the points. The record targets make crossings, bad_inputs, drift, recorded and envelope ran on the machine's other six cores during the first 80 minutes. The run took 164.9 minutes and 19,198 s of CPU (user plus system), over the 8,000 s budget (signoff/pending, ci_time). `signoff run` of crossings alone on the same clone, on eight cores, gives the crossing figures below (CROSS8).
+The figures below come from one run of .ci/run on a clean clone of commit 37ba5b7 with an empty HOME, on two cores (`taskset -c 0,1`), with the locked files beside the clone, so signoff's comparison with the lock ran and passed. colpitts and tuning_pair were simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. The run ended SIGNOFF PASS for bowsprit_lo, colpitts and tuning_pair, with both planted faults caught, and SIGNOFF FAIL for crossings, so it exited with 2. In crossings the band bench at fast_cold had not finished after signoff's 30 minutes, so every band row there gave no value. The band points of that run took 50 to 61 s of CPU each on average, against 24.6 s in the run of commit df30347, and one band point with the core_bias of this revision and of the revision before it took the same 64 s on this machine, so the change in core_bias did not slow the points. The record targets make crossings, bad_inputs, drift, recorded and envelope ran on the machine's other six cores during the first 80 minutes. The run took 164.9 minutes and 19,198 s of CPU (user plus system), over the 8,000 s budget (signoff/pending, ci_time). `signoff run` of crossings alone on the same clone, on eight cores,, gives the crossing figures below.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -56,15 +56,15 @@ Both planted circuit faults were caught. The vbias replica feed drawn ten times 
 
 The phase-noise figure is an estimate from Leeson's formula, taken on the extracted core at the recorded code and vtune with the open-loop tank Q of 2.42 at tt (2.45 at slow_cold, 2.24 at fast_hot), the base swing of the whole circuit and the noise factor from .noise of the core, and it is not a simulated spectrum. The row is a stretch row and gates nothing. The plan's plain Colpitts tank with Q 8.8 would read -81.83 dBc/Hz at tt at the same swing and noise factor, so the row is out of reach for this core with or without the tuning pair (design notes, phase noise above the stretch limit).
 
-At the crossings the same run gives the band rows below (signoff/crossings.toml).
+At the crossings, `signoff run` of crossings on eight cores gives the band rows below (signoff/crossings.toml). It took 21.6 minutes and ended SIGNOFF OPEN, with band_cover open as listed in signoff/pending.
 
 | crossing | band_cover | fine_span | code_step | tail_settled_band | pair_stripe_current |
 |---|---|---|---|---|---|
-| slow_hot (ss, 1.4 V, 85 C, wcs) | -3494 MHz, missed | 9.33% | 0.80% | 0.015% | 0.90 mA |
-| fast_cold (ff, 1.6 V, -20 C, bcs) | -948 MHz, missed | 4.15% | 0.76% | 0.035% | 0.46 mA |
-| fast_hot_low (ff, 1.4 V, 85 C, bcs) | 3485 MHz | 7.45% | 0.81% | 0.041% | 0.55 mA |
-| ss_fast_passives (ss, 1.4 V, -20 C, hbt wcs, res and cap bcs) | 5939 MHz | 10.19% | 0.78% | 0.062% | 0.82 mA |
-| ff_slow_passives (ff, 1.6 V, 85 C, hbt bcs, res and cap wcs) | 2150 MHz | 9.85% | 1.18% | 0.021% | 0.47 mA |
+| slow_hot (ss, 1.4 V, 85 C, wcs) | -2588 MHz, missed | 9.80% | 0.78% | 0.013% | 1.14 mA |
+| fast_cold (ff, 1.6 V, -20 C, bcs) | -944 MHz, missed | 5.63% | 0.84% | 0.033% | 0.57 mA |
+| fast_hot_low (ff, 1.4 V, 85 C, bcs) | 3394 MHz | 8.72% | 0.82% | 0.038% | 0.66 mA |
+| ss_fast_passives (ss, 1.4 V, -20 C, hbt wcs, res and cap bcs) | 6366 MHz | 10.50% | 0.78% | 0.060% | 1.02 mA |
+| ff_slow_passives (ff, 1.6 V, 85 C, hbt bcs, res and cap wcs) | 3801 MHz | 11.69% | 1.19% | 0.022% | 0.57 mA |
 
 The two band_cover misses stay listed after three recorded attempts (see the design notes). make crossings ran the other benches once at the crossings on commit 001374e (records/crossings.csv, extracted core), with tran at each crossing's recorded vtune. tran read 122.47 to 122.49 GHz at fast_hot_low, ss_fast_passives and ff_slow_passives, and 120.56 GHz at slow_hot and 123.04 GHz at fast_cold, whose vtune stops at the end of its range. tran, pushing, pair and reference ran at all five, with vce_peak at most 1.71 V, stripe_peak at most 2.80 mA at ff_slow_passives, 6.7% under its 3 mA limit, the smallest mean base current 2.4 uA at fast_cold, supply pushing at most 1.44 GHz/V, pair decay at least 142 dB and reference decay at least 49.5 dB. startup read t90 of 0.64 to 1.13 ns at four crossings and gave no t90 at ss_fast_passives, where the kick run is still falling toward its final swing at the rows' 3.5 ns (design notes, tail overshoot after power-up). tuning stops at slow_hot and fast_cold, where the band is not covered. dcpower, held by the specification only at tt, read 54.9 to 72.0 mW at the five crossings, the most at fast_cold. The misses are listed in signoff/pending.
 

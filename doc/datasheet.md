@@ -107,9 +107,9 @@ Typical is the figure at tt. Min and max are the extremes over the three corners
 
 | parameter | condition | min | typical | max | unit | runs |
 |---|---|---|---|---|---|---|
-| band cover margin (band_cover) | best code over 122.0 to 123.0 GHz, vtune 0.2 to 1.2 V | -3494 (slow_hot) | 6396 | at tt | MHz | CI |
-| fine-tuning span (fine_span) | smallest over the codes, as a share of the centre | 4.15 (fast_cold) | 12.07 | 13.46 (slow_cold) | % | CI |
-| code step (code_step) | largest between adjacent codes at vtune 0.7 V | 0.76 (fast_cold) | 0.95 | 1.18 (ff_slow_passives) | % | CI |
+| band cover margin (band_cover) | best code over 122.0 to 123.0 GHz, vtune 0.2 to 1.2 V | -2588 (slow_hot) | 7425 | at tt | MHz | CI |
+| fine-tuning span (fine_span) | smallest over the codes, as a share of the centre | 5.63 (fast_cold) | 13.01 | 13.66 (slow_cold) | % | CI |
+| code step (code_step) | largest between adjacent codes at vtune 0.7 V | 0.78 (slow_hot) | 0.95 | 1.19 (ff_slow_passives) | % | CI |
 | total range | f(code 7, 1.2 V) / f(code 0, 0.2 V) - 1, from 109.46 to 130.43 GHz at tt | - | 19.2 | - | % | sweep |
 | centre frequency, untrimmed | tail held at 4 mA by an ideal source, core, pair and coils alone, 17.57% spread over the lowest | 110.996 (slow_hot) | 120.664 | 130.499 (fast_cold) | GHz | records |
 | frequency rise (monotonic) | smallest rise per 0.1 V of vtune at the recorded code | 684 (fast_hot) | 1042 | 1196 (ff_slow_passives) | MHz | CI, crossings |
@@ -126,7 +126,7 @@ Typical is the figure at tt. Min and max are the extremes over the three corners
 | temperature drift | frequency change from 27 C over -20 to 85 C at code 4 and vtune 0.7 V | -1.37 (slow_cold, 85 C) | -0.55 to -0.07 | +0.76 (slow_cold, -20 C) | % | drift |
 | supply pushing (supply_pushing) | output-frequency change per volt of supply at the recorded code and vtune, at -20, 27 and 85 C at the corners | 0.82 (tt, -20 C) | 1.16 | 1.68 (tt, 85 C) | GHz/V | CI, crossings |
 | DC power (dc_power) | code 7 and vtune 1.2 V, not run at slow_cold and fast_hot | 54.9 (fast_hot_low) | 59.4 | 72.0 (fast_cold) | mW | CI, crossings |
-| pair stripe current (pair_stripe_current) | largest tail current of the band points over the pair's 20 emitter stripes | 0.46 (fast_cold) | 0.68 | 0.90 (slow_hot) | mA | CI |
+| pair stripe current (pair_stripe_current) | largest tail current of the band points over the pair's 20 emitter stripes | 0.57 (ff_slow_passives) | 0.82 | 1.14 (slow_hot) | mA | CI |
 | peak Vce (vce_peak) | core transistors at the recorded code and vtune | 1.38 (slow_hot) | 1.62 | 1.71 (fast_cold) | V | CI, crossings |
 | peak stripe current (stripe_peak) | per emitter stripe of the core transistors | 1.91 (slow_hot) | 2.45 | 2.80 (ff_slow_passives) | mA | CI, crossings |
 | base-emitter reverse voltage (vbe_reverse) | largest emitter-to-base voltage of the core and pair devices, negative while the junction stays forward | -0.69 (ss_fast_passives) | -0.57 | -0.45 (ff_slow_passives) | V | CI, crossings |
